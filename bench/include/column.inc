@@ -1,0 +1,37 @@
+* half column: three sites on 4 mm of Metal3 wire, and 197 idle sites lumped into one instance
+* Columns and SC phase lines share the wire model; node 5 is the far end.
+
+* sites, site 0 at the far end of the column
+xsite0 ea0 eb0 col_a5 col_b5 dum5 sel0 pre0 lpb phi1_5 phi1b_5 phi2_5 phi2b_5 vref vdda 0 site
+xsite1 ea1 eb1 col_a3 col_b3 dum3 sel1 pre1 lpb phi1_3 phi1b_3 phi2_3 phi2b_3 vref vdda 0 site
+xsite2 ea2 eb2 col_a1 col_b1 dum1 sel2 pre2 lpb phi1_1 phi1b_1 phi2_1 phi2b_1 vref vdda 0 site
+
+* idle sites, never selected; their gates sit on electrodes of their own
+xidle eai ebi col_a3 col_b3 dum3 0 0 lpb phi1_3 phi1b_3 phi2_3 phi2b_3 vref vdda 0 site m=197
+ceai eai cleft_idle {197*106p}
+cebi ebi cleft_idle {197*106p}
+rsealidle cleft_idle 0 {rseal/197} noisy={seal_noisy}
+
+* column wires: five sections of 800 um, 600 Ohm and 200 fF each
+xwa col_a col_a1 col_a2 col_a3 col_a4 col_a5 column_wire
+xwb col_b col_b1 col_b2 col_b3 col_b4 col_b5 column_wire
+xwd dum dum1 dum2 dum3 dum4 dum5 column_wire
+
+* SC phase lines, driven at node 0
+xwphi1 phi1_0 phi1_1 phi1_2 phi1_3 phi1_4 phi1_5 column_wire
+xwphi1b phi1b_0 phi1b_1 phi1b_2 phi1b_3 phi1b_4 phi1b_5 column_wire
+xwphi2 phi2_0 phi2_1 phi2_2 phi2_3 phi2_4 phi2_5 column_wire
+xwphi2b phi2b_0 phi2b_1 phi2b_2 phi2b_3 phi2b_4 phi2b_5 column_wire
+
+.subckt column_wire n0 n1 n2 n3 n4 n5
+xr1 n0 n1 Rparasitic r=600
+xr2 n1 n2 Rparasitic r=600
+xr3 n2 n3 Rparasitic r=600
+xr4 n3 n4 Rparasitic r=600
+xr5 n4 n5 Rparasitic r=600
+xc1 n1 0 cparasitic c=200f
+xc2 n2 0 cparasitic c=200f
+xc3 n3 0 cparasitic c=200f
+xc4 n4 0 cparasitic c=200f
+xc5 n5 0 cparasitic c=200f
+.ends column_wire

@@ -1,0 +1,53 @@
+* ctrl in co-simulation, with its input bridges and standard-cell output drivers on vddd
+
+* port bridges
+aports [clk rst_n lp cal q] [dclk drst_n dlp dcal dq] port_bridge
+.model port_bridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=20p fall_delay=20p
+
+* sequencer, PIXELS = 3
+actrl [dclk drst_n dlp dcal dq]
++ [dsel2 dsel1 dsel0 dpre2 dpre1 dpre0 dlpb dphi1 dphi1b dphi2 dphi2b
++  dt0 dt0b dt1 dt1b dr0 dr0b dr1 dr1b dstrobe dd4 dd3 dd2 dd1 dd0 ddh dready] ctrl_model
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_sim.vvp"]
+
+* register outputs; the flip-flop edge stands for the clock-to-output transition
+alogic [dsel2 dsel1 dsel0 dpre2 dpre1 dpre0 dlpb dphi1 dphi1b dphi2 dphi2b
++  dt0 dt0b dt1 dt1b dr0 dr0b dr1 dr1b dstrobe dd4 dd3 dd2 dd1 dd0 ddh dready]
++ [qsel2 qsel1 qsel0 qpre2 qpre1 qpre0 qlpb qphi1 qphi1b qphi2 qphi2b
++  qt0 qt0b qt1 qt1b qr0 qr0b qr1 qr1b qstrobe qd4 qd3 qd2 qd1 qd0 qdh qready] logic_bridge
+.model logic_bridge dac_bridge out_low=0 out_high={vddd} t_rise=80p t_fall=80p
+
+* row drivers
+xdsel2 sel2 qsel2 vddd 0 sg13g2_buf_2
+xdsel1 sel1 qsel1 vddd 0 sg13g2_buf_2
+xdsel0 sel0 qsel0 vddd 0 sg13g2_buf_2
+xdpre2 pre2 qpre2 vddd 0 sg13g2_buf_2
+xdpre1 pre1 qpre1 vddd 0 sg13g2_buf_2
+xdpre0 pre0 qpre0 vddd 0 sg13g2_buf_2
+
+* column-wide lines, each loads every site of the half column
+xdlpb lpb qlpb vddd 0 sg13g2_buf_16
+* The SC phase lines are inverted from the opposite register, so with every bridge low at the
+* operating point the NMOS half of each SC switch is on and the gates sit at vref.
+xdphi1 phi1_0 qphi1b vddd 0 sg13g2_inv_16
+xdphi1b phi1b_0 qphi1 vddd 0 sg13g2_inv_16
+xdphi2 phi2_0 qphi2b vddd 0 sg13g2_inv_16
+xdphi2b phi2b_0 qphi2 vddd 0 sg13g2_inv_16
+
+* sampler, comparator and DAC lines
+xdt0 t0 qt0 vddd 0 sg13g2_buf_2
+xdt0b t0b qt0b vddd 0 sg13g2_buf_2
+xdt1 t1 qt1 vddd 0 sg13g2_buf_2
+xdt1b t1b qt1b vddd 0 sg13g2_buf_2
+xdr0 r0 qr0 vddd 0 sg13g2_buf_2
+xdr0b r0b qr0b vddd 0 sg13g2_buf_2
+xdr1 r1 qr1 vddd 0 sg13g2_buf_2
+xdr1b r1b qr1b vddd 0 sg13g2_buf_2
+xdstrobe strobe qstrobe vddd 0 sg13g2_buf_2
+xdd4 d4 qd4 vddd 0 sg13g2_buf_2
+xdd3 d3 qd3 vddd 0 sg13g2_buf_2
+xdd2 d2 qd2 vddd 0 sg13g2_buf_2
+xdd1 d1 qd1 vddd 0 sg13g2_buf_2
+xdd0 d0 qd0 vddd 0 sg13g2_buf_2
+xddh dh qdh vddd 0 sg13g2_buf_2
+xdready ready qready vddd 0 sg13g2_buf_2

@@ -1,0 +1,83 @@
+# Helpers shared by the command benches: reading ngspice output and picking figures
+
+namespace eval measure {}
+
+# Every "name = number" line of an ngspice log, as a dict. A line that names a figure but carries
+# no number is an error, because a figure must never be silently dropped.
+proc measure::values {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$} $line -> name value rest]} {
+            continue
+        }
+        # Tcl reads nan and inf as doubles; a figure must be a finite number
+        if {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# The named figures from a dict, in order; a missing one is an error naming the run.
+proc measure::require {found names where} {
+    set result {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $found $key]} {
+            error "$where: no figure $name"
+        }
+        lappend result [dict get $found $key]
+    }
+    return $result
+}
+
+# The value of largest magnitude, with its sign.
+proc measure::worst {numbers} {
+    if {[llength $numbers] == 0} {
+        error "no values to judge"
+    }
+    set worst [lindex $numbers 0]
+    foreach number $numbers {
+        if {abs($number) > abs($worst)} {
+            set worst $number
+        }
+    }
+    return $worst
+}
+
+# Gate offset that moves the first-stage output difference from baseline to target, at a
+# measured slope (output volts per gate volt).
+proc measure::gate_offset {target baseline slope} {
+    if {$slope == 0} {
+        error "zero slope: the path does not respond to its gate"
+    }
+    return [expr {($target - $baseline) / double($slope)}]
+}
+
+# Equivalent resistance of a switched-capacitor resistor from the cutoff it gives with the electrode.
+proc measure::sc_resistance {cutoff_hz electrode_f} {
+    if {$cutoff_hz <= 0 || $electrode_f <= 0} {
+        error "cutoff and electrode capacitance must be positive"
+    }
+    return [expr {1.0 / (2.0 * acos(-1) * $cutoff_hz * $electrode_f)}]
+}
+
+# Run one ngspice deck in batch mode; an error line or a non-zero exit is a failure.
+proc measure::ngspice {deck log} {
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status && ![string match "*child process exited abnormally*" $message] && $message ne ""} {
+        error "ngspice on $deck: $message"
+    }
+    if {$status} {
+        error "ngspice on $deck exited with an error, see $log"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error\b|^.*fatal|timestep too small|no such vector|could not find} $line]} {
+            error "ngspice on $deck: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}

@@ -1,0 +1,84 @@
+* Loop gain of the sampling buffer and of the CBIA balancing loop
+
+* supplies and bench bias sinks
+vlp_amp_vdda lp_amp_vdda 0 {vdd}
+ilp_amp_ibbuf lp_amp_ibbuf 0 2.5u
+ilp_amp_ibcb lp_amp_ibcb 0 5u
+
+* buffer with its follower loop opened at inn
+* The 1 GH choke closes the loop at DC only, and the 1 F capacitor injects the test signal.
+vlp_amp_in lp_amp_in 0 {0.55*vdd}
+xlamp_buf lp_amp_in lp_amp_inn lp_amp_out lp_amp_ibbuf lp_amp_vdda 0 buffer
+llp_amp_brk lp_amp_out lp_amp_inn 1g
+clp_amp_inj lp_amp_inn lp_amp_src 1
+vlp_amp_src lp_amp_src 0 dc 0 ac 1
+xlamp_hold lp_amp_out 0 cap_cmim w=31.5u l=31.5u
+
+* CBIA balancing loop
+* No node of this loop can take a series source, so it is measured from outside with two
+* copies. In the second copy the follower nodes ta and tb are held at AC ground, which removes
+* the return path, and a unit current into its shunt gates daa and dab gives a voltage
+* 1/Yp. That voltage is forced onto the gates of the first copy through 1 F, where the current
+* drawn is 1 + T with the loop gain T. The two gate admittances differ only in how the follower
+* drain is loaded, which is far below the gate capacitance at the crossover.
+vlp_amp_sa lp_amp_sa 0 0.25
+vlp_amp_sb lp_amp_sb 0 0.25
+xlamp_rsa lp_amp_sa lp_amp_ina 0 rhigh w=1u l=20.2u b=0
+xlamp_rsb lp_amp_sb lp_amp_inb 0 rhigh w=1u l=20.2u b=0
+xlamp_csa lp_amp_ina 0 cap_cmim w=18u l=18u
+xlamp_csb lp_amp_inb 0 cap_cmim w=18u l=18u
+xlamp_cb lp_amp_ina lp_amp_inb lp_amp_cbp lp_amp_cbn lp_amp_vdda lp_amp_ibcb lp_amp_vdda 0 cbia
+xlamp_cbo lp_amp_ina lp_amp_inb lp_amp_obp lp_amp_obn lp_amp_vdda lp_amp_ibcbo lp_amp_vdda 0 cbia
+ilp_amp_ibcbo lp_amp_ibcbo 0 5u
+clp_amp_gta xlamp_cbo.ta 0 1
+clp_amp_gtb xlamp_cbo.tb 0 1
+
+* sampling buffers as the load of both copies
+xlamp_bp lp_amp_cbp lp_amp_bp lp_amp_bp lp_amp_ibbp lp_amp_vdda 0 buffer
+xlamp_bn lp_amp_cbn lp_amp_bn lp_amp_bn lp_amp_ibbn lp_amp_vdda 0 buffer
+xlamp_bop lp_amp_obp lp_amp_bop lp_amp_bop lp_amp_ibbop lp_amp_vdda 0 buffer
+xlamp_bon lp_amp_obn lp_amp_bon lp_amp_bon lp_amp_ibbon lp_amp_vdda 0 buffer
+ilp_amp_ibbp lp_amp_ibbp 0 2.5u
+ilp_amp_ibbn lp_amp_ibbn 0 2.5u
+ilp_amp_ibbop lp_amp_ibbop 0 2.5u
+ilp_amp_ibbon lp_amp_ibbon 0 2.5u
+xlamp_hp lp_amp_bp 0 cap_cmim w=31.5u l=31.5u
+xlamp_hn lp_amp_bn 0 cap_cmim w=31.5u l=31.5u
+xlamp_hop lp_amp_bop 0 cap_cmim w=31.5u l=31.5u
+xlamp_hon lp_amp_bon 0 cap_cmim w=31.5u l=31.5u
+
+* unit differential current into the open copy
+ilp_amp_oa 0 xlamp_cbo.daa dc 0 ac 1
+ilp_amp_ob 0 xlamp_cbo.dab dc 0 ac 1 180
+
+* its gate voltages forced onto the closed copy, the currents read by 0 V sources
+elp_amp_fa lp_amp_fa 0 xlamp_cbo.daa 0 1
+elp_amp_fb lp_amp_fb 0 xlamp_cbo.dab 0 1
+vlp_amp_ia lp_amp_fa lp_amp_ga 0
+vlp_amp_ib lp_amp_fb lp_amp_gb 0
+clp_amp_ga lp_amp_ga xlamp_cb.daa 1
+clp_amp_gb lp_amp_gb xlamp_cb.dab 1
+
+* T = i1 - 1, as a voltage
+hlp_amp_i1 lp_amp_i1 0 vlp_amp_ia 1
+vlp_amp_one lp_amp_one 0 dc 0 ac 1
+elp_amp_t lp_amp_t 0 lp_amp_i1 lp_amp_one 1
+
+* ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.
+.save v(lp_amp_out) v(lp_amp_inn) v(lp_amp_t)
+
+* v(lp_amp_inn) is the 1 V source, so the buffer loop gain is -v(lp_amp_out), whose phase in
+* degrees at the crossover is the margin (vp() is in radians)
+.meas ac gbw_buf_hz when vdb(lp_amp_out)=0
+.meas ac lp_amp_buf_rad find vp(lp_amp_out) when vdb(lp_amp_out)=0
+.meas ac gbw_buf_mhz param='gbw_buf_hz/1e6'
+.meas ac pm_buf_deg param='lp_amp_buf_rad*180/3.14159265'
+
+* CBIA margin from the loop phase at the crossover, which vp() gives in radians
+.meas ac lp_amp_cb_t0 find vdb(lp_amp_t) at=10k
+.meas ac lp_amp_cb_p0 find vp(lp_amp_t) at=10k
+.meas ac lp_amp_cb_hz when vdb(lp_amp_t)=0
+.meas ac lp_amp_cb_rad find vp(lp_amp_t) when vdb(lp_amp_t)=0
+.meas ac lp_amp_cb_raw param='lp_amp_cb_rad*180/3.14159265'
+.meas ac ugf_cbia_mhz param='lp_amp_cb_hz/1e6'
+.meas ac pm_cbia_deg param='180+lp_amp_cb_raw'

@@ -1,0 +1,92 @@
+* loop gains of the first stage: regulated column (path A) and common-mode loop
+*
+* No loop can be opened inside the block, so each loop gain comes from Blackman's relation
+* Y_closed = Y_open (1 + T) at a node of the loop. A closed copy of the chain is driven by the
+* 1 V test source through 1 F and its current is sensed; that current is injected into the same
+* node of an open copy, so the open node reads Y_closed / Y_open = 1 + T. The open copy holds the
+* controlled gate of each loop at AC ground: the cascode gate nga for the column loop, the bleed
+* gate vbl for the common-mode loop. Holding nga stands in for zeroing the local amplifier's gm;
+* against a three-copy return-ratio measurement at the gate of xmca it agreed to 0.1 degree at
+* typical.
+* The analysis must be .ac alone: with a .op in the same batch deck, ngspice evaluates .meas ac
+* on the operating-point plot and prints nothing.
+
+vlfs_vdda lp_fs_vdda 0 {vdd}
+vlfs_vddd lp_fs_vddd 0 {vddd}
+vlfs_src lp_fs_src 0 dc 0 ac 1
+
+* gate reference: a diode replica of one site device on four times ib_pix
+* It stands in for pixref, whose 1 MOhm gate filter kept three chains from an operating point
+* at slow_cold. vref only sets the site current here.
+.subckt lp_fs_vref vref ib vdda
+xpd ib ib vdda vdda sg13_lv_pmos w=4u l=4u ng=1
+xpm vref ib vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=4
+xnr vref vref 0 0 sg13_lv_nmos w=1.06u l=3u ng=1 m=4
+xcr vref 0 cap_cmim w=30u l=30u
+.ends lp_fs_vref
+
+* one channel front end: bias, gate reference, selected and pre-selected site, wires, first stage
+* Code 16 with dh low and full rate; the SC switches hold both gates at vref (fast settle).
+.subckt lp_fs_chain col_a col_b dum out_a out_b vdda vddd
+xbias ib_pix ib_cbia ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_fs ib_dac ib_cm vddd vdda 0 bias
+xref vref ib_pix vdda lp_fs_vref
+xlcb ib_cbia ib_cbia vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xlb0 ib_buf0 ib_buf0 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xlb1 ib_buf1 ib_buf1 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xlb2 ib_buf2 ib_buf2 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xlb3 ib_buf3 ib_buf3 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xsite ea eb col_a col_b dum vddd 0 vddd vddd 0 vddd 0 vref vdda 0 site
+xpre pa pb dum dum dum 0 vddd vddd vddd 0 vddd 0 vref vdda 0 site
+xwa col_a 0 cparasitic c=1.2p
+xwb col_b 0 cparasitic c=1.2p
+xwd dum 0 cparasitic c=1.2p
+xfs col_a col_b dum out_a out_b 0 0 0 0 vddd 0 vddd ib_fs ib_dac ib_cm vdda 0 first_stage
+.ends lp_fs_chain
+
+* closed copies, each driven by the 1 V test source through 1 F and its current sensed
+xlfs_ca lp_fs_ca_cola lp_fs_ca_colb lp_fs_ca_dum lp_fs_ca_outa lp_fs_ca_outb lp_fs_vdda lp_fs_vddd lp_fs_chain
+vlfs_ca_sense lp_fs_src lp_fs_ca_drive 0
+clfs_ca_col lp_fs_ca_drive lp_fs_ca_cola 1
+
+xlfs_cd lp_fs_cd_cola lp_fs_cd_colb lp_fs_cd_dum lp_fs_cd_outa lp_fs_cd_outb lp_fs_vdda lp_fs_vddd lp_fs_chain
+vlfs_cd_sense lp_fs_src lp_fs_cd_drive 0
+clfs_cd_outa lp_fs_cd_drive lp_fs_cd_outa 1
+clfs_cd_outb lp_fs_cd_drive lp_fs_cd_outb 1
+
+* open copy: the gate of the path A cascode and the bleed gates are held at AC ground
+xlfs_co lp_fs_co_cola lp_fs_co_colb lp_fs_co_dum lp_fs_co_outa lp_fs_co_outb lp_fs_vdda lp_fs_vddd lp_fs_chain
+clfs_co_ng xlfs_co.xfs.nga 0 1
+clfs_co_vbl xlfs_co.xfs.vbl 0 1
+flfs_co_col 0 lp_fs_co_cola vlfs_ca_sense 1
+flfs_co_outa 0 lp_fs_co_outa vlfs_cd_sense 0.5
+flfs_co_outb 0 lp_fs_co_outb vlfs_cd_sense 0.5
+
+* Each open node now sits at Y_closed/Y_open = 1 + T. Path A's column current does not reach
+* out_b while the bleed gates are held, so out_b carries the common mode alone.
+elfs_tcol lp_fs_tcol 0 lp_fs_co_cola lp_fs_src 1
+elfs_tcm lp_fs_tcm 0 lp_fs_co_outb lp_fs_src 1
+
+* Three chains solve together; they start from the working state, since at slow_cold gmin and
+* source stepping fail with more copies and ngspice's transient fallback cannot charge 1 F.
+.nodeset v(xlfs_ca.xbias.vgm)=0.42 v(xlfs_ca.xbias.ngm)=0.55 v(xlfs_ca.xbias.vpt)=0.15 v(xlfs_ca.xbias.npt)=0.65 v(xlfs_ca.xbias.npx)=0.5 v(xlfs_ca.xbias.vcas)=0.4
+.nodeset v(xlfs_ca.xfs.nga)=0.68 v(xlfs_ca.xfs.ngb)=0.68 v(xlfs_ca.xfs.ngd)=0.7 v(xlfs_ca.xfs.mina)=0.6 v(xlfs_ca.xfs.minb)=0.6 v(xlfs_ca.xfs.vbl)=0.35 v(xlfs_ca.vref)=0.42
+.nodeset v(lp_fs_ca_cola)=0.4 v(lp_fs_ca_colb)=0.4 v(lp_fs_ca_dum)=0.4 v(lp_fs_ca_outa)=0.23 v(lp_fs_ca_outb)=0.23
+.nodeset v(xlfs_cd.xbias.vgm)=0.42 v(xlfs_cd.xbias.ngm)=0.55 v(xlfs_cd.xbias.vpt)=0.15 v(xlfs_cd.xbias.npt)=0.65 v(xlfs_cd.xbias.npx)=0.5 v(xlfs_cd.xbias.vcas)=0.4
+.nodeset v(xlfs_cd.xfs.nga)=0.68 v(xlfs_cd.xfs.ngb)=0.68 v(xlfs_cd.xfs.ngd)=0.7 v(xlfs_cd.xfs.mina)=0.6 v(xlfs_cd.xfs.minb)=0.6 v(xlfs_cd.xfs.vbl)=0.35 v(xlfs_cd.vref)=0.42
+.nodeset v(lp_fs_cd_cola)=0.4 v(lp_fs_cd_colb)=0.4 v(lp_fs_cd_dum)=0.4 v(lp_fs_cd_outa)=0.23 v(lp_fs_cd_outb)=0.23
+.nodeset v(xlfs_co.xbias.vgm)=0.42 v(xlfs_co.xbias.ngm)=0.55 v(xlfs_co.xbias.vpt)=0.15 v(xlfs_co.xbias.npt)=0.65 v(xlfs_co.xbias.npx)=0.5 v(xlfs_co.xbias.vcas)=0.4
+.nodeset v(xlfs_co.xfs.nga)=0.68 v(xlfs_co.xfs.ngb)=0.68 v(xlfs_co.xfs.ngd)=0.7 v(xlfs_co.xfs.mina)=0.6 v(xlfs_co.xfs.minb)=0.6 v(xlfs_co.xfs.vbl)=0.35 v(xlfs_co.vref)=0.42
+.nodeset v(lp_fs_co_cola)=0.4 v(lp_fs_co_colb)=0.4 v(lp_fs_co_dum)=0.4 v(lp_fs_co_outa)=0.23 v(lp_fs_co_outb)=0.23
+
+
+* ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.
+.save v(lp_fs_tcol) v(lp_fs_tcm)
+
+* both loop gains are positive at low frequency, so the margin is 180 degrees plus the phase
+* at the crossover; ngspice gives vp() in radians
+.meas ac lp_fs_col_ugf_hz when vdb(lp_fs_tcol)=0
+.meas ac lp_fs_col_rad find vp(lp_fs_tcol) when vdb(lp_fs_tcol)=0
+.meas ac pm_col_deg param='180+lp_fs_col_rad*180/3.14159265'
+.meas ac lp_fs_cm_ugf_hz when vdb(lp_fs_tcm)=0
+.meas ac lp_fs_cm_rad find vp(lp_fs_tcm) when vdb(lp_fs_tcm)=0
+.meas ac pm_cm_deg param='180+lp_fs_cm_rad*180/3.14159265'

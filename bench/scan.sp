@@ -1,0 +1,48 @@
+* scan: whole channel at full rate, calibration, then frames with a 2 mV step on site 0 electrode A
+
+.include ../spice/channel.spice
+.include include/interface.inc
+.include include/column.inc
+.include include/logic.inc
+.include include/adc.inc
+
+* Slot k starts at 100 ns + k x 500 ns. The fast settle ends at 2.9 us, calibration takes slots 6 to 20,
+* so the first trimmed frame (sites 0, 1, 2) is slots 21 to 23 and ready rises at slot 22.
+.param slot=500n
+.param t_run=10.6u
+.param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+slot+100n}
+.param step0=2m step1=-1m step2=1m
+* clock stopped 262.5 ns into site 0's slot of the third frame, in a low phase of clk
+.param t_stop={t_run+6*slot+262.5n}
+
+.csparam vdd={vdd}
+.csparam half_vddd={0.5*vddd}
+.csparam slot={slot}
+.csparam t_run={t_run}
+.csparam t_stop={t_stop}
+.csparam step0={step0}
+.csparam final_wait=2.5u
+.csparam ready_rise=1
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vclk_run clk_run 0 dc 0 pulse(0 {vddd} 0 100p 100p 12.4n 25n)
+vclk_stop clk clk_run dc 0 pwl(0 0 {t_stop} 0 {t_stop+100p} {-vddd})
+vrst rst_n 0 dc 0 pwl(0 0 110n 0 110.1n {vddd})
+vlp lp 0 dc 0
+vcal cal 0 dc 0
+
+xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
++ d0 d1 d2 d3 d4 dh vdda 0 channel
+
+.tran 1n {t_stop+2.5u}
+.save v(outp) v(outn) v(ready) v(sel0) v(pre0) v(t0) v(ea0) v(eb0) i(vdda)
++ v(xch.out_a) v(xch.out_b) v(xch.xsample_p.c0) v(xch.xsample_p.c1) v(xch.xsample_n.c0) v(xch.xsample_n.c1)
++ v(vref) v(d0) v(d1) v(d2) v(d3) v(d4)
+
+.control
+run
+.include measure/scan.ctl
+.endc
+
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who saw only the specification and the plan. Each
+finding below is a failing case they worked through by hand, with its severity, the fix that the plan
+now carries, and the bench figure or run that covers it in this project. A second reading of the plan
+added the cases S1 to S4. A figure named here is printed by the bench at every corner of the sign-off
+run; where a bench does not yet cover the case in full, the row says so and the gap stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Switching lp moved vref by about 0.1 V. Every 106 pF electrode then recharged through its seal
+       for milliseconds, and the slot-to-slot difference drifted by 16 mV to 220 mV.
+     - high
+     - vref is the same in both modes. MA and MB are four equal fingers and lp keeps finger 0 alone,
+       at the same current density, so gm falls fourfold and the 120 kOhm load keeps the gain.
+     - ``scan_lp`` switches lp in mid-run, prints ``vref_before_mv`` and ``vref_after_mv``, and is
+       held to settle_lp.
+   * - R2
+     - A deselected device sat in triode and released about 8 fC at select into a floating electrode
+       pair, kicking both gates by tens of millivolts.
+     - high
+     - The next site is pre-selected one slot ahead onto the dummy line, which the first stage
+       clamps at the column potential.
+     - ``scan`` prints ``kick_pre_mv`` and ``kick_sel_mv`` (common-mode gate step of site 0 at pre
+       and at sel) and is held to settle_full at every corner. The kick is printed at the default
+       1 MOhm seal only.
+   * - R3
+     - The ADC's 50 fF shared charge with the 1.5 pF hold capacitor at each swap, leaving 3 % of the
+       pixel-to-pixel difference in the sample.
+     - high
+     - Two more unity Miller followers drive outp and outn from the held capacitors. The read
+       switches open with the tracking switch, so the two held capacitors are never joined at the
+       swap.
+     - ``scan`` measures gain at the pins with the ADC model and prints ``xtalk_pct``, the share of
+       site 0's step that appears in site 1's next sample.
+   * - R4
+     - lp quartered the CBIA currents but kept R1 and R2, so the low-power sample clipped.
+     - high
+     - R1 and R2 become four times larger in lp.
+     - ``scan_lp`` prints ``gain_vv`` in low-power mode and is held to settle_lp.
+   * - R5
+     - A DAC step from the constant-gm core goes as 1/(uR): 16 mV at slow_cold, short of the
+       +-300 mV range, and 30 mV at fast_hot.
+     - high
+     - The DAC unit is a PTAT current on an rhigh matched to the load, so the step is 19.5 mV at
+       0 C and 24.5 mV at 70 C.
+     - ``trim`` at every corner with +-300 mV cases.
+   * - R6
+     - gm-tracking currents move x0.5 to x2.7 over corners; the bleed left saturation at fast_hot and
+       lifted the outputs past the CBIA's range.
+     - high
+     - Regulated column node at about 0.4 V, common-mode loop on the bleeds, every source sized at
+       fast_hot for headroom and slow_hot for noise.
+     - ``scan`` at every corner, with ``out_a_mv`` and ``out_b_mv`` printed; scan_gain and
+       settle_full.
+   * - R7
+     - The noise budget left out the mirror devices and took gm at typical; the total reached 42 uV to
+       46 uV against 45 uV.
+     - medium
+     - gm near 88 uS at typical, degenerated mirror and bleed, every column device in the budget at
+       slow_hot.
+     - ``noise`` at every corner, with each device's integrated share in its log.
+   * - R8
+     - The steering DAC cannot move the common mode, so a trimmed one-sided 300 mV offset left both
+       outputs 150 mV off their level.
+     - medium
+     - The common-mode loop holds (out_a + out_b)/2 within each slot.
+     - ``trim`` includes one-sided cases and prints ``cm_after_mv`` for each.
+   * - R9
+     - A fixed reference shift could neither reach +-300 mV nor judge the design fairly.
+     - medium
+     - ``trim`` finds per corner the gate offsets that give -300, -150, +150 and +300 mV, split and
+       one-sided, and fails if it can't land within 5 mV.
+     - ``trim`` itself, printing ``pretrim_mv`` for each case.
+   * - R10
+     - Right after fast settle gate A was not at its working point, so an immediate calibration
+       trimmed a moving offset.
+     - high
+     - ctrl waits 16 ms with ready low before calibrating. The wait is a parameter, short in ngspice,
+       where decks start from the equilibrium.
+     - ``trim`` prints ``gate_drift_mv``. The logic bench that checks the product wait and the order
+       of fast settle, wait and calibration is not built yet and is listed as pending.
+   * - R11
+     - With 25 ns phases and gaps every clock edge was an SC edge.
+     - low
+     - SC phases come from falling-edge registers, select, sample and strobe from rising-edge ones.
+     - ctrl is written that way. The logic bench that checks the edges is not built yet and is
+       listed as pending.
+   * - R12
+     - The gain chain had no loss budget, so the low corner read 84 V/V.
+     - medium
+     - gm near 88 uS at typical, centred near 105 V/V.
+     - ``scan`` gain at every corner (scan_gain).
+   * - S1
+     - Trim removes the offset but not the gm error of a gate that sits 28 mV off vref, which costs
+       about 2 dB of rejection.
+     - medium
+     - The gate injection offset is counted in the path-match budget.
+     - ``reject`` runs with the site trimmed; starting it from the injection equilibrium is not done
+       yet and is listed as pending.
+   * - S2
+     - A cal edge or an lp change during the settle wait could start calibration on unsettled gates.
+     - medium
+     - ctrl never shortens the settle wait: a cal edge or an lp change during it only takes effect
+       when it ends, in the mode then selected.
+     - ctrl is written that way. Its test belongs to the logic bench, which is pending.
+   * - S3
+     - With the track capacitor's own value at 475 ns as the reference, a slow channel read as
+       settled.
+     - medium
+     - settle_ns is taken on the tracking capacitor from the select edge, against the value reached
+       with the clock stopped and the same site, input and code held selected.
+     - ``scan`` and ``scan_lp``.
+   * - S4
+     - With two sites no site is ever idle and each sampling capacitor always serves the same site.
+     - medium
+     - Three sites in ngspice, with different inputs, so each has an idle slot and each capacitor
+       changes site.
+     - ``scan`` (PIXELS = 3, steps of 2, -1 and +1 mV) with the gate kick measured at pre and at sel.

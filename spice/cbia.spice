@@ -1,0 +1,151 @@
+* Current-balancing instrumentation amplifier, gain 10
+*
+* Each input drives a PMOS source follower whose current is held constant by a flipped-follower
+* loop, so its source copies the input and R1 sees the input difference. The shunt device that
+* closes the loop carries the R1 current, and a cascoded copy of it drives the R2 loads. Low-power
+* mode switches both resistors to four times their value. Those switches sit where they carry a
+* constant current or none, so their resistance stays out of the gain.
+*
+* The kit's lv NMOS has an intrinsic gain of only 20 to 50 at any length, so every NMOS whose
+* output resistance would enter the gain is cascoded or regulated.
+
+.subckt cbia ina inb outp outn lpb ib vdda vss
+
+* mode control
+xmlpp lp lpb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmlpn lp lpb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* bias from the ib sink
+* 5 uA, and every PMOS mirror here runs at 1.25 uA per square
+xmbp ib ib vdda vdda sg13_lv_pmos w=4u l=1u ng=1
+* 1.25 uA NMOS diode
+xmbq nb1 ib vdda vdda sg13_lv_pmos w=1u l=1u ng=1
+xmbb nb1 nb1 vss vss sg13_lv_nmos w=8u l=4u ng=1
+* NMOS cascode gate from a diode 16 times denser than the cascodes, about 0.1 V above
+* the cascode Vgs in weak inversion whatever the current
+xmbr nk ib vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1
+xmbk nk nk vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1
+* The PMOS cascode gate takes its headroom from a resistor drop, which would fall fourfold in
+* low power. A switch adds three times the resistor there, so the drop holds in both modes.
+* PMOS cascode gate, 0.2 V plus a cascode Vsg below vdda
+xrbpl vdda pkl vss rhigh w=0.5u l=282u b=0
+xsbp pkl lp vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xrbp pkl pks vss rhigh w=0.5u l=94u b=0
+xmbpk pk pk pks vdda sg13_lv_pmos w=0.7u l=0.5u ng=1
+xmbpn pk nb1 vss vss sg13_lv_nmos w=4u l=4u ng=1
+
+* input followers, bulk on source
+* Kept small because its gate and well capacitance at the follower node, over 1/gm, is the
+* second pole of the balancing loop. Vsg is near 0.42 V at slow_cold.
+xm1a daa ina sa sa sg13_lv_pmos w=8u l=1.5u ng=2
+xm1b dab inb sb sb sg13_lv_pmos w=8u l=1.5u ng=2
+* The follower gets its own 2 uA and the shunt 3 uA, so the switch between follower and
+* resistor carries only the difference of two mirrors. The follower current is high because
+* its 1/gm, against R1, sets how much of the shunt current returns to close the loop.
+* Both are long: any current they lose as the input moves is lost from the R1 current.
+xmsa sa ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=1
+xmsb sb ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=1
+xmta fa ib vdda vdda sg13_lv_pmos w=9.6u l=4u ng=2
+xmtb fb ib vdda vdda sg13_lv_pmos w=9.6u l=4u ng=2
+* 2 uA follower sinks, cascoded with about 0.1 V across the lower device
+xmca kca nb1 vss vss sg13_lv_nmos w=12.8u l=4u ng=2
+xmkca daa nk kca vss sg13_lv_nmos w=16u l=1u ng=2
+xmcb kcb nb1 vss vss sg13_lv_nmos w=12.8u l=4u ng=2
+xmkcb dab nk kcb vss sg13_lv_nmos w=16u l=1u ng=2
+
+* balancing shunts and their output copies
+* 3 uA each, undegenerated so that high gm keeps the follower drains still
+xmfa fca daa vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmoa oca daa vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmfb fcb dab vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmob ocb dab vss vss sg13_lv_nmos w=4u l=1u ng=1
+
+* regulated cascodes
+* One amplifier a side holds the copy's drain at its own Vgs, about 0.2 V, and drives
+* both cascode gates, so shunt and copy see the same drain voltage.
+xmcra rga oca vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmcrb rgb ocb vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+* 0.6 uA loads
+xmrla rga ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
+xmrlb rgb ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
+xmfca fa rga fca vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmoca oda rga oca vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmfcb fb rgb fcb vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmocb odb rgb ocb vss sg13_lv_nmos w=4u l=0.5u ng=1
+
+* R1, 2 x 10 kOhm, plus 2 x 30 kOhm for low power
+xr1 ta tb vss rhigh w=1u l=13.4u b=0
+xr1la tal ta vss rhigh w=1u l=20.2u b=0
+xr1lb tbl tb vss rhigh w=1u l=20.2u b=0
+
+* R1 terminal switches
+* The follower-side ones are wide because they carry the small difference of two mirrors,
+* and their resistance, which moves with the input level near mid-supply, would add to the gain.
+xs1an ta lpb sa vss sg13_lv_nmos w=4u l=0.13u ng=1
+xs1ap ta lp sa vdda sg13_lv_pmos w=8u l=0.13u ng=1
+xs1aln tal lp sa vss sg13_lv_nmos w=4u l=0.13u ng=1
+xs1alp tal lpb sa vdda sg13_lv_pmos w=8u l=0.13u ng=1
+xs2an ta lpb fa vss sg13_lv_nmos w=2u l=0.13u ng=1
+xs2ap ta lp fa vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xs2aln tal lp fa vss sg13_lv_nmos w=2u l=0.13u ng=1
+xs2alp tal lpb fa vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xs1bn tb lpb sb vss sg13_lv_nmos w=4u l=0.13u ng=1
+xs1bp tb lp sb vdda sg13_lv_pmos w=8u l=0.13u ng=1
+xs1bln tbl lp sb vss sg13_lv_nmos w=4u l=0.13u ng=1
+xs1blp tbl lpb sb vdda sg13_lv_pmos w=8u l=0.13u ng=1
+xs2bn tb lpb fb vss sg13_lv_nmos w=2u l=0.13u ng=1
+xs2bp tb lp fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xs2bln tbl lp fb vss sg13_lv_nmos w=2u l=0.13u ng=1
+xs2blp tbl lpb fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
+
+* R2, 2 x 103 kOhm about the common-mode tap, plus 2 x 310 kOhm for low power
+* R2/R1 is 10.33 because the follower and the output resistance lose 1% to 3% over corners.
+* Narrow, to keep the output pole well above the balancing loop's crossover.
+xr2a oa vc vss rhigh w=0.5u l=31.8u b=0
+xr2b ob vc vss rhigh w=0.5u l=31.8u b=0
+xr2la oal oa vss rhigh w=0.5u l=95.7u b=0
+xr2lb obl ob vss rhigh w=0.5u l=95.7u b=0
+
+* output current steering
+xsiap oda lp oa vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xsian oda lpb oa vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsialp oda lpb oal vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xsialn oda lp oal vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsibp odb lp ob vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xsibn odb lpb ob vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsiblp odb lpb obl vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xsibln odb lp obl vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* output sense switches, no DC current
+xsoap outp lp oa vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsoan outp lpb oa vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsoalp outp lpb oal vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsoaln outp lp oal vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsobp outn lp ob vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsobn outn lpb ob vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsoblp outn lpb obl vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsobln outn lp obl vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* output sources
+* fixed 2 uA
+xmpa pca ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=2
+xmpb pcb ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=2
+* common-mode controlled, about 1 uA, small so the pole at cmg sits near 100 MHz
+xmqa pca cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
+xmqb pcb cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
+* cascodes, 0.2 V across the sources
+xmka oda pk pca vdda sg13_lv_pmos w=4u l=0.5u ng=1
+xmkb odb pk pcb vdda sg13_lv_pmos w=4u l=0.5u ng=1
+
+* common-mode reference, 0.55 vdda
+xrdt vdda vcref vss rhigh w=0.5u l=280u b=0
+xrdb vcref vss vss rhigh w=0.5u l=342u b=0
+
+* common-mode amplifier
+* 1.25 uA tail
+xmct ct nb1 vss vss sg13_lv_nmos w=8u l=4u ng=1
+xmcs cxa vc ct vss sg13_lv_nmos w=2u l=1u ng=1
+xmcr cmg vcref ct vss sg13_lv_nmos w=2u l=1u ng=1
+xmcl cxa cxa vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1
+xmcd cmg cmg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1
+.ends cbia

@@ -1,0 +1,155 @@
+* Limscan first stage: regulated columns, 1:4 mirrors, bleeds with common-mode loop, trim DAC
+
+.subckt first_stage col_a col_b dum out_a out_b d0 d1 d2 d3 d4 dh lpb ib_fs ib_dac ib_cm vdda vss
+
+* path A column regulation
+* xma is a site finger at the bias core's density, so the column rests near the core's vgm. xrxa sets the
+* amplifier gain to about 5, which keeps the loop damped with 1.2 pF on the column.
+xma nga col_a vss vss sg13_lv_nmos w=1.06u l=3u ng=1
+xrxa vdda nga vss rhigh w=0.5u l=78u b=0
+* weak inversion at 2.1 uA for the largest gm on the column
+xmca mina nga col_a vss sg13_lv_nmos w=8u l=0.5u ng=1
+
+* path A mirror 1:4
+* 0.1 V across each degeneration resistor at any corner, since the common-mode loop fixes I x R
+xpia mina mina nsia vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdia vdda nsia vss rhigh w=1u l=32u b=0
+xpoa1 out_a mina nsoa1 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdoa1 vdda nsoa1 vss rhigh w=1u l=32u b=0
+xpoa2 out_a mina nsoa2 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdoa2 vdda nsoa2 vss rhigh w=1u l=32u b=0
+xpoa3 out_a mina nsoa3 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdoa3 vdda nsoa3 vss rhigh w=1u l=32u b=0
+xpoa4 out_a mina nsoa4 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdoa4 vdda nsoa4 vss rhigh w=1u l=32u b=0
+
+* path A bleed
+* 15 uA in saturation at fast_hot with 0.3 V on the resistor
+xpba col_a vbl nsba vdda sg13_lv_pmos w=6u l=2.8u ng=1
+xrba vdda nsba vss rhigh w=1u l=20u b=0
+
+* path A load
+* Four 120 kOhm segments in parallel, three of them opened by lpb.
+xrla0 out_a vss vss rhigh w=1u l=81u b=0
+xrla1 out_a nla1 vss rhigh w=1u l=81u b=0
+xrla2 out_a nla2 vss rhigh w=1u l=81u b=0
+xrla3 out_a nla3 vss rhigh w=1u l=81u b=0
+xsla1 nla1 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsla2 nla2 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsla3 nla3 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcla out_a vss cap_cmim w=18.2u l=18.2u
+
+* path B column regulation
+xmb ngb col_b vss vss sg13_lv_nmos w=1.06u l=3u ng=1
+xrxb vdda ngb vss rhigh w=0.5u l=78u b=0
+xmcb minb ngb col_b vss sg13_lv_nmos w=8u l=0.5u ng=1
+
+* path B mirror 1:4
+xpib minb minb nsib vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdib vdda nsib vss rhigh w=1u l=32u b=0
+xpob1 out_b minb nsob1 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdob1 vdda nsob1 vss rhigh w=1u l=32u b=0
+xpob2 out_b minb nsob2 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdob2 vdda nsob2 vss rhigh w=1u l=32u b=0
+xpob3 out_b minb nsob3 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdob3 vdda nsob3 vss rhigh w=1u l=32u b=0
+xpob4 out_b minb nsob4 vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdob4 vdda nsob4 vss rhigh w=1u l=32u b=0
+
+* path B bleed
+xpbb col_b vbl nsbb vdda sg13_lv_pmos w=6u l=2.8u ng=1
+xrbb vdda nsbb vss rhigh w=1u l=20u b=0
+
+* path B load
+xrlb0 out_b vss vss rhigh w=1u l=81u b=0
+xrlb1 out_b nlb1 vss rhigh w=1u l=81u b=0
+xrlb2 out_b nlb2 vss rhigh w=1u l=81u b=0
+xrlb3 out_b nlb3 vss rhigh w=1u l=81u b=0
+xslb1 nlb1 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xslb2 nlb2 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xslb3 nlb3 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xclb out_b vss cap_cmim w=18.2u l=18.2u
+
+* dummy line clamp
+* Same amplifier as the columns, so dum rests at the column level while it feeds the
+* pre-selected pair (20 uA, 40 uA at fast_hot).
+xmd ngd dum vss vss sg13_lv_nmos w=1.06u l=3u ng=1
+xrxd vdda ngd vss rhigh w=0.5u l=78u b=0
+xmcd vdda ngd dum vss sg13_lv_nmos w=16u l=0.5u ng=1
+
+* common-mode reference
+* PTAT current into two load segments in series, so the level tracks the loads
+xpcm ib_cm ib_cm vdda vdda sg13_lv_pmos w=2u l=4u ng=1
+xpcr vcmr ib_cm vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=2
+xrcr1 vcmr ncr vss rhigh w=1u l=81u b=0
+xrcr2 ncr vss vss rhigh w=1u l=81u b=0
+
+* common-mode amplifier
+xpfs ib_fs ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=4
+xpt1 nt1 ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xpt2 nt2 ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+xp1 vbl out_a nt1 vdda sg13_lv_pmos w=2u l=1u ng=1
+xp2 ncq vcmr nt1 vdda sg13_lv_pmos w=2u l=1u ng=1
+xp3 vbl out_b nt2 vdda sg13_lv_pmos w=2u l=1u ng=1
+xp4 ncq vcmr nt2 vdda sg13_lv_pmos w=2u l=1u ng=1
+xnq ncq ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
+xnp vbl ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
+* dominant pole of the common-mode loop, with a zero near 3 MHz against the output and mirror poles
+xccm nzc vbl cap_cmim w=32u l=32u
+xrzc vdda nzc vss rhigh w=1u l=24u b=0
+
+* trim DAC reference
+* Unit 93 nA from the PTAT sink; long devices keep the unit in strong inversion for noise.
+xpdr ib_dac ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=5
+
+* DAC cells
+* A set bit steers its cell into col_a, which lowers out_a.
+xpu0 nu0 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+xsa0 nu0 d0 col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsb0 nu0 d0b col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpu1 nu1 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=2
+xsa1 nu1 d1 col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsb1 nu1 d1b col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpu2 nu2 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=4
+xsa2 nu2 d2 col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsb2 nu2 d2b col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpu3 nu3 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=8
+xsa3 nu3 d3 col_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb3 nu3 d3b col_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpu4 nu4 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=16
+xsa4 nu4 d4 col_a vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb4 nu4 d4b col_b vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* half-step cell, two units in series
+* With dh low it sits in col_a; dh moves it to col_b and raises out_a - out_b by half a step.
+xpuh1 nuh1 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xpuh2 nuh ib_dac nuh1 vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xsah nuh dhb col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsbh nuh dh col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* offset cell
+* A fixed 1.5 units into col_b centres the transfer on code 16 with dh low.
+xpuf nuf ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xpuf1 nuf1 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xpuf2 nuf ib_dac nuf1 vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xsbf nuf vdda col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code complements
+xid0n d0b d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xid0p d0b d0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xid1n d1b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xid1p d1b d1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xid2n d2b d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xid2p d2b d2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xid3n d3b d3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xid3p d3b d3 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xid4n d4b d4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xid4p d4b d4 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xidhn dhb dh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xidhp dhb dh vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* starting point for the operating point
+.nodeset v(col_a)=0.4 v(col_b)=0.4 v(dum)=0.4 v(nga)=0.68 v(ngb)=0.68 v(ngd)=0.7 v(mina)=0.65 v(minb)=0.65
+.nodeset v(out_a)=0.24 v(out_b)=0.24 v(vbl)=0.35 v(vcmr)=0.24 v(nt1)=0.75 v(nt2)=0.75 v(ncq)=0.3
+
+.ends first_stage

@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# Short tests of the project's own measurement code: known answers, both orders where a worst is
+# picked, and missing or garbled input that must fail.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench lib measure.tcl]
+cd [file join $root tests cases]
+
+set passed 0
+set failed 0
+set misses {}
+
+# Cases listed in tests/misses.txt fail as known misses: they are run and printed, and do not
+# count against the run.
+set known {}
+if {[file exists [file join $root tests misses.txt]]} {
+    set handle [open [file join $root tests misses.txt]]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^(\S+)\s} "$line " -> name] && ![string match "#*" $name]} {
+            lappend known $name
+        }
+    }
+    close $handle
+}
+
+proc report {name ok detail} {
+    global passed failed misses known
+    if {$ok} {
+        incr passed
+        puts "pass $name"
+    } elseif {$name in $known} {
+        lappend misses $name
+        puts "miss $name: $detail (listed in tests/misses.txt)"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# deck figures, or an error for any ngspice error line
+proc deck {name} {
+    set log [file join [pwd] "$name.log"]
+    set status [catch {measure::ngspice "$name.sp" $log} text]
+    file delete $log
+    if {$status} {
+        error $text
+    }
+    return [measure::values $text]
+}
+
+proc expect_deck {name checks} {
+    if {[catch {deck $name} found]} {
+        report $name 0 $found
+        return
+    }
+    foreach {figure expected tolerance} $checks {
+        if {![dict exists $found $figure]} {
+            report "$name.$figure" 0 "not printed"
+        } else {
+            set value [dict get $found $figure]
+            report "$name.$figure" [near $value $expected $tolerance] "$value, expected $expected +- $tolerance"
+        }
+    }
+}
+
+proc expect_error {name script} {
+    set status [catch {uplevel 1 $script} message]
+    report $name [expr {$status == 1}] "no error: $message"
+}
+
+# settling: first-order steps of both signs with known 1% times
+expect_deck settle_known {settle_ns 460.5 3 step_mv 300 3}
+expect_deck settle_falling {settle_ns 230.3 3 step_mv -300 3}
+expect_error settle_no_track {deck settle_no_track}
+
+# tone amplitude by Fourier over whole periods, beside a 10 MHz clock tone and an offset
+expect_deck tone_known {tone_mv 3.0 0.03}
+expect_error tone_no_signal {deck tone_no_signal}
+
+# figures from a log
+set log "gain_vv = 101.5\nsettle_ns=212\nnote = text\nbad_figure = nan\n  power_mw =  0.31 extra\n"
+set found [measure::values $log]
+report values_known [expr {[dict get $found gain_vv] == 101.5 && [dict get $found settle_ns] == 212 && [dict get $found power_mw] == 0.31}] $found
+report values_skip_text [expr {![dict exists $found note] && ![dict exists $found bad_figure]}] $found
+expect_error require_missing {measure::require $found {gain_vv bad_figure} log}
+report require_order [expr {[measure::require $found {settle_ns gain_vv} log] eq {212 101.5}}] "order lost"
+
+# worst of several, in both orders, keeping the sign
+report worst_negative_last [expr {[measure::worst {2.0 -3.0}] == -3.0}] [measure::worst {2.0 -3.0}]
+report worst_negative_first [expr {[measure::worst {-3.0 2.0}] == -3.0}] [measure::worst {-3.0 2.0}]
+report worst_positive [expr {[measure::worst {-1.5 4.0 0.5}] == 4.0}] [measure::worst {-1.5 4.0 0.5}]
+expect_error worst_empty {measure::worst {}}
+
+# gate offset for a target output, and the SC resistance of a cutoff
+report gate_offset_known [near [measure::gate_offset 0.300 0.020 10.0] 0.028 1e-12] [measure::gate_offset 0.300 0.020 10.0]
+report gate_offset_sign [near [measure::gate_offset -0.150 0.0 -10.0] 0.015 1e-12] [measure::gate_offset -0.150 0.0 -10.0]
+expect_error gate_offset_flat {measure::gate_offset 0.3 0.0 0}
+report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]
+expect_error sc_resistance_garbled {measure::sc_resistance -300.0 106e-12}
+
+if {[llength $misses] > 0} {
+    puts "known misses: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

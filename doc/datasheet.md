@@ -1,0 +1,86 @@
+# Limscan datasheet
+
+Limscan reads one half column of 200 electrode sites. Each site has two electrodes on a common cleft,
+and each electrode drives its own common-source device (MA on electrode A, MB on electrode B). The
+channel selects one site every 500 ns, amplifies both device currents, subtracts them and samples the
+difference. Electrode A sees the neural signal and the interface noise, high-passed at 300 Hz.
+Electrode B sees the same interface noise, high-passed at 6 kHz. Above 6 kHz the two paths carry the
+same noise, so it cancels in the difference. This is the two-path asymmetric high-pass technique of
+"A Scalable Readout IC Based on Wideband Noise Cancelling for Full-Rate Scanning of High-Density
+Microelectrode Arrays" (section III).
+
+## Operation
+
+A slot is 20 cycles of the 40 MHz clock (80 in low-power mode). At the start of a slot ctrl selects the
+next site onto the column lines and pre-selects the one after it onto the dummy line, so that its
+devices leave triode one slot before they reach the column. The first stage holds both column nodes
+near 0.4 V with a regulated cascode, mirrors each path's current four times into a 30 kOhm load, and
+holds the common mode of the two outputs near 0.25 V by moving both bleed currents together. The CBIA
+amplifies the difference ten times. One sampling capacitor per side tracks the CBIA output through a
+unity follower while the other, holding the previous slot, drives outp and outn through a second
+follower. The tracking capacitor opens 25 ns before the end of the slot, and the comparator is then
+strobed on out_a and out_b to serve the offset search.
+
+The SC resistors switch at 10 MHz in both modes (25 ns phases with 25 ns gaps). Their phases come from
+falling-edge registers and every other control line from rising-edge ones, so no select, sample or
+strobe edge coincides with an SC edge.
+
+After reset ctrl holds both SC phases high (fast settle), waits with ready low, and then runs the
+offset search: in calibration frame k every site tests bit 4 - k of its 5-bit code with a half step
+added, and keeps the bit when the comparator still finds out_a above out_b. Each site then reads with
+the code nearest to zero offset. A rising edge on cal, or a change of lp, starts a new calibration at
+the next frame boundary; neither shortens the settle wait.
+
+In low-power mode (lp high) each input device keeps finger 0 alone, at the same current density and
+the same vref, so gm falls fourfold, while the first-stage load rises to 120 kOhm and the CBIA's
+resistors grow four times, which keeps the gain.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda | supply | analog supply, 1.08 V to 1.32 V |
+| vddd | supply | logic and line drivers |
+| vss | supply | ground |
+| clk | in | 40 MHz |
+| rst_n | in | asynchronous reset, starts the fast settle, the settle wait and calibration |
+| lp | in | low-power mode, 2 us slots |
+| cal | in | a rising edge starts a new calibration |
+| outp, outn | out | held differential sample of the previous slot, for an ADC input of up to 50 fF |
+| ready | out | calibration done and the held sample is valid |
+
+## Logic parameters
+
+| Parameter | Product | ngspice benches | Meaning |
+|---|---|---|---|
+| PIXELS | 200 | 3 | sites in the half column |
+| FAST_CYCLES | 400 (10 us) | 112 (scan, reject), 0 (trim) | fast settle after reset |
+| SETTLE_CYCLES | 640000 (16 ms) | 0 (scan, reject), 100 (trim) | settle wait before calibration |
+
+The benches start from an operating point with every gate at vref and every cleft at the bath, which
+is the state that the product reaches during its settle wait, so they use a short wait.
+
+## Performance
+
+Every figure is judged by the sign-off command against the specification's limits, over the corners
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70 C) and fast_hot
+(ff, 1.32 V, 70 C). All figures below come from schematic netlists with estimated wire loads; no block
+is drawn yet.
+
+PERFORMANCE
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| scan | whole channel, three sites and 197 idle ones, ctrl co-simulated: calibration, then frames with steps of 2, -1 and +1 mV on the three sites' A electrodes; the clock is stopped in site 0's third slot so that its tracking capacitor settles fully | gain_vv (pins), settle_ns (tracking capacitor, from the select edge, 1 %), power_mw, kick_pre_mv, kick_sel_mv, out_a_mv, out_b_mv, xtalk_pct, code of each site |
+| scan_lp | the same in low-power mode, with lp raised during the first frame | as scan, and vref before and after the switch |
+| reject | site 0 held selected by a stopped clock, a 1 MHz tone on electrode A alone and then common to both, each normalised to the tone at gate A | rejection_db at seals of 1, 5 and 10 MOhm, and over 16 mismatch samples |
+| cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz |
+| noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
+| trim | command bench: places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, within 5 mV, then lets ctrl calibrate | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
+| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop | pm_min_deg and one margin a loop |
+| startup | bias from zero under a 10 us supply ramp | start_us |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the switched-capacitor
+resistors stand in as resistors that carry the same 4kT/R below half the clock frequency.

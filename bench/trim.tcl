@@ -145,6 +145,16 @@ proc channel_run {tag offsets resistances vref full} {
     return $result
 }
 
+# ngspice lowers the case of a co-simulation path, so the compiled logic is linked into the run folder
+set compiled [file join $root build ctrl_trim.vvp]
+if {![file exists $compiled]} {
+    puts stderr "trim: $compiled is missing; run make rtl"
+    exit 2
+}
+file delete -force [file join $work ctrl_trim.vvp]
+file link -symbolic [file join $work ctrl_trim.vvp] $compiled
+cd $work
+
 lassign [sc_figures] ra rb vref
 set resistances [list $ra $rb]
 puts "sc_a_mohm = [expr {$ra / 1e6}]"

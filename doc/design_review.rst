@@ -54,7 +54,8 @@ run; where a bench does not yet cover the case in full, the row says so and the 
      - high
      - The DAC unit is a PTAT current on an rhigh matched to the load, so the step is 19.5 mV at
        0 C and 24.5 mV at 70 C.
-     - ``trim`` at every corner with +-300 mV cases.
+     - ``trim`` at every corner with +-300 mV cases (the bench does not yet give a figure; see
+       ``signoff/pending``).
    * - R6
      - gm-tracking currents move x0.5 to x2.7 over corners; the bleed left saturation at fast_hot and
        lifted the outputs past the CBIA's range.
@@ -106,8 +107,9 @@ run; where a bench does not yet cover the case in full, the row says so and the 
        about 2 dB of rejection.
      - medium
      - The gate injection offset is counted in the path-match budget.
-     - ``reject`` runs with the site trimmed; starting it from the injection equilibrium is not done
-       yet and is listed as pending.
+     - ``reject`` holds site 0 selected at midscale plus half a step, from the operating point with
+       the gates at vref. Running it trimmed and from the injection equilibrium is not done yet and is
+       listed as pending.
    * - S2
      - A cal edge or an lp change during the settle wait could start calibration on unsettled gates.
      - medium

@@ -67,7 +67,24 @@ typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70
 (ff, 1.32 V, 70 C). All figures below come from schematic netlists with estimated wire loads; no block
 is drawn yet.
 
-PERFORMANCE
+| Figure | typical | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|
+| Channel gain, 2 mV step, at the pins (V/V) | 103.2 | no operating point | 93.1 | 91.1 | scan |
+| 1 % settling of the sampled output (ns) | 178 | no operating point | 192 | 138 | scan |
+| Analog power, full rate (mW) | 0.257 | no operating point | 0.204 | 0.611 | scan |
+| Crosstalk into the next site's sample (%) | 1.44 | no operating point | 1.39 | 1.40 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 20.9 / 0.14 | no operating point | 20.1 / 0.07 | 33.7 / 1.8 | scan |
+| Quiescent out_a / out_b (mV) | 233.5 / 233.2 | no operating point | 266.5 / 266.2 | 277.0 / 276.8 | scan |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 63.8 / 67.5 / 71.3 | no operating point | 60.7 / 64.8 / 68.7 | 66.3 / 68.1 / 67.0 | reject |
+| The same, worst of 16 mismatch samples (dB) | 37.9 | | | | reject |
+| 300 Hz / 6 kHz cutoffs (Hz) | 297 / 6011 | 312 / 6574 | 307 / 6573 | 287 / 5445 | cutoff |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | no operating point | no operating point | 50.5 | 43.6 | noise |
+| Smallest phase margin (deg) | 56.7 (CBIA) | 45.5 (CBIA) | 57.9 (CBIA) | 55.3 (buffer) | loops |
+| Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
+
+Figures from the sign-off run of commit 0dd25a7, read from each run's log. The low-power scan, the trim and the noise deck at typical
+gave no figure yet (see `signoff/pending`). Note that the full-rate power at fast_hot, 0.611 mW, is
+above 0.6 mW; the specification binds power at typical only.
 
 ## Benches
 

@@ -48,6 +48,81 @@ one with the gates wherever it left them. The SC phase lines are now driven by i
 opposite register output, which is the same function, and at the operating point the NMOS halves are
 on and the gates sit at vref.
 
+## The operating point fails at slow_cold
+
+Every whole-channel deck (scan, scan_lp, reject, noise) stops at slow_cold with "Transient op
+failed, timestep too small" (sign-off run of this first cut, schematic). At 1.08 V and 0 C gmin and
+source stepping do not find the working state of the bias core and the first stage, and the
+transient fallback does not reach it either. The loop-gain deck of the first stage meets the same
+problem and solves it with node sets on the bias core and the first stage. The whole-channel decks do
+not have them yet, so every row at slow_cold stands open until the bias core gets a start-up path
+that the operating point can follow, or the decks get node sets.
+
+## The column devices cannot meet a 20 uV noise share
+
+Every column current source has a noise conductance of roughly its current over the headroom it
+has, and 1.08 V leaves about 0.68 V above the column, so bleed, mirror and DAC sources together give
+about 30 uV input-referred at slow_hot against the plan's 20 uV, and the site devices about 35 uV
+against 27 uV plus 12 uV (scratch first-stage noise run, slow_hot, schematic). A larger bleed
+resistor and longer DAC devices lowered it only a little and broke the bleed headroom at fast_hot and
+the DAC step at slow_cold, so they were taken back. The split of the column current needs another
+look, and the noise row stays open.
+
+## The DAC step window had no margin
+
+The plan's window (at least 19.4 mV at 0 C for the +-300 mV range, at most 24.6 mV at 70 C) left no
+room for process, which adds about 4 % at fast_hot and takes about 3 % at slow_cold through the
+weak-inversion slope. The step is set to 20.2 mV at slow_cold for the range, which makes it 26.8 mV at
+fast_hot, where the half-step quantisation is +-13.4 mV against the plan's 12.3 mV.
+
+## The PTAT sinks were 1.4 to 1.8 times off
+
+In this kit the weak-inversion drain current moves about 10 % per 100 mV of drain voltage, so the
+PTAT reference and its sinks depended on their drain levels, differently at each corner. The PTAT
+core and its sinks are now cascoded, with the cascode gate taken from the PTAT branch itself.
+
+## The first common-mode loop had 21 degrees of margin
+
+The output pole, the mirror pole and the column loop all sat near the crossover. The loop now has
+0.6 uA tails and 1.5 pF of compensation with a zero from a 34 kOhm resistor (loops, 72 to 90 degrees
+over the corners, schematic).
+
+## The low-power bleed collapsed both outputs
+
+A single bleed sized for 15 uA at fast_hot needed a gate above the common-mode amplifier's output
+range at the 1.6 uA of low-power mode, so both outputs fell to 0 V. The bleed is now four segments,
+and lpb parks three of them at vdda through a transmission gate.
+
+## The CBIA lost 5 % to 12 % of its gain in plain NMOS mirrors
+
+The kit's lv NMOS has an intrinsic gain of only about 15 to 50 at any length. The follower sinks are
+now cascoded, the shunt and output copies use regulated cascodes, the PMOS output sources are
+cascoded, and R2/R1 is 10.33 to absorb the remaining 1 % to 3 % (scratch CBIA runs, 9.77 to 10.17 over
+corners, bias and mode).
+
+## A bare StrongARM missed both offset and kickback
+
+Its latch offsets reached the input almost one to one (sigma 2.3 mV), and its tail kicked 65 fC,
+about 95 mV, onto out_a and out_b. A static PMOS preamplifier with resistor loads (gain about 10) now
+stands in front, for about 4 uA.
+
+## ngspice drops .meas ac results next to a .op
+
+With a .op and a .ac in one batch deck, ngspice evaluates the .meas ac lines on the operating-point
+plot and prints nothing, and a .meas on vdb() or vp() needs its node saved. The loops deck runs the
+.ac alone and every fragment saves its own nodes.
+
+## An untrimmed offset saturates the CBIA in the reject bench
+
+A planted fault that built path B's mirror 1:3 was meant to fail reject at about 12 dB, but read
+22.9 dB with the channel's gain to one electrode down from 140 V/V to 28 V/V (reject, typical, 1 MOhm,
+schematic). The 25 % lower current of path B left about 60 mV between out_a and out_b, which the CBIA
+multiplies out of its range, because reject holds the DAC at midscale. A doubled load capacitor on
+path B, which leaves the operating point alone, moved reject only from 63.8 dB to 32.2 dB (same run),
+so neither slip fails a reject row yet. The planted circuit faults are now a doubled SC capacitor on
+path A (cutoff_low, 369 Hz at fast_hot) and a Miller capacitor drawn at a tenth of its value in the
+buffer (stability, 18.5 degrees at typical), and reject is to run trimmed (listed as pending).
+
 ## Tcl read nan as a figure
 
 The log reader of the command benches took `nan` for a number, because Tcl's `string is double`

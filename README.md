@@ -43,8 +43,9 @@ The table below is the specification table of the sign-off run of commit 0dd25a7
 clean clone), at the corners typical, slow_cold, slow_hot and fast_hot, on schematic netlists with
 estimated wire loads. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
 their reasons. Every whole-channel deck fails its operating point at slow_cold in this first cut, the
-low-power scan runs past the 30-minute run limit, and the trim bench does not yet place its cases, so
-those rows have no figure.
+low-power scan ran past that run's 30-minute limit, and the trim bench did not yet place its cases, so
+those rows have no figure there. A later scan_lp run at typical, on the same netlists with a 75-minute
+limit, gave 0.092 mW in low-power mode (met) and 2004 ns of settling (missed).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

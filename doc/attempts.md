@@ -15,3 +15,9 @@ stays in `signoff/pending` with its best figure until it is met.
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 1 | first whole-channel noise run, before the dummy switches | 57.4 uV | noise, typical, schematic |
+
+## settle_lp (at most 1800 ns)
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | first low-power run, lp raised during the first frame | 2004 ns, with out_a and out_b near 0 V in low-power mode | scan_lp, typical, schematic |

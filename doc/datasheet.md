@@ -78,12 +78,16 @@ is drawn yet.
 | 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 63.8 / 67.5 / 71.3 | no operating point | 60.7 / 64.8 / 68.7 | 66.3 / 68.1 / 67.0 | reject |
 | The same, worst of 16 mismatch samples (dB) | 37.9 | | | | reject |
 | 300 Hz / 6 kHz cutoffs (Hz) | 297 / 6011 | 312 / 6574 | 307 / 6573 | 287 / 5445 | cutoff |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | no operating point | no operating point | 50.5 | 43.6 | noise |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | no valid operating point | no operating point | 50.5 | 43.6 | noise |
 | Smallest phase margin (deg) | 56.7 (CBIA) | 45.5 (CBIA) | 57.9 (CBIA) | 55.3 (buffer) | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
+| Low-power gain / 1 % settling (V/V, ns) | 106.3 / 2004 | | | | scan_lp |
+| Analog power, low-power mode (mW) | 0.092 | | | | scan_lp |
 
-Figures from the sign-off run of commit 0dd25a7, read from each run's log. The low-power scan, the trim and the noise deck at typical
-gave no figure yet (see `signoff/pending`). Note that the full-rate power at fast_hot, 0.611 mW, is
+Figures from the sign-off run of commit 0dd25a7, read from each run's log, except the low-power
+rows, which come from a scan_lp run at typical on the same netlists with a 75-minute run limit. In
+that run both first-stage outputs sit near 0 V in low-power mode, and its settling misses 1800 ns. The
+trim bench and the noise deck at typical gave no figure yet (see `signoff/pending`). Note that the full-rate power at fast_hot, 0.611 mW, is
 above 0.6 mW; the specification binds power at typical only.
 
 ## Benches

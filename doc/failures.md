@@ -87,11 +87,13 @@ The output pole, the mirror pole and the column loop all sat near the crossover.
 0.6 uA tails and 1.5 pF of compensation with a zero from a 34 kOhm resistor (loops, 72 to 90 degrees
 over the corners, schematic).
 
-## The low-power bleed collapsed both outputs
+## The low-power bleed collapses both outputs
 
-A single bleed sized for 15 uA at fast_hot needed a gate above the common-mode amplifier's output
-range at the 1.6 uA of low-power mode, so both outputs fell to 0 V. The bleed is now four segments,
-and lpb parks three of them at vdda through a transmission gate.
+A single bleed sized for 15 uA at fast_hot needs a gate above the common-mode amplifier's output
+range at the 1.6 uA of low-power mode, so both outputs fall to 0 V (scratch first-stage run, typical;
+scan_lp, typical, schematic, where out_a and out_b sit near 2 mV and 6 mV). The fix is a bleed of four
+segments of which lpb parks three at vdda through a transmission gate. It was drawn up in a scratch
+copy of the first stage but is not in the committed one yet, so settle_lp stays open.
 
 ## The CBIA lost 5 % to 12 % of its gain in plain NMOS mirrors
 

@@ -22,6 +22,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * logic state in the middle of site 0's slot: site 1 pre-selected, capacitor 0 tracking, code 16
+* phi1 is held closed, so each SC capacitor rests on its gate rather than floating between two open switches.
 vhigh high 0 {vddd}
 xd_sel0 sel0 high vddd 0 sg13g2_buf_2
 xd_sel1 sel1 0 vddd 0 sg13g2_buf_2
@@ -30,8 +31,8 @@ xd_pre0 pre0 0 vddd 0 sg13g2_buf_2
 xd_pre1 pre1 high vddd 0 sg13g2_buf_2
 xd_pre2 pre2 0 vddd 0 sg13g2_buf_2
 xd_lpb lpb high vddd 0 sg13g2_buf_16
-xd_phi1 phi1_0 0 vddd 0 sg13g2_buf_16
-xd_phi1b phi1b_0 high vddd 0 sg13g2_buf_16
+xd_phi1 phi1_0 high vddd 0 sg13g2_buf_16
+xd_phi1b phi1b_0 0 vddd 0 sg13g2_buf_16
 xd_phi2 phi2_0 0 vddd 0 sg13g2_buf_16
 xd_phi2b phi2b_0 high vddd 0 sg13g2_buf_16
 xd_t0 t0 high vddd 0 sg13g2_buf_2

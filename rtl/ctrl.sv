@@ -174,12 +174,14 @@ module ctrl #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sel    <= '0;
-            pre    <= '0;
+            // Site 0 stays on the column and site 1 on the dummy line during reset, so the first
+            // stage keeps its working point, and both capacitors track so no sampler node floats.
+            sel    <= PIXELS'(1);
+            pre    <= PIXELS'(2);
             lpb    <= 1'b1;
-            t0     <= 1'b0;
-            t1     <= 1'b0;
-            r0     <= 1'b0;
+            t0     <= 1'b1;
+            t1     <= 1'b1;
+            r0     <= 1'b1;
             r1     <= 1'b0;
             strobe <= 1'b0;
             dac    <= 5'(MIDSCALE);

@@ -115,7 +115,4 @@ xnd1 nd1 vpt vss vss sg13_lv_nmos w=8u l=2u ng=1 m=3
 xcd1 ndac vcas nd1 vss sg13_lv_nmos w=2u l=1u ng=1 m=3
 xsd ib_dac lpb ndac vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* starting point for the operating point, so Newton need not climb out of the zero state
-.nodeset v(vgm)=0.42 v(ngm)=0.55 v(nsr)=0.1 v(vpt)=0.15 v(npx)=0.5 v(npt)=0.65 v(vcas)=0.4 v(n5)=0.2 v(n6)=0.27 v(nsp)=0.06
-
 .ends bias

@@ -148,8 +148,4 @@ xid4p d4b d4 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 xidhn dhb dh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xidhp dhb dh vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* starting point for the operating point
-.nodeset v(col_a)=0.4 v(col_b)=0.4 v(dum)=0.4 v(nga)=0.68 v(ngb)=0.68 v(ngd)=0.7 v(mina)=0.65 v(minb)=0.65
-.nodeset v(out_a)=0.24 v(out_b)=0.24 v(vbl)=0.35 v(vcmr)=0.24 v(nt1)=0.75 v(nt2)=0.75 v(ncq)=0.3
-
 .ends first_stage

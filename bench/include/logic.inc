@@ -6,9 +6,27 @@ aports [clk rst_n lp cal q] [dclk drst_n dlp dcal dq] port_bridge
 
 * sequencer, PIXELS = 3
 actrl [dclk drst_n dlp dcal dq]
-+ [dsel2 dsel1 dsel0 dpre2 dpre1 dpre0 dlpb dphi1 dphi1b dphi2 dphi2b
-+  dt0 dt0b dt1 dt1b dr0 dr0b dr1 dr1b dstrobe dd4 dd3 dd2 dd1 dd0 ddh dready] ctrl_model
++ [dsel2 dsel1 dsel0_reg dpre2 dpre1_reg dpre0 dlpb_reg dphi1_reg dphi1b dphi2_reg dphi2b
++  dt0_reg dt0b dt1_reg dt1b dr0_reg dr0b dr1 dr1b_reg dstrobe dd4_reg dd3 dd2 dd1 dd0 ddh dready] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_sim.vvp"]
+
+* reset levels at the operating point
+* d_cosim runs Icarus only once time advances, so every ctrl output reads 0 at the operating point
+* and the channel would solve it with no site selected, in low power and with floating samplers.
+* A power-on pulse, high until 1 ns, ORs in the outputs that ctrl resets high.
+vpor por 0 dc {vddd} pwl(0 {vddd} 1n {vddd} 1.1n 0)
+apor [por] [dpor] port_bridge
+areset_sel0 [dsel0_reg dpor] dsel0 power_on
+areset_pre1 [dpre1_reg dpor] dpre1 power_on
+areset_lpb [dlpb_reg dpor] dlpb power_on
+areset_phi1 [dphi1_reg dpor] dphi1 power_on
+areset_phi2 [dphi2_reg dpor] dphi2 power_on
+areset_t0 [dt0_reg dpor] dt0 power_on
+areset_t1 [dt1_reg dpor] dt1 power_on
+areset_r0 [dr0_reg dpor] dr0 power_on
+areset_r1b [dr1b_reg dpor] dr1b power_on
+areset_d4 [dd4_reg dpor] dd4 power_on
+.model power_on d_or rise_delay=1p fall_delay=1p
 
 * register outputs; the flip-flop edge stands for the clock-to-output transition
 alogic [dsel2 dsel1 dsel0 dpre2 dpre1 dpre0 dlpb dphi1 dphi1b dphi2 dphi2b

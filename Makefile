@@ -10,13 +10,13 @@ TCLSH ?= tclsh
 
 all: scan
 
-# ctrl for ngspice co-simulation: three sites, a 2.8 us fast settle in which the column blocks come up
-# from the operating point, and no settle wait, because the decks start with the gates at vref
+# ctrl for ngspice co-simulation: three sites, and neither fast settle nor settle wait, because the
+# decks find their operating point in the reset state with every gate at vref
 rtl: build/ctrl_sim.vvp build/ctrl_trim.vvp
 
 build/ctrl_sim.vvp: rtl/ctrl.sv Makefile
 	mkdir -p build
-	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=112 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
+	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=0 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
 
 # The trim bench starts its gates at the injection equilibrium, which a fast settle would disturb,
 # and reads the offsets before trim in the second frame of the settle wait.

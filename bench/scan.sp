@@ -6,10 +6,10 @@
 .include include/logic.inc
 .include include/adc.inc
 
-* Slot k starts at 100 ns + k x 500 ns. The fast settle ends at 2.9 us, calibration takes slots 6 to 20,
-* so the first trimmed frame (sites 0, 1, 2) is slots 21 to 23 and ready rises at slot 22.
+* Slot k starts at 100 ns + k x 500 ns. Calibration takes slots 3 to 17, so the first trimmed frame
+* (sites 0, 1, 2) is slots 18 to 20 and ready rises at slot 19.
 .param slot=500n
-.param t_run=10.6u
+.param t_run=9.1u
 .param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+slot+100n}
 .param step0=2m step1=-1m step2=1m
 * clock stopped 262.5 ns into site 0's slot of the third frame, in a low phase of clk
@@ -35,7 +35,7 @@ vcal cal 0 dc 0
 xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + d0 d1 d2 d3 d4 dh vdda 0 channel
 
-.tran 1n {t_stop+2.5u}
+.tran 1n {t_stop+2.5u} 0 5n
 .save v(outp) v(outn) v(ready) v(sel0) v(pre0) v(t0) v(ea0) v(eb0) i(vdda)
 + v(xch.out_a) v(xch.out_b) v(xch.xsample_p.c0) v(xch.xsample_p.c1) v(xch.xsample_n.c0) v(xch.xsample_n.c1)
 + v(vref) v(d0) v(d1) v(d2) v(d3) v(d4)

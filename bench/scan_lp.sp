@@ -1,5 +1,5 @@
-* scan_lp: calibration at full rate, lp raised in mid-run, recalibration in low-power mode, then frames
-* with a 2 mV step on site 0 electrode A
+* scan_lp: calibration at full rate, lp raised after the first trimmed frame, recalibration in
+* low-power mode, then a 2 mV step on site 0 electrode A
 
 .include ../spice/channel.spice
 .include include/interface.inc
@@ -7,28 +7,31 @@
 .include include/logic.inc
 .include include/adc.inc
 
-* lp rises at 300 ns, during the first full-rate frame (slots of 500 ns from 100 ns), and takes effect
-* at its end (1.6 us), with 2 us slots. The fast settle ends at 2.9 us and calibration takes the five
-* frames from 7.6 us, so the first trimmed low-power frame starts at 37.6 us and ready rises at 39.6 us.
+* Full-rate slots of 500 ns start at 100 ns: calibration takes slots 3 to 17 and the first trimmed frame
+* slots 18 to 20 (t_full). lp rises inside that frame and takes effect at its end (10.6 us), where
+* the slots grow to 2 us. One dummy frame and five calibration frames follow, so the first trimmed
+* low-power frame starts at 46.6 us (t_run). The step lands in site 1's slot of that frame, and the
+* clock stops 1.07 us into site 0's slot of the next frame, in a low phase of clk.
+.param slot_full=500n
 .param slot=2u
-.param t_full=1u
-.param t_lp=300n
-.param t_run=37.6u
+.param t_full=9.1u
+.param t_lp=9.3u
+.param t_switch=10.6u
+.param t_run=46.6u
 .param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+slot+100n}
 .param step0=2m step1=-1m step2=1m
-* clock stopped 1.07 us into site 0's slot of the third frame, in a low phase of clk
-.param t_stop={t_run+6*slot+1.07u}
+.param t_stop={t_run+3*slot+1.07u}
 
 .csparam vdd={vdd}
 .csparam half_vddd={0.5*vddd}
 .csparam slot={slot}
+.csparam slot_full={slot_full}
+.csparam t_full={t_full}
+.csparam t_switch={t_switch}
 .csparam t_run={t_run}
 .csparam t_stop={t_stop}
 .csparam step0={step0}
-.csparam final_wait=6u
-.csparam ready_rise=1
-.csparam t_full={t_full}
-.csparam t_lp={t_lp}
+.csparam final_wait=5u
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -41,22 +44,83 @@ vcal cal 0 dc 0
 xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + d0 d1 d2 d3 d4 dh vdda 0 channel
 
-.tran 1n {t_stop+6u}
-.save v(outp) v(outn) v(ready) v(sel0) v(pre0) v(t0) v(ea0) v(eb0) i(vdda)
+.tran 1n {t_stop+5u} 0 5n
+.save v(outp) v(outn) v(ready) v(sel0) v(t0) v(lpb) i(vdda)
 + v(xch.out_a) v(xch.out_b) v(xch.xsample_p.c0) v(xch.xsample_p.c1) v(xch.xsample_n.c0) v(xch.xsample_n.c1)
 + v(vref) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
 run
-.include measure/scan.ctl
 
-* vref must not move with the mode
-let to = t_full + 500n
+* the mode switched where it should
+let half_vdd = vdd/2
+meas tran lpb_fall when v(lpb)=$&half_vdd fall=1
+let switch_error_ns = (lpb_fall - t_switch)*1e9
+echo switch_error_ns = $&switch_error_ns
+
+* vref across the switch, over the trimmed full-rate frame and the first trimmed low-power frame
+let to = t_full + 3*slot_full
 meas tran vref_full_v avg v(vref) from=$&t_full to=$&to
+let to = t_run + 3*slot
+meas tran vref_lp_v avg v(vref) from=$&t_run to=$&to
 let vref_before_mv = vref_full_v*1e3
-let vref_after_mv = vref_v*1e3
+let vref_after_mv = vref_lp_v*1e3
 echo vref_before_mv = $&vref_before_mv
 echo vref_after_mv = $&vref_after_mv
+
+* trim code of each site, read on the DAC lines in the middle of its slot, at full rate and in low power
+let code = (v(d0) gt half_vddd) + 2*(v(d1) gt half_vddd) + 4*(v(d2) gt half_vddd) + 8*(v(d3) gt half_vddd) + 16*(v(d4) gt half_vddd)
+let at = t_full + 0.4*slot_full
+meas tran code_full_site0 find code at=$&at
+let at = t_full + 1.4*slot_full
+meas tran code_full_site1 find code at=$&at
+let at = t_full + 2.4*slot_full
+meas tran code_full_site2 find code at=$&at
+let at = t_run + 0.4*slot
+meas tran code_lp_site0 find code at=$&at
+let at = t_run + 1.4*slot
+meas tran code_lp_site1 find code at=$&at
+let at = t_run + 2.4*slot
+meas tran code_lp_site2 find code at=$&at
+
+* quiescent first-stage outputs in site 0's first trimmed low-power slot
+let from = t_run + 0.6*slot
+let to = t_run + 0.9*slot
+meas tran out_a_v avg v(xch.out_a) from=$&from to=$&to
+meas tran out_b_v avg v(xch.out_b) from=$&from to=$&to
+let out_a_mv = out_a_v*1e3
+let out_b_mv = out_b_v*1e3
+echo out_a_mv = $&out_a_mv
+echo out_b_mv = $&out_b_mv
+
+* analog power over the first trimmed low-power frame
+let to = t_run + 3*slot
+meas tran idda avg i(vdda) from=$&t_run to=$&to
+let power_mw = -idda*vdd*1e3
+echo power_mw = $&power_mw
+
+* Site 0 tracks on one capacitor in the first frame and on the other in the second, where the clock
+* stops. Its first-frame value just before the capacitor opens, against the settled value in the second
+* frame, gives the low-power gain to the 2 mV step.
+let t_select = t_run + 3*slot
+let at = t_run + 0.3*slot
+meas tran track_first_c0 find v(t0) at=$&at
+let at = t_run + 0.9*slot
+if track_first_c0 > half_vddd
+  let first = v(xch.xsample_p.c0) - v(xch.xsample_n.c0)
+  let track = v(xch.xsample_p.c1) - v(xch.xsample_n.c1)
+else
+  let first = v(xch.xsample_p.c1) - v(xch.xsample_n.c1)
+  let track = v(xch.xsample_p.c0) - v(xch.xsample_n.c0)
+end
+meas tran site0_first find first at=$&at
+let final_from = t_stop + 0.9*final_wait
+let final_to = t_stop + final_wait
+.include measure/settle.ctl
+let gain_vv = (track_final - site0_first)/step0
+echo settle_ns = $&settle_ns
+echo step_mv = $&step_mv
+echo gain_vv = $&gain_vv
 .endc
 
 .end

@@ -2,7 +2,8 @@
 // Every slot selects one site onto the column, pre-selects the next onto the dummy line, tracks the
 // channel output on one sampling capacitor while the other is read, and strobes the comparator at the
 // end. After reset the gates are fast-settled, a settle wait runs with ready low, and a five-frame
-// successive-approximation search then finds each site's 5-bit DAC code, one bit a frame.
+// successive-approximation search then finds each site's 5-bit DAC code, one bit a frame. A change of
+// lp recalibrates in the new mode after one dummy frame that lets the DAC reference settle.
 
 `timescale 1ns / 1ps
 
@@ -55,6 +56,7 @@ module ctrl #(
     logic                   low_power, low_power_next;
     logic                   pingpong, pingpong_next;
     logic                   fresh;
+    logic                   warming, warming_next;
     logic [1:0]             lp_sync;
     logic [2:0]             cal_sync;
     logic                   cal_request;
@@ -87,6 +89,7 @@ module ctrl #(
         state_next     = state;
         frame_next     = frame;
         low_power_next = low_power;
+        warming_next   = warming;
         cycle_next     = slot_last ? '0 : cycle + 7'd1;
         site_next      = !slot_last ? site : frame_last ? '0 : site + SITE_BITS'(1);
         pingpong_next  = slot_last ? !pingpong : pingpong;
@@ -103,7 +106,7 @@ module ctrl #(
                                state_next = CALIBRATE;
                                frame_next = '0;
                            end
-                CALIBRATE: if (restart)
+                CALIBRATE: if (restart || warming)
                                frame_next = '0;
                            else if (frame == 3'd4) begin
                                state_next = RUN;
@@ -118,6 +121,11 @@ module ctrl #(
             endcase
         end
         cal_start  = frame_last && state_next == CALIBRATE && frame_next == '0;
+
+        // After a mode change the DAC reference moves by a factor of four through a microsecond-scale
+        // time constant, so the first calibration frame in the new mode is a dummy that decides nothing.
+        if (frame_last)
+            warming_next = cal_start && low_power_next != low_power;
         track_next = cycle_next != (low_power_next ? LAST_LOW : LAST_FULL);
     end
 
@@ -133,6 +141,7 @@ module ctrl #(
             wait_count  <= WAIT_BITS'(FAST_CYCLES);
             cal_request <= 1'b0;
             fresh       <= 1'b1;
+            warming     <= 1'b0;
         end else begin
             state     <= state_next;
             cycle     <= cycle_next;
@@ -140,6 +149,7 @@ module ctrl #(
             frame     <= frame_next;
             low_power <= low_power_next;
             pingpong  <= pingpong_next;
+            warming   <= warming_next;
 
             if (state == FAST && wait_done)
                 wait_count <= WAIT_BITS'(SETTLE_CYCLES);
@@ -165,7 +175,7 @@ module ctrl #(
         end else if (cal_start) begin
             for (int index = 0; index < PIXELS; index++)
                 code[index] <= '0;
-        end else if (slot_last && state == CALIBRATE && cmp) begin
+        end else if (slot_last && state == CALIBRATE && !warming && cmp) begin
             code[site] <= trial;
         end
 

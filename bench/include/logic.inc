@@ -28,6 +28,10 @@ areset_r1b [dr1b_reg dpor] dr1b power_on
 areset_d4 [dd4_reg dpor] dd4 power_on
 .model power_on d_or rise_delay=1p fall_delay=1p
 
+* Source stepping reaches the channel's working point at every corner, where the direct iteration and
+* gmin stepping fail after about a minute each, so the operating point starts with it.
+.options noopiter gminsteps=0
+
 * register outputs; the flip-flop edge stands for the clock-to-output transition
 alogic [dsel2 dsel1 dsel0 dpre2 dpre1 dpre0 dlpb dphi1 dphi1b dphi2 dphi2b
 +  dt0 dt0b dt1 dt1b dr0 dr0b dr1 dr1b dstrobe dd4 dd3 dd2 dd1 dd0 ddh dready]

@@ -50,13 +50,26 @@ on and the gates sit at vref.
 
 ## The operating point fails at slow_cold
 
-Every whole-channel deck (scan, scan_lp, reject, noise) stops at slow_cold with "Transient op
-failed, timestep too small" (sign-off run of this first cut, schematic). At 1.08 V and 0 C gmin and
-source stepping do not find the working state of the bias core and the first stage, and the
-transient fallback does not reach it either. The loop-gain deck of the first stage meets the same
-problem and solves it with node sets on the bias core and the first stage. The whole-channel decks do
-not have them yet, so every row at slow_cold stands open until the bias core gets a start-up path
-that the operating point can follow, or the decks get node sets.
+Every whole-channel deck (scan, scan_lp, reject, noise) stopped at slow_cold with "Transient op
+failed, timestep too small", and at the other corners it reached its operating point only by
+source stepping or not at all. Three causes were found with cut-down decks of the same netlists.
+
+- ngspice runs a d_cosim model only once time advances, so every ctrl output reads 0 at the operating
+  point. The channel was solved with no site on the column, in low-power mode and with both sampling
+  capacitors floating: the column nodes rose to vdda and the first stage sat dead.
+- The node sets inside bias and first_stage held several nodes 50 mV to 100 mV off their solution.
+  With them, Newton failed even from the exact solution of a cut-down first stage; without them it
+  converged in a few iterations.
+- The drains of fingers whose switches are all open, and the held sampling capacitors, have no DC
+  path, which left the matrix near-singular whenever the logic state opened them.
+
+ctrl now keeps site 0 on the column, site 1 on the dummy line and both capacitors tracking while reset
+is low, and the decks hold those reset levels on ctrl's outputs for the operating point through a
+power-on pulse in bench/include/logic.inc. The node sets are gone from the subcircuits, and the
+simulator options give every node 1 TOhm to ground (rshunt). The whole-channel decks now start from
+the live working point by source stepping at every corner; the direct iteration and gmin stepping are
+skipped there, because they fail after about a minute each (scan, reject and noise at slow_cold and
+typical, schematic).
 
 ## The column devices cannot meet a 20 uV noise share
 

@@ -6,12 +6,12 @@
 .include include/logic.inc
 .include include/adc.inc
 
-* Site 0 is held selected by stopping the clock 370 ns into its slot of the first calibration frame
-* (slot 3), in a low phase of clk. The SC resistors then stop switching, which leaves the 1 MHz response
-* untouched, because both cutoffs lie far below it. The DAC holds midscale and the half step.
-.param t_stop=1.97u
+* Site 0 is held selected by stopping the clock 370 ns into its first slot, in a low phase of clk. The
+* SC resistors then stop switching, which leaves the 1 MHz response untouched, because both cutoffs lie
+* far below it. The DAC holds its reset code, midscale.
+.param t_stop=470n
 .param tone_a=1m tone_common=1m tone_freq=1meg
-.param tone_a_on=2.5u tone_a_off=6.5u tone_common_on=6.5u
+.param tone_a_on=1u tone_a_off=5u tone_common_on=5u
 .csparam tone_freq={tone_freq}
 .csparam tone_a_on={tone_a_on}
 .csparam tone_common_on={tone_common_on}

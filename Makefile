@@ -6,7 +6,7 @@ CORNER ?= typical
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
 
-.PHONY: all rtl scan sim test unit signoff clean
+.PHONY: all rtl scan sim test unit signoff range clean
 
 all: scan
 
@@ -30,6 +30,43 @@ scan: rtl
 # one bench at one corner while designing: make sim BENCH=cutoff CORNER=slow_cold
 sim: rtl
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
+
+# Differential range of the chain from the first-stage outputs to the pins, both modes, at the
+# corners that bound its headroom. It runs outside the sign-off and fails below +-45 mV.
+PDK_ROOT ?= /opt/pdk
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+RANGE_MIN_MV := 45
+
+range:
+	status=0; for corner in slow_cold fast_hot; do \
+	    case $$corner in \
+	        slow_cold) mos=ss; rc=wcs; vdd=1.08; temp=0;; \
+	        fast_hot) mos=ff; rc=bcs; vdd=1.32; temp=70;; \
+	    esac; \
+	    dir=build/range/$$corner; mkdir -p $$dir; \
+	    printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	        'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' > $$dir/.spiceinit; \
+	    { echo "* range_chain at $$corner"; \
+	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$mos"; \
+	      echo ".lib $(MODELS)/cornerRES.lib res_$$rc"; \
+	      echo ".lib $(MODELS)/cornerCAP.lib cap_$$rc"; \
+	      echo ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12"; \
+	      echo ".temp $$temp"; echo ".param vdd=$$vdd"; \
+	      sed -e 's#\.\./spice/#$(CURDIR)/spice/#' \
+	          -e '1d' bench/range_chain.sp; } > $$dir/run.sp; \
+	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || status=1; \
+	    for mode in full low; do \
+	        mv=$$(sed -n "s/^range_$${mode}_mv = //p" $$dir/run.log); \
+	        gain=$$(sed -n "s/^gain_$${mode} = //p" $$dir/run.log); \
+	        if grep -q 'Transient op started' $$dir/run.log || [ -z "$$mv" ]; then \
+	            echo "range $$corner $$mode: no figure, see $$dir/run.log"; status=1; \
+	        else \
+	            echo "range $$corner $$mode: +-$$mv mV at gain $$gain"; \
+	            [ "$$mv" -ge $(RANGE_MIN_MV) ] || status=1; \
+	        fi; \
+	    done; \
+	done; exit $$status
 
 unit: rtl
 	$(TCLSH) tests/run.tcl

@@ -26,35 +26,35 @@ xcr vref 0 cap_cmim w=30u l=30u
 .ends lp_fs_vref
 
 * one channel front end: bias, gate reference, selected and pre-selected site, wires, first stage
-* Code 16 with dh low and full rate; the SC switches hold both gates at vref (fast settle).
-.subckt lp_fs_chain col_a col_b dum out_a out_b vdda vddd
-xbias ib_pix ib_cbia ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_fs ib_dac ib_cm vddd vdda 0 bias
+* Code 16 with dh low; the SC switches hold both gates at vref (fast settle).
+.subckt lp_fs_chain col_a col_b dum out_a out_b lpb vdda vddd
+xbias ib_pix ib_cbia ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_fs ib_dac ib_cm lpb vdda 0 bias
 xref vref ib_pix vdda lp_fs_vref
 xlcb ib_cbia ib_cbia vdda vdda sg13_lv_pmos w=2u l=2u ng=1
 xlb0 ib_buf0 ib_buf0 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
 xlb1 ib_buf1 ib_buf1 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
 xlb2 ib_buf2 ib_buf2 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
 xlb3 ib_buf3 ib_buf3 vdda vdda sg13_lv_pmos w=2u l=2u ng=1
-xsite ea eb col_a col_b dum vddd 0 vddd vddd 0 vddd 0 vref vdda 0 site
-xpre pa pb dum dum dum 0 vddd vddd vddd 0 vddd 0 vref vdda 0 site
+xsite ea eb col_a col_b dum vddd 0 lpb vddd 0 vddd 0 vref vdda 0 site
+xpre pa pb dum dum dum 0 vddd lpb vddd 0 vddd 0 vref vdda 0 site
 xwa col_a 0 cparasitic c=1.2p
 xwb col_b 0 cparasitic c=1.2p
 xwd dum 0 cparasitic c=1.2p
-xfs col_a col_b dum out_a out_b 0 0 0 0 vddd 0 vddd ib_fs ib_dac ib_cm vdda 0 first_stage
+xfs col_a col_b dum out_a out_b 0 0 0 0 vddd 0 lpb ib_fs ib_dac ib_cm vdda 0 first_stage
 .ends lp_fs_chain
 
 * closed copies, each driven by the 1 V test source through 1 F and its current sensed
-xlfs_ca lp_fs_ca_cola lp_fs_ca_colb lp_fs_ca_dum lp_fs_ca_outa lp_fs_ca_outb lp_fs_vdda lp_fs_vddd lp_fs_chain
+xlfs_ca lp_fs_ca_cola lp_fs_ca_colb lp_fs_ca_dum lp_fs_ca_outa lp_fs_ca_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 vlfs_ca_sense lp_fs_src lp_fs_ca_drive 0
 clfs_ca_col lp_fs_ca_drive lp_fs_ca_cola 1
 
-xlfs_cd lp_fs_cd_cola lp_fs_cd_colb lp_fs_cd_dum lp_fs_cd_outa lp_fs_cd_outb lp_fs_vdda lp_fs_vddd lp_fs_chain
+xlfs_cd lp_fs_cd_cola lp_fs_cd_colb lp_fs_cd_dum lp_fs_cd_outa lp_fs_cd_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 vlfs_cd_sense lp_fs_src lp_fs_cd_drive 0
 clfs_cd_outa lp_fs_cd_drive lp_fs_cd_outa 1
 clfs_cd_outb lp_fs_cd_drive lp_fs_cd_outb 1
 
 * open copy: the gate of the path A cascode and the bleed gates are held at AC ground
-xlfs_co lp_fs_co_cola lp_fs_co_colb lp_fs_co_dum lp_fs_co_outa lp_fs_co_outb lp_fs_vdda lp_fs_vddd lp_fs_chain
+xlfs_co lp_fs_co_cola lp_fs_co_colb lp_fs_co_dum lp_fs_co_outa lp_fs_co_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 clfs_co_ng xlfs_co.xfs.nga 0 1
 clfs_co_vbl xlfs_co.xfs.vbl 0 1
 flfs_co_col 0 lp_fs_co_cola vlfs_ca_sense 1
@@ -65,6 +65,26 @@ flfs_co_outb 0 lp_fs_co_outb vlfs_cd_sense 0.5
 * out_b while the bleed gates are held, so out_b carries the common mode alone.
 elfs_tcol lp_fs_tcol 0 lp_fs_co_cola lp_fs_src 1
 elfs_tcm lp_fs_tcm 0 lp_fs_co_outb lp_fs_src 1
+
+* the same three chains in low-power mode
+xlfs_lca lp_fs_lca_cola lp_fs_lca_colb lp_fs_lca_dum lp_fs_lca_outa lp_fs_lca_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
+vlfs_lca_sense lp_fs_src lp_fs_lca_drive 0
+clfs_lca_col lp_fs_lca_drive lp_fs_lca_cola 1
+
+xlfs_lcd lp_fs_lcd_cola lp_fs_lcd_colb lp_fs_lcd_dum lp_fs_lcd_outa lp_fs_lcd_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
+vlfs_lcd_sense lp_fs_src lp_fs_lcd_drive 0
+clfs_lcd_outa lp_fs_lcd_drive lp_fs_lcd_outa 1
+clfs_lcd_outb lp_fs_lcd_drive lp_fs_lcd_outb 1
+
+xlfs_lco lp_fs_lco_cola lp_fs_lco_colb lp_fs_lco_dum lp_fs_lco_outa lp_fs_lco_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
+clfs_lco_ng xlfs_lco.xfs.nga 0 1
+clfs_lco_vbl xlfs_lco.xfs.vbl 0 1
+flfs_lco_col 0 lp_fs_lco_cola vlfs_lca_sense 1
+flfs_lco_outa 0 lp_fs_lco_outa vlfs_lcd_sense 0.5
+flfs_lco_outb 0 lp_fs_lco_outb vlfs_lcd_sense 0.5
+
+elfs_ltcol lp_fs_ltcol 0 lp_fs_lco_cola lp_fs_src 1
+elfs_ltcm lp_fs_ltcm 0 lp_fs_lco_outb lp_fs_src 1
 
 * Three chains solve together; they start from the working state, since at slow_cold gmin and
 * source stepping fail with more copies and ngspice's transient fallback cannot charge 1 F.
@@ -77,10 +97,19 @@ elfs_tcm lp_fs_tcm 0 lp_fs_co_outb lp_fs_src 1
 .nodeset v(xlfs_co.xbias.vgm)=0.42 v(xlfs_co.xbias.ngm)=0.55 v(xlfs_co.xbias.vpt)=0.15 v(xlfs_co.xbias.npt)=0.65 v(xlfs_co.xbias.npx)=0.5 v(xlfs_co.xbias.vcas)=0.4
 .nodeset v(xlfs_co.xfs.nga)=0.68 v(xlfs_co.xfs.ngb)=0.68 v(xlfs_co.xfs.ngd)=0.7 v(xlfs_co.xfs.mina)=0.6 v(xlfs_co.xfs.minb)=0.6 v(xlfs_co.xfs.vbl)=0.35 v(xlfs_co.vref)=0.42
 .nodeset v(lp_fs_co_cola)=0.4 v(lp_fs_co_colb)=0.4 v(lp_fs_co_dum)=0.4 v(lp_fs_co_outa)=0.23 v(lp_fs_co_outb)=0.23
+.nodeset v(xlfs_lca.xbias.vgm)=0.42 v(xlfs_lca.xbias.ngm)=0.55 v(xlfs_lca.xbias.vpt)=0.15 v(xlfs_lca.xbias.npt)=0.65 v(xlfs_lca.xbias.npx)=0.5 v(xlfs_lca.xbias.vcas)=0.4
+.nodeset v(xlfs_lca.xfs.nga)=0.68 v(xlfs_lca.xfs.ngb)=0.68 v(xlfs_lca.xfs.ngd)=0.7 v(xlfs_lca.xfs.mina)=0.6 v(xlfs_lca.xfs.minb)=0.6 v(xlfs_lca.xfs.vbl)=0.35 v(xlfs_lca.vref)=0.42
+.nodeset v(lp_fs_lca_cola)=0.4 v(lp_fs_lca_colb)=0.4 v(lp_fs_lca_dum)=0.4 v(lp_fs_lca_outa)=0.23 v(lp_fs_lca_outb)=0.23
+.nodeset v(xlfs_lcd.xbias.vgm)=0.42 v(xlfs_lcd.xbias.ngm)=0.55 v(xlfs_lcd.xbias.vpt)=0.15 v(xlfs_lcd.xbias.npt)=0.65 v(xlfs_lcd.xbias.npx)=0.5 v(xlfs_lcd.xbias.vcas)=0.4
+.nodeset v(xlfs_lcd.xfs.nga)=0.68 v(xlfs_lcd.xfs.ngb)=0.68 v(xlfs_lcd.xfs.ngd)=0.7 v(xlfs_lcd.xfs.mina)=0.6 v(xlfs_lcd.xfs.minb)=0.6 v(xlfs_lcd.xfs.vbl)=0.35 v(xlfs_lcd.vref)=0.42
+.nodeset v(lp_fs_lcd_cola)=0.4 v(lp_fs_lcd_colb)=0.4 v(lp_fs_lcd_dum)=0.4 v(lp_fs_lcd_outa)=0.23 v(lp_fs_lcd_outb)=0.23
+.nodeset v(xlfs_lco.xbias.vgm)=0.42 v(xlfs_lco.xbias.ngm)=0.55 v(xlfs_lco.xbias.vpt)=0.15 v(xlfs_lco.xbias.npt)=0.65 v(xlfs_lco.xbias.npx)=0.5 v(xlfs_lco.xbias.vcas)=0.4
+.nodeset v(xlfs_lco.xfs.nga)=0.68 v(xlfs_lco.xfs.ngb)=0.68 v(xlfs_lco.xfs.ngd)=0.7 v(xlfs_lco.xfs.mina)=0.6 v(xlfs_lco.xfs.minb)=0.6 v(xlfs_lco.xfs.vbl)=0.35 v(xlfs_lco.vref)=0.42
+.nodeset v(lp_fs_lco_cola)=0.4 v(lp_fs_lco_colb)=0.4 v(lp_fs_lco_dum)=0.4 v(lp_fs_lco_outa)=0.23 v(lp_fs_lco_outb)=0.23
 
 
 * ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.
-.save v(lp_fs_tcol) v(lp_fs_tcm)
+.save v(lp_fs_tcol) v(lp_fs_tcm) v(lp_fs_ltcol) v(lp_fs_ltcm)
 
 * both loop gains are positive at low frequency, so the margin is 180 degrees plus the phase
 * at the crossover; ngspice gives vp() in radians
@@ -90,3 +119,9 @@ elfs_tcm lp_fs_tcm 0 lp_fs_co_outb lp_fs_src 1
 .meas ac lp_fs_cm_ugf_hz when vdb(lp_fs_tcm)=0
 .meas ac lp_fs_cm_rad find vp(lp_fs_tcm) when vdb(lp_fs_tcm)=0
 .meas ac pm_cm_deg param='180+lp_fs_cm_rad*180/3.14159265'
+.meas ac lp_fs_col_lp_ugf_hz when vdb(lp_fs_ltcol)=0
+.meas ac lp_fs_col_lp_rad find vp(lp_fs_ltcol) when vdb(lp_fs_ltcol)=0
+.meas ac pm_col_lp_deg param='180+lp_fs_col_lp_rad*180/3.14159265'
+.meas ac lp_fs_cm_lp_ugf_hz when vdb(lp_fs_ltcm)=0
+.meas ac lp_fs_cm_lp_rad find vp(lp_fs_ltcm) when vdb(lp_fs_ltcm)=0
+.meas ac pm_cm_lp_deg param='180+lp_fs_cm_lp_rad*180/3.14159265'

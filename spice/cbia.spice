@@ -25,13 +25,11 @@ xmbb nb1 nb1 vss vss sg13_lv_nmos w=8u l=4u ng=1
 * the cascode Vgs in weak inversion whatever the current
 xmbr nk ib vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1
 xmbk nk nk vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1
-* The PMOS cascode gate takes its headroom from a resistor drop, which would fall fourfold in
-* low power. A switch adds three times the resistor there, so the drop holds in both modes.
-* PMOS cascode gate, 0.2 V plus a cascode Vsg below vdda
-xrbpl vdda pkl vss rhigh w=0.5u l=282u b=0
-xsbp pkl lp vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
-xrbp pkl pks vss rhigh w=0.5u l=94u b=0
-xmbpk pk pk pks vdda sg13_lv_pmos w=0.7u l=0.5u ng=1
+* PMOS cascode gate
+* A triode device under a replica of the cascodes sets the output sources just above their
+* Vdsat, and it follows Vdsat over corners and modes, which a resistor drop did not.
+xmbpt pks pk vdda vdda sg13_lv_pmos w=0.5u l=3.5u ng=1
+xmbpk pk pk pks vdda sg13_lv_pmos w=3.2u l=0.5u ng=1
 xmbpn pk nb1 vss vss sg13_lv_nmos w=4u l=4u ng=1
 
 * input followers, bulk on source
@@ -63,8 +61,12 @@ xmob ocb dab vss vss sg13_lv_nmos w=4u l=1u ng=1
 * regulated cascodes
 * One amplifier a side holds the copy's drain at its own Vgs, about 0.2 V, and drives
 * both cascode gates, so shunt and copy see the same drain voltage.
-xmcra rga oca vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-xmcrb rgb ocb vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+* The source resistors lift the drains by a drop that grows with the bias current, because
+* at fast_hot the amplifier's Vgs alone left shunt and copy in triode.
+xmcra rga oca rsa vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmcrb rgb ocb rsb vss sg13_lv_nmos w=10u l=0.5u ng=2
+xrcra rsa vss vss rhigh w=0.5u l=20u b=0
+xrcrb rsb vss vss rhigh w=0.5u l=20u b=0
 * 0.6 uA loads
 xmrla rga ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
 xmrlb rgb ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
@@ -99,22 +101,23 @@ xs2bln tbl lp fb vss sg13_lv_nmos w=2u l=0.13u ng=1
 xs2blp tbl lpb fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
 
 * R2, 2 x 103 kOhm about the common-mode tap, plus 2 x 310 kOhm for low power
-* R2/R1 is 10.33 because the follower and the output resistance lose 1% to 3% over corners.
+* R2/R1 is 10.36 because the followers and the output resistance lose 1% to 4% over corners.
 * Narrow, to keep the output pole well above the balancing loop's crossover.
-xr2a oa vc vss rhigh w=0.5u l=31.8u b=0
-xr2b ob vc vss rhigh w=0.5u l=31.8u b=0
-xr2la oal oa vss rhigh w=0.5u l=95.7u b=0
-xr2lb obl ob vss rhigh w=0.5u l=95.7u b=0
+xr2a oa vc vss rhigh w=0.5u l=31.9u b=0
+xr2b ob vc vss rhigh w=0.5u l=31.9u b=0
+xr2la oal oa vss rhigh w=0.5u l=96u b=0
+xr2lb obl ob vss rhigh w=0.5u l=96u b=0
 
 * output current steering
-xsiap oda lp oa vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xsian oda lpb oa vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsialp oda lpb oal vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xsialn oda lp oal vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsibp odb lp ob vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xsibn odb lpb ob vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsiblp odb lpb obl vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xsibln odb lp obl vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Wide, because the signal current through them adds to the swing at the cascode drains.
+xsiap oda lp oa vdda sg13_lv_pmos w=8u l=0.13u ng=2
+xsian oda lpb oa vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsialp oda lpb oal vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xsialn oda lp oal vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsibp odb lp ob vdda sg13_lv_pmos w=8u l=0.13u ng=2
+xsibn odb lpb ob vss sg13_lv_nmos w=4u l=0.13u ng=1
+xsiblp odb lpb obl vdda sg13_lv_pmos w=4u l=0.13u ng=1
+xsibln odb lp obl vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * output sense switches, no DC current
 xsoap outp lp oa vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -127,19 +130,30 @@ xsoblp outn lpb obl vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsobln outn lp obl vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * output sources
-* fixed 2 uA
-xmpa pca ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=2
-xmpb pcb ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=2
-* common-mode controlled, about 1 uA, small so the pole at cmg sits near 100 MHz
+* Their own gate, from a diode four times sparser than the other mirrors, takes about 40 mV
+* off their Vdsat at slow_cold, where the top of the output swing is short of room.
+xmbon pg nb1 vss vss sg13_lv_nmos w=8u l=4u ng=1
+xmbo pg pg vdda vdda sg13_lv_pmos w=16u l=4u ng=2
+* fixed 1.5 uA, which leaves the common-mode device a share at every corner
+xmpa pca pg vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
+xmpb pcb pg vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
+* common-mode controlled, about 1.5 uA, small so the pole at cmg sits near 100 MHz
 xmqa pca cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
 xmqb pcb cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
-* cascodes, 0.2 V across the sources
-xmka oda pk pca vdda sg13_lv_pmos w=4u l=0.5u ng=1
-xmkb odb pk pcb vdda sg13_lv_pmos w=4u l=0.5u ng=1
+* cascodes
+xmka oda pk pca vdda sg13_lv_pmos w=8u l=0.5u ng=2
+xmkb odb pk pcb vdda sg13_lv_pmos w=8u l=0.5u ng=2
 
-* common-mode reference, 0.55 vdda
-xrdt vdda vcref vss rhigh w=0.5u l=280u b=0
-xrdb vcref vss vss rhigh w=0.5u l=342u b=0
+* common-mode reference
+* Two NMOS diodes and a resistor on 0.625 uA. The diodes fall by about 0.1 V from slow_cold to
+* fast_hot while the resistor drop rises with the bias current, so vcref stays near 0.6 V, the
+* middle of the output range at 1.08 V. In low power the switched leg restores the current.
+xmrf vcref ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
+xmrfl rfl ib vdda vdda sg13_lv_pmos w=3u l=2u ng=1
+xsrf rfl lpb vcref vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrrf vcref vrd vss rhigh w=0.5u l=60u b=0
+xmrd1 vrd vrd vrm vss sg13_lv_nmos w=6u l=2u ng=1
+xmrd2 vrm vrm vss vss sg13_lv_nmos w=6u l=2u ng=1
 
 * common-mode amplifier
 * 1.25 uA tail

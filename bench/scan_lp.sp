@@ -1,5 +1,5 @@
 * scan_lp: calibration at full rate, lp raised after the first trimmed frame, recalibration in
-* low-power mode, then a 2 mV step on site 0 electrode A
+* low-power mode, and a 2 mV step on site 0 electrode A
 
 .include ../spice/channel.spice
 .include include/interface.inc
@@ -8,19 +8,21 @@
 .include include/adc.inc
 
 * Full-rate slots of 500 ns start at 100 ns: calibration takes slots 3 to 17 and the first trimmed frame
-* slots 18 to 20 (t_full). lp rises inside that frame and takes effect at its end (10.6 us), where
-* the slots grow to 2 us. One dummy frame and five calibration frames follow, so the first trimmed
-* low-power frame starts at 46.6 us (t_run). The step lands in site 1's slot of that frame, and the
-* clock stops 1.07 us into site 0's slot of the next frame, in a low phase of clk.
+* slots 18 to 20 (t_full). lp rises inside that frame and takes effect at its end (t_switch), where the
+* slots grow to 2 us. One dummy frame and five calibration frames follow, so the first trimmed
+* low-power frame starts at t_run. The step lands in site 1's slot of the last calibration frame, after
+* site 0's last decision, and the clock stops 1.07 us into site 0's first trimmed slot, in a low phase
+* of clk. With the clock stopped the same site, code and capacitor stay selected while the step settles
+* and is then taken back, so the gain comes from two settled values of one capacitor.
 .param slot_full=500n
 .param slot=2u
 .param t_full=9.1u
 .param t_lp=9.3u
 .param t_switch=10.6u
 .param t_run=46.6u
-.param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+slot+100n}
-.param step0=2m step1=-1m step2=1m
-.param t_stop={t_run+3*slot+1.07u}
+.param step0=2m step_time0={t_run-2*slot+100n}
+.param t_stop={t_run+1.07u}
+.param step_back0={t_stop+5u}
 
 .csparam vdd={vdd}
 .csparam half_vddd={0.5*vddd}
@@ -31,7 +33,7 @@
 .csparam t_run={t_run}
 .csparam t_stop={t_stop}
 .csparam step0={step0}
-.csparam final_wait=5u
+.csparam step_back0={step_back0}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -46,9 +48,9 @@ vcal cal 0 dc 0
 xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + d0 d1 d2 d3 d4 dh vdda 0 channel
 
-.tran 1n {t_stop+5u} 0 5n
-.save v(outp) v(outn) v(ready) v(sel0) v(t0) v(lpb) i(vdda)
-+ v(xch.out_a) v(xch.out_b) v(xch.xsample_p.c0) v(xch.xsample_p.c1) v(xch.xsample_n.c0) v(xch.xsample_n.c1)
+.tran 1n {step_back0+5u} 0 5n
+.save v(sel0) v(t0) v(lpb) i(vdda) v(xch.out_a) v(xch.out_b)
++ v(xch.xsample_p.c0) v(xch.xsample_p.c1) v(xch.xsample_n.c0) v(xch.xsample_n.c1)
 + v(vref) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
@@ -60,17 +62,22 @@ meas tran lpb_fall when v(lpb)=$&half_vdd fall=1
 let switch_error_ns = (lpb_fall - t_switch)*1e9
 echo switch_error_ns = $&switch_error_ns
 
-* vref across the switch, over the trimmed full-rate frame and the first trimmed low-power frame
+* vref over the trimmed full-rate frame and over the last low-power calibration frame
 let to = t_full + 3*slot_full
 meas tran vref_full_v avg v(vref) from=$&t_full to=$&to
-let to = t_run + 3*slot
-meas tran vref_lp_v avg v(vref) from=$&t_run to=$&to
+let from = t_run - 3*slot
+meas tran vref_lp_v avg v(vref) from=$&from to=$&t_run
 let vref_before_mv = vref_full_v*1e3
 let vref_after_mv = vref_lp_v*1e3
 echo vref_before_mv = $&vref_before_mv
 echo vref_after_mv = $&vref_after_mv
 
-* trim code of each site, read on the DAC lines in the middle of its slot, at full rate and in low power
+* analog power over the last low-power calibration frame
+meas tran idda avg i(vdda) from=$&from to=$&t_run
+let power_mw = -idda*vdd*1e3
+echo power_mw = $&power_mw
+
+* trim codes on the DAC lines, every site at full rate and site 0 in low power
 let code = (v(d0) gt half_vddd) + 2*(v(d1) gt half_vddd) + 4*(v(d2) gt half_vddd) + 8*(v(d3) gt half_vddd) + 16*(v(d4) gt half_vddd)
 let at = t_full + 0.4*slot_full
 meas tran code_full_site0 find code at=$&at
@@ -78,16 +85,12 @@ let at = t_full + 1.4*slot_full
 meas tran code_full_site1 find code at=$&at
 let at = t_full + 2.4*slot_full
 meas tran code_full_site2 find code at=$&at
-let at = t_run + 0.4*slot
+let at = t_run + 0.5u
 meas tran code_lp_site0 find code at=$&at
-let at = t_run + 1.4*slot
-meas tran code_lp_site1 find code at=$&at
-let at = t_run + 2.4*slot
-meas tran code_lp_site2 find code at=$&at
 
-* quiescent first-stage outputs in site 0's first trimmed low-power slot
-let from = t_run + 0.6*slot
-let to = t_run + 0.9*slot
+* quiescent first-stage outputs with site 0 selected in low power, before the step reaches them
+let from = t_run - 3*slot + 0.6*slot
+let to = t_run - 3*slot + 0.9*slot
 meas tran out_a_v avg v(xch.out_a) from=$&from to=$&to
 meas tran out_b_v avg v(xch.out_b) from=$&from to=$&to
 let out_a_mv = out_a_v*1e3
@@ -95,31 +98,23 @@ let out_b_mv = out_b_v*1e3
 echo out_a_mv = $&out_a_mv
 echo out_b_mv = $&out_b_mv
 
-* analog power over the first trimmed low-power frame
-let to = t_run + 3*slot
-meas tran idda avg i(vdda) from=$&t_run to=$&to
-let power_mw = -idda*vdd*1e3
-echo power_mw = $&power_mw
-
-* Site 0 tracks on one capacitor in the first frame and on the other in the second, where the clock
-* stops. Its first-frame value just before the capacitor opens, against the settled value in the second
-* frame, gives the low-power gain to the 2 mV step.
-let t_select = t_run + 3*slot
-let at = t_run + 0.3*slot
-meas tran track_first_c0 find v(t0) at=$&at
-let at = t_run + 0.9*slot
-if track_first_c0 > half_vddd
-  let first = v(xch.xsample_p.c0) - v(xch.xsample_n.c0)
-  let track = v(xch.xsample_p.c1) - v(xch.xsample_n.c1)
-else
-  let first = v(xch.xsample_p.c1) - v(xch.xsample_n.c1)
+* settling of site 0's tracking capacitor from its select edge, and the gain from the settled values
+* with the step and after it is taken back
+let t_select = t_run
+let at = t_run + 0.5u
+meas tran track_c0 find v(t0) at=$&at
+if track_c0 > half_vddd
   let track = v(xch.xsample_p.c0) - v(xch.xsample_n.c0)
+else
+  let track = v(xch.xsample_p.c1) - v(xch.xsample_n.c1)
 end
-meas tran site0_first find first at=$&at
-let final_from = t_stop + 0.9*final_wait
-let final_to = t_stop + final_wait
+let final_from = step_back0 - 0.5u
+let final_to = step_back0
 .include measure/settle.ctl
-let gain_vv = (track_final - site0_first)/step0
+let from = step_back0 + 4.5u
+let to = step_back0 + 5u
+meas tran track_back avg track from=$&from to=$&to
+let gain_vv = (track_final - track_back)/step0
 echo settle_ns = $&settle_ns
 echo step_mv = $&step_mv
 echo gain_vv = $&gain_vv

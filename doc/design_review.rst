@@ -129,3 +129,100 @@ run; where a bench does not yet cover the case in full, the row says so and the 
      - Three sites in ngspice, with different inputs, so each has an idle slot and each capacitor
        changes site.
      - ``scan`` (PIXELS = 3, steps of 2, -1 and +1 mV) with the gate kick measured at pre and at sel.
+
+Review of the first landing
+---------------------------
+
+A review of the first whole-channel landing read every netlist, deck and the logic, ran a clean
+clone's CI, and ran cut-down operating points of the channel. Its findings are L1 to L12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No DC operating point: every whole-channel deck failed gmin and source stepping at slow_cold
+       (the noise deck at typical too), and the transient fallback started the run from a dead
+       channel.
+     - high
+     - ctrl keeps site 0 selected, site 1 pre-selected and both capacitors tracking in reset, and the
+       decks hold ctrl's reset levels for the operating point, which d_cosim reads as zeros. The
+       stale node sets inside bias and first_stage are gone, every node has 1 TOhm to ground, the
+       noise deck closes phi1, and the co-simulated decks start with source stepping.
+     - Every whole-channel deck (scan, scan_lp, reject, noise, and trim's runs) at every corner,
+       with no 'Transient op started' in its log; scan and scan_lp print ``vref_mv``,
+       ``out_a_mv`` and ``out_b_mv``.
+   * - L2
+     - In low-power mode both first-stage outputs fell to about 0 V, because one bleed sized for
+       fast_hot could not be driven down to the low-power current.
+     - high
+     - The bleed is four equal segments per path, and lpb parks three of them at vdda.
+     - ``scan_lp`` prints ``out_a_mv``, ``out_b_mv`` and ``settle_ns`` in low-power mode at every
+       corner.
+   * - L3
+     - Noise read 50.5 uV at slow_hot against 45 uV; the site fingers make about 29 uV and the rest
+       must fall under about 27 uV.
+     - high
+     - Open: more degeneration or less current in every column source and more gm in the CBIA's
+       input stage.
+     - ``noise`` at every corner; the row stands in ``signoff/pending`` until met.
+   * - L4
+     - trim gave no figure at any corner, its slope runs disagreed between the paths, and the
+       -300 mV cases compressed.
+     - medium
+     - See the trim row of ``signoff/pending`` and the trim bench.
+     - ``trim`` at every corner, and a DC sweep of the first stage's differential range.
+   * - L5
+     - The loops deck fed the CBIA and the buffers from fixed sinks and never measured low-power
+       mode.
+     - medium
+     - Every loop is fed from the bias block, and each has a low-power copy; pm_min_deg is the
+       smallest margin over both modes.
+     - ``loops`` at every corner, one margin per loop and mode.
+   * - L6
+     - xtalk_pct read 1.4 % at every corner, above the 1 % accuracy of one sample.
+     - medium
+     - Open.
+     - ``scan`` prints ``xtalk_pct``; listed in ``signoff/pending``.
+   * - L7
+     - Gain fell 12 % from typical to fast_hot.
+     - medium
+     - Open.
+     - ``scan`` gain at every corner.
+   * - L8
+     - vref carried 40 pF of MIM, about 26,600 um2.
+     - low
+     - Open.
+     - ``scan`` prints ``vref_mv``; listed in ``signoff/pending``.
+   * - L9
+     - A clean clone's CI took 56 minutes on 8 cores and 360 minutes of CPU.
+     - high
+     - The benches start at their working point, so ctrl is built without fast settle; reject holds
+       site 0 from its first slot; the co-simulated decks clock ctrl from a sine, which saves about a
+       quarter of the time points; the operating point skips the steps that fail.
+     - The README states the time of the last clean-clone run.
+   * - L10
+     - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.
+     - high
+     - The CBIA's output level has a reference that does not follow vdda, its output sources have
+       their own low-density gate and a triode-replica cascode bias, and the steering switches are
+       wider.
+     - ``make range``: the chain's differential range at slow_cold and fast_hot in both modes.
+   * - L11
+     - scan_lp raised lp inside the fast settle, before any full-rate calibration.
+     - medium
+     - lp rises inside the first trimmed full-rate frame and takes effect at its end.
+     - ``scan_lp`` prints ``switch_error_ns``, ``vref_before_mv`` and ``vref_after_mv`` across the
+       switch and each site's code at both rates.
+   * - L12
+     - After a mode change the DAC reference needs about 1.5 us to 3 us to settle, yet the first
+       decision came at once.
+     - medium
+     - After a change of lp, ctrl runs one dummy frame that decides nothing before calibrating.
+     - ctrl; a scan_lp case with site 0 at -0.7 of a step is not built yet and is listed in
+       ``signoff/pending``.

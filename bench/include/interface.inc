@@ -2,7 +2,7 @@
 * Nothing sets the gates here: the operating point finds them at vref through the SC switches, with
 * each cleft at the bath, which is the equilibrium that the product reaches after its settle wait.
 
-.param rseal=1e6 step0=0 step1=0 step2=0 step_time0=1 step_time1=1 step_time2=1
+.param rseal=1e6 step0=0 step1=0 step2=0 step_time0=1 step_time1=1 step_time2=1 step_back0=2
 .param seal_noisy=1 sig_ac=0
 .param tone_a=0 tone_common=0 tone_freq=1meg tone_a_on=0 tone_a_off=1 tone_common_on=0
 
@@ -11,7 +11,7 @@ vcommon bath 0 dc 0 sin(0 {tone_common} {tone_freq} {tone_common_on})
 
 * site 0
 ce_a0 ea0 sa0 106p
-vsig0 sa0 ta0 dc 0 ac {sig_ac} pwl(0 0 {step_time0} 0 {step_time0+2n} {step0})
+vsig0 sa0 ta0 dc 0 ac {sig_ac} pwl(0 0 {step_time0} 0 {step_time0+2n} {step0} {step_back0} {step0} {step_back0+2n} 0)
 * the second source cancels the first from tone_a_off on, a whole number of periods later
 vtone0 ta0 tb0 dc 0 sin(0 {tone_a} {tone_freq} {tone_a_on})
 vtone0_off tb0 cleft0 dc 0 sin(0 {-tone_a} {tone_freq} {tone_a_off})

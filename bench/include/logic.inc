@@ -6,8 +6,9 @@ aports [clk rst_n lp cal q] [dclk drst_n dlp dcal dq] port_bridge
 
 * sequencer, PIXELS = 3
 actrl [dclk drst_n dlp dcal dq]
-+ [dsel2 dsel1 dsel0_reg dpre2 dpre1_reg dpre0 dlpb_reg dphi1_reg dphi1b dphi2_reg dphi2b
-+  dt0_reg dt0b dt1_reg dt1b dr0_reg dr0b dr1 dr1b_reg dstrobe dd4_reg dd3 dd2 dd1 dd0 ddh dready] ctrl_model
++ [dsel2_reg dsel1_reg dsel0_reg dpre2_reg dpre1_reg dpre0_reg dlpb_reg dphi1_reg dphi1b_reg dphi2_reg dphi2b_reg
++  dt0_reg dt0b_reg dt1_reg dt1b_reg dr0_reg dr0b_reg dr1_reg dr1b_reg dstrobe_reg dd4_reg dd3_reg dd2_reg dd1_reg
++  dd0_reg ddh_reg dready_reg] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_sim.vvp"]
 
 * reset levels at the operating point
@@ -27,6 +28,27 @@ areset_r0 [dr0_reg dpor] dr0 power_on
 areset_r1b [dr1b_reg dpor] dr1b power_on
 areset_d4 [dd4_reg dpor] dd4 power_on
 .model power_on d_or rise_delay=1p fall_delay=1p
+
+* A digital buffer on each of the other outputs ahead of its bridge cut the transient's time points by
+* about a tenth (scan at typical, 3 us).
+ahold_sel2 dsel2_reg dsel2 output_hold
+ahold_sel1 dsel1_reg dsel1 output_hold
+ahold_pre2 dpre2_reg dpre2 output_hold
+ahold_pre0 dpre0_reg dpre0 output_hold
+ahold_phi1b dphi1b_reg dphi1b output_hold
+ahold_phi2b dphi2b_reg dphi2b output_hold
+ahold_t0b dt0b_reg dt0b output_hold
+ahold_t1b dt1b_reg dt1b output_hold
+ahold_r0b dr0b_reg dr0b output_hold
+ahold_r1 dr1_reg dr1 output_hold
+ahold_strobe dstrobe_reg dstrobe output_hold
+ahold_d3 dd3_reg dd3 output_hold
+ahold_d2 dd2_reg dd2 output_hold
+ahold_d1 dd1_reg dd1 output_hold
+ahold_d0 dd0_reg dd0 output_hold
+ahold_dh ddh_reg ddh output_hold
+ahold_ready dready_reg dready output_hold
+.model output_hold d_buffer rise_delay=1p fall_delay=1p
 
 * Source stepping reaches the channel's working point at every corner, where the direct iteration and
 * gmin stepping fail after about a minute each, so the operating point starts with it.

@@ -21,3 +21,4 @@ stays in `signoff/pending` with its best figure until it is met.
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 1 | first low-power run, lp raised during the first frame | 2004 ns, with out_a and out_b near 0 V in low-power mode | scan_lp, typical, schematic |
+| 2 | bleed of four segments, three parked by lpb | 425 ns, met | scan_lp, typical, schematic |

@@ -100,13 +100,22 @@ The output pole, the mirror pole and the column loop all sat near the crossover.
 0.6 uA tails and 1.5 pF of compensation with a zero from a 34 kOhm resistor (loops, 72 to 90 degrees
 over the corners, schematic).
 
-## The low-power bleed collapses both outputs
+## The low-power bleed collapsed both outputs
 
-A single bleed sized for 15 uA at fast_hot needs a gate above the common-mode amplifier's output
-range at the 1.6 uA of low-power mode, so both outputs fall to 0 V (scratch first-stage run, typical;
-scan_lp, typical, schematic, where out_a and out_b sit near 2 mV and 6 mV). The fix is a bleed of four
-segments of which lpb parks three at vdda through a transmission gate. It was drawn up in a scratch
-copy of the first stage but is not in the committed one yet, so settle_lp stays open.
+A single bleed sized for 15 uA at fast_hot needed a gate above the common-mode amplifier's output
+range at the 1.6 uA of low-power mode, so both outputs fell to about 0 V (scan_lp, typical, schematic,
+where out_a and out_b sat near 2 mV and 6 mV, and settling took 2004 ns). Each bleed is now four equal
+segments, and lpb parks three of them at vdda through a transmission gate on a gate line shared by both
+paths. The segment left on carries the low-power current at the full-rate density, with vbl within
+5 mV of its full-rate level (cut-down first-stage deck, four corners, schematic), and scan_lp at
+typical reads out_a and out_b at 232.5 mV and settles in 425 ns.
+
+## The column amplifiers keep their current in low-power mode
+
+Quadrupling their resistor in low-power mode lowered the column by about 100 mV, which took 7.6 % of
+the site gm at fast_hot. Splitting xma into switched finger strings kept the level but dropped the
+full-rate column loop to 48 degrees at fast_hot (scratch copies, cut-down deck and loops, schematic).
+The three amplifiers keep about 2.1 uA each in both modes, about 6 uW of low-power power at typical.
 
 ## The CBIA lost 5 % to 12 % of its gain in plain NMOS mirrors
 

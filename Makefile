@@ -32,16 +32,18 @@ sim: rtl
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
 # Differential range of the chain from the first-stage outputs to the pins, both modes, at the
-# corners that bound its headroom. It runs outside the sign-off and fails below +-45 mV.
+# corners that bound its headroom: the top of the output swing at slow_cold and slow_hot, the
+# follower tracking at fast_hot. It runs outside the sign-off and fails below +-45 mV.
 PDK_ROOT ?= /opt/pdk
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 RANGE_MIN_MV := 45
 
 range:
-	status=0; for corner in slow_cold fast_hot; do \
+	status=0; for corner in slow_cold slow_hot fast_hot; do \
 	    case $$corner in \
 	        slow_cold) mos=ss; rc=wcs; vdd=1.08; temp=0;; \
+	        slow_hot) mos=ss; rc=wcs; vdd=1.08; temp=70;; \
 	        fast_hot) mos=ff; rc=bcs; vdd=1.32; temp=70;; \
 	    esac; \
 	    dir=build/range/$$corner; mkdir -p $$dir; \
@@ -59,10 +61,12 @@ range:
 	    for mode in full low; do \
 	        mv=$$(sed -n "s/^range_$${mode}_mv = //p" $$dir/run.log); \
 	        gain=$$(sed -n "s/^gain_$${mode} = //p" $$dir/run.log); \
+	        up=$$(sed -n "s/^range_$${mode}_up_mv = //p" $$dir/run.log); \
+	        down=$$(sed -n "s/^range_$${mode}_down_mv = //p" $$dir/run.log); \
 	        if grep -q 'Transient op started' $$dir/run.log || [ -z "$$mv" ]; then \
 	            echo "range $$corner $$mode: no figure, see $$dir/run.log"; status=1; \
 	        else \
-	            echo "range $$corner $$mode: +-$$mv mV at gain $$gain"; \
+	            echo "range $$corner $$mode: +-$$mv mV (+$$up, -$$down) at gain $$gain"; \
 	            [ "$$mv" -ge $(RANGE_MIN_MV) ] || status=1; \
 	        fi; \
 	    done; \

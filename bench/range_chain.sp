@@ -64,35 +64,50 @@ let full = v(outp) - v(outn)
 let low = v(outp_lp) - v(outn_lp)
 let mid = 80
 
-* range: the widest span about zero in which every 2 mV step has its gain within 1% of the step
-* at zero
+* range: on each side of zero, the widest span in which every 2 mV step has its gain within 1% of
+* the step at zero; the chain's range is the narrower side
 foreach mode full low
   let out = $mode
-  let g0 = (out[mid+1] - out[mid-1])/0.002
-  let k = 1
-  let inside = 1
-  while inside > 0
-    if k > 78
-      break
-    end
-    let up = (out[mid+k+1] - out[mid+k-1])/0.002
-    let down = (out[mid-k+1] - out[mid-k-1])/0.002
-    if abs(up/g0 - 1) >= 0.01
-      let inside = 0
-    end
-    if abs(down/g0 - 1) >= 0.01
-      let inside = 0
-    end
-    if inside > 0
-      let k = k + 1
-    end
+  let points = length(out)
+  let g0 = 0
+  if points eq 161
+    let g0 = (out[mid+1] - out[mid-1])/0.002
+  else
+    echo error: the $mode sweep has $&points points instead of 161
   end
-  let range_mv = k - 1
-  let g45p = (out[mid+46] - out[mid+44])/0.002
-  let g45n = (out[mid-44] - out[mid-46])/0.002
-  echo gain_$mode = $&g0
-  echo gain_45_$mode = $&g45n $&g45p
-  echo range_{$mode}_mv = $&range_mv
+  if g0 > 0
+    let up_mv = 0
+    while up_mv < 78
+      let k = up_mv + 1
+      let step = (out[mid+k+1] - out[mid+k-1])/0.002
+      if abs(step/g0 - 1) >= 0.01
+        break
+      end
+      let up_mv = k
+    end
+    let down_mv = 0
+    while down_mv < 78
+      let k = down_mv + 1
+      let step = (out[mid-k+1] - out[mid-k-1])/0.002
+      if abs(step/g0 - 1) >= 0.01
+        break
+      end
+      let down_mv = k
+    end
+    let range_mv = up_mv
+    if down_mv < up_mv
+      let range_mv = down_mv
+    end
+    let g45p = (out[mid+46] - out[mid+44])/0.002
+    let g45n = (out[mid-44] - out[mid-46])/0.002
+    echo gain_$mode = $&g0
+    echo gain_45_$mode = $&g45n $&g45p
+    echo range_{$mode}_up_mv = $&up_mv
+    echo range_{$mode}_down_mv = $&down_mv
+    echo range_{$mode}_mv = $&range_mv
+  else
+    echo error: the $mode chain has no positive gain at zero
+  end
 end
 .endc
 

@@ -2,7 +2,7 @@
 *
 * Each input drives a PMOS source follower whose current is held constant by a flipped-follower
 * loop, so its source copies the input and R1 sees the input difference. The shunt device that
-* closes the loop carries the R1 current, and a cascoded copy of it drives the R2 loads. Low-power
+* closes the loop carries the R1 current, and a cascoded half-size copy of it drives the R2 loads. Low-power
 * mode switches both resistors to four times their value. Those switches sit where they carry a
 * constant current or none, so their resistance stays out of the gain.
 *
@@ -28,8 +28,10 @@ xmbk nk nk vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1
 * PMOS cascode gate
 * A triode device under a replica of the cascodes sets the output sources just above their
 * Vdsat, and it follows Vdsat over corners and modes, which a resistor drop did not.
+* The replica is half as dense as the cascodes, which leaves both about 20 mV above Vdsat at
+* slow_cold.
 xmbpt pks pk vdda vdda sg13_lv_pmos w=0.5u l=3.5u ng=1
-xmbpk pk pk pks vdda sg13_lv_pmos w=3.2u l=0.5u ng=1
+xmbpk pk pk pks vdda sg13_lv_pmos w=6.4u l=0.5u ng=2
 xmbpn pk nb1 vss vss sg13_lv_nmos w=4u l=4u ng=1
 
 * input followers, bulk on source
@@ -37,43 +39,61 @@ xmbpn pk nb1 vss vss sg13_lv_nmos w=4u l=4u ng=1
 * second pole of the balancing loop. Vsg is near 0.42 V at slow_cold.
 xm1a daa ina sa sa sg13_lv_pmos w=8u l=1.5u ng=2
 xm1b dab inb sb sb sg13_lv_pmos w=8u l=1.5u ng=2
-* The follower gets its own 2 uA and the shunt 3 uA, so the switch between follower and
-* resistor carries only the difference of two mirrors. The follower current is high because
-* its 1/gm, against R1, sets how much of the shunt current returns to close the loop.
+* The follower gets its own 4 uA and the shunt 6 uA, so the switch between follower and
+* resistor carries only the difference of two mirrors. The follower current sets its gm, which
+* with the gm of its sink sets most of the noise of this block.
+* The shunt runs at 6 uA because the R1 current swings it by 2.25 uA at 45 mV, and at 3 uA its
+* gate moved so far that the follower drains lost 1% of the gain at fast_hot.
 * Both are long: any current they lose as the input moves is lost from the R1 current.
-xmsa sa ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=1
-xmsb sb ib vdda vdda sg13_lv_pmos w=6.4u l=4u ng=1
-xmta fa ib vdda vdda sg13_lv_pmos w=9.6u l=4u ng=2
-xmtb fb ib vdda vdda sg13_lv_pmos w=9.6u l=4u ng=2
-* 2 uA follower sinks, cascoded with about 0.1 V across the lower device
-xmca kca nb1 vss vss sg13_lv_nmos w=12.8u l=4u ng=2
-xmkca daa nk kca vss sg13_lv_nmos w=16u l=1u ng=2
-xmcb kcb nb1 vss vss sg13_lv_nmos w=12.8u l=4u ng=2
-xmkcb dab nk kcb vss sg13_lv_nmos w=16u l=1u ng=2
+xmsa sa ib vdda vdda sg13_lv_pmos w=12.8u l=4u ng=2
+xmsb sb ib vdda vdda sg13_lv_pmos w=12.8u l=4u ng=2
+xmta fa ib vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
+xmtb fb ib vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
+* 4 uA follower sinks, cascoded with about 0.1 V across the lower device
+xmca kca nb1 vss vss sg13_lv_nmos w=25.6u l=4u ng=4
+xmkca daa nk kca vss sg13_lv_nmos w=32u l=1u ng=4
+xmcb kcb nb1 vss vss sg13_lv_nmos w=25.6u l=4u ng=4
+xmkcb dab nk kcb vss sg13_lv_nmos w=32u l=1u ng=4
 
 * balancing shunts and their output copies
-* 3 uA each, undegenerated so that high gm keeps the follower drains still
-xmfa fca daa vss vss sg13_lv_nmos w=4u l=1u ng=1
+* Undegenerated so that high gm keeps the follower drains still. Each copy carries half its
+* shunt's current, so R2 is twice the R1 ratio and the output branch stays at 3 uA.
+xmfa fca daa vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmoa oca daa vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmfb fcb dab vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmfb fcb dab vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmob ocb dab vss vss sg13_lv_nmos w=4u l=1u ng=1
+* about 100 fF on the follower drains, the balancing loop's dominant pole
+* The doubled shunt gm had raised the crossover to 50 MHz and cut the low-power margin to 38
+* degrees; this brings it back near 28 MHz.
+xcda daa vss cap_cmim w=8u l=8u
+xcdb dab vss cap_cmim w=8u l=8u
 
 * regulated cascodes
-* One amplifier a side holds the copy's drain at its own Vgs, about 0.2 V, and drives
+* One amplifier a side holds the copy's drain at its own Vgs, 0.2 V to 0.25 V, and drives
 * both cascode gates, so shunt and copy see the same drain voltage.
 * The source resistors lift the drains by a drop that grows with the bias current, because
-* at fast_hot the amplifier's Vgs alone left shunt and copy in triode.
-xmcra rga oca rsa vss sg13_lv_nmos w=10u l=0.5u ng=2
-xmcrb rgb ocb rsb vss sg13_lv_nmos w=10u l=0.5u ng=2
-xrcra rsa vss vss rhigh w=0.5u l=20u b=0
-xrcrb rsb vss vss rhigh w=0.5u l=20u b=0
-* 0.6 uA loads
+* at fast_hot the amplifier's Vgs alone left shunt and copy in triode. The amplifier is wide, so
+* its Vgs and with it the lift at slow_cold, where the copy cascode runs short of room at the
+* bottom of the output swing, are small.
+xmcra rga oca rsa vss sg13_lv_nmos w=40u l=0.5u ng=8
+xmcrb rgb ocb rsb vss sg13_lv_nmos w=40u l=0.5u ng=8
+xrcra rsa vss vss rhigh w=0.5u l=27u b=0
+xrcrb rsb vss vss rhigh w=0.5u l=27u b=0
+* 0.6 uA loads in both modes
+* In low power a switched leg restores the load current, since a quarter of it dropped the
+* lift by 0.1 V at fast_hot and the shunts, near triode, lost 4% of the gain.
 xmrla rga ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
 xmrlb rgb ib vdda vdda sg13_lv_pmos w=1u l=2u ng=1
-xmfca fa rga fca vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmoca oda rga oca vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmfcb fb rgb fcb vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmocb odb rgb ocb vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmrlla rla ib vdda vdda sg13_lv_pmos w=3u l=2u ng=1
+xmrllb rlb ib vdda vdda sg13_lv_pmos w=3u l=2u ng=1
+xsrla rla lpb rga vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xsrlb rlb lpb rgb vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* 1 um long: at 0.5 um the copy cascode's drain swing moved its Vgs, and the shared gate passed
+* that on to the shunt drain.
+xmfca fa rga fca vss sg13_lv_nmos w=16u l=1u ng=4
+xmoca oda rga oca vss sg13_lv_nmos w=8u l=1u ng=2
+xmfcb fb rgb fcb vss sg13_lv_nmos w=16u l=1u ng=4
+xmocb odb rgb ocb vss sg13_lv_nmos w=8u l=1u ng=2
 
 * R1, 2 x 10 kOhm, plus 2 x 30 kOhm for low power
 xr1 ta tb vss rhigh w=1u l=13.4u b=0
@@ -100,13 +120,14 @@ xs2bp tb lp fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
 xs2bln tbl lp fb vss sg13_lv_nmos w=2u l=0.13u ng=1
 xs2blp tbl lpb fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
 
-* R2, 2 x 103 kOhm about the common-mode tap, plus 2 x 310 kOhm for low power
-* R2/R1 is 10.36 because the followers and the output resistance lose 1% to 4% over corners.
+* R2, 2 x 206 kOhm about the common-mode tap, plus 2 x 620 kOhm for low power
+* With the copies at half the shunt current, R2/R1 is 2 x 10.36, because the followers and the
+* output resistance lose 1% to 3% over corners.
 * Narrow, to keep the output pole well above the balancing loop's crossover.
-xr2a oa vc vss rhigh w=0.5u l=31.9u b=0
-xr2b ob vc vss rhigh w=0.5u l=31.9u b=0
-xr2la oal oa vss rhigh w=0.5u l=96u b=0
-xr2lb obl ob vss rhigh w=0.5u l=96u b=0
+xr2a oa vc vss rhigh w=0.5u l=63.8u b=0
+xr2b ob vc vss rhigh w=0.5u l=63.8u b=0
+xr2la oal oa vss rhigh w=0.5u l=192u b=0
+xr2lb obl ob vss rhigh w=0.5u l=192u b=0
 
 * output current steering
 * Wide, because the signal current through them adds to the swing at the cascode drains.
@@ -140,9 +161,9 @@ xmpb pcb pg vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
 * common-mode controlled, about 1.5 uA, small so the pole at cmg sits near 100 MHz
 xmqa pca cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
 xmqb pcb cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
-* cascodes
-xmka oda pk pca vdda sg13_lv_pmos w=8u l=0.5u ng=2
-xmkb odb pk pcb vdda sg13_lv_pmos w=8u l=0.5u ng=2
+* cascodes, wide for a low Vdsat at the top of the swing
+xmka oda pk pca vdda sg13_lv_pmos w=16u l=0.5u ng=4
+xmkb odb pk pcb vdda sg13_lv_pmos w=16u l=0.5u ng=4
 
 * common-mode reference
 * Two NMOS diodes and a resistor on 0.625 uA. The diodes fall by about 0.1 V from slow_cold to

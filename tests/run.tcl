@@ -102,6 +102,57 @@ expect_error gate_offset_flat {measure::gate_offset 0.3 0.0 0}
 report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]
 expect_error sc_resistance_garbled {measure::sc_resistance -300.0 106e-12}
 
+# chain range: the range deck's measurement block on known transfer curves
+proc range_deck {name} {
+    global root
+    set handle [open [file join $root bench range_chain.sp]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n(\.control\n.*\n\.endc)\n} $text -> measurement]} {
+        error "no measurement block in the range deck"
+    }
+    set handle [open $name.sp]
+    set circuit [read $handle]
+    close $handle
+
+    set folder [file join $root build tests]
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle "$circuit\n$measurement\n\n.end"
+    close $handle
+    set found [measure::values [measure::ngspice $deck [file join $folder $name.log]]]
+    measure::require $found {gain_full range_full_mv gain_low range_low_mv} $name
+    return $found
+}
+
+proc expect_range {name checks} {
+    if {[catch {range_deck $name} found]} {
+        report $name 0 $found
+        return
+    }
+    foreach {figure expected tolerance} $checks {
+        if {![dict exists $found $figure]} {
+            report "$name.$figure" 0 "not printed"
+        } else {
+            set value [dict get $found $figure]
+            report "$name.$figure" [near $value $expected $tolerance] "$value, expected $expected +- $tolerance"
+        }
+    }
+}
+
+expect_range range_known {
+    gain_full 10.0 0.02 range_full_mv 40 0 range_full_up_mv 40 0 range_full_down_mv 40 0
+    gain_low 12.5 0.02 range_low_mv 20 0
+}
+expect_range range_one_sided {
+    range_full_up_mv 30 0 range_full_down_mv 78 0 range_full_mv 30 0
+    range_low_up_mv 78 0 range_low_down_mv 25 0 range_low_mv 25 0
+}
+expect_error range_no_sweep {range_deck range_no_sweep}
+expect_error range_dead {range_deck range_dead}
+expect_error range_inverted {range_deck range_inverted}
+
 if {[llength $misses] > 0} {
     puts "known misses: [join $misses {, }]"
 }

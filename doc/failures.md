@@ -152,3 +152,17 @@ buffer (stability, 18.5 degrees at typical), and reject is to run trimmed (liste
 The log reader of the command benches took `nan` for a number, because Tcl's `string is double`
 accepts it, so a failed measure could have been judged as a value. Its test with a garbled log line
 caught it, and the reader now takes finite numbers only.
+
+## The CBIA lost its range at fast_hot
+
+The 3 uA shunts swung by 2.25 uA at 45 mV of input, so their gates and the follower drains moved
+non-linearly, and the chain carried only +-34 mV at fast_hot (make range, schematic). In low-power
+mode the regulating amplifier's quartered current left shunt and copy near triode. The shunts now run
+at 6 uA with half-size output copies and R2 doubled, the regulating amplifier keeps its current in both
+modes, and the range is +-54 mV at fast_hot and +-49 mV at slow_cold. At slow_hot the top of the output
+swing is still short, +-43 mV at full rate against +-45 mV.
+
+## The loops deck spent four minutes on its operating point
+
+Gmin stepping failed at every corner before source stepping succeeded, so one corner took about
+340 s. The deck now goes straight to source stepping and takes under a minute.

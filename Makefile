@@ -18,11 +18,11 @@ build/ctrl_sim.vvp: rtl/ctrl.sv Makefile
 	mkdir -p build
 	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=112 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
 
-# The trim bench starts its gates at the injection equilibrium, which a fast settle would disturb,
-# and reads the offsets before trim in the second frame of the settle wait.
+# The trim bench starts its gates at the injection equilibrium, which a fast settle would disturb.
+# Its gate offsets hold from the first slot on, so it reads them in frame 0 and calibrates at once.
 build/ctrl_trim.vvp: rtl/ctrl.sv Makefile
 	mkdir -p build
-	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=0 -Pctrl.SETTLE_CYCLES=100 -o $@ $<
+	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=0 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
 
 scan: rtl
 	signoff sim $(SIGNOFF_CONFIG) scan --corner $(CORNER)

@@ -16,12 +16,20 @@ set work $env(SIGNOFF_DIR)
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set electrode 106e-12
 set slot 500e-9
-# ctrl built with no fast settle, so the injected gate offsets start at their equilibrium, and a settle
-# wait of two frames at midscale. Reset ends at 10 ns and slot k starts at k x 500 ns. The offsets
-# before trim are read in frame 1, calibration takes slots 6 to 20, and the first trimmed frame is
-# slots 21 to 23.
-set run_start 10.5e-6
 set landing 5e-3
+
+# ctrl is built with no fast settle and no settle wait, so the injected gate offsets start at their
+# equilibrium and frame 0 runs at midscale. Calibration takes frames 1 to 5 and frame 6 is the first
+# trimmed one.
+# The clock gives one short pulse while reset is low, because co-simulation does not pass the reset
+# edge at time zero: without a falling edge in reset, ctrl's phase register stays unknown and every SC
+# switch sits half on. Reset ends at 3 ns and the regular clock rises first at 5 ns, so slot k starts
+# at k x 500 ns - 20 ns and both SC switches of every site open at 17.5 ns.
+set slot_shift -20e-9
+set pretrim_frame 0
+set trimmed_frame 6
+set window_start 340e-9
+set window_length 100e-9
 
 # cases: name, first-stage offset before trim in volts, share on path A
 set cases {
@@ -63,24 +71,49 @@ proc project_text {path} {
     return [join $lines "\n"]
 }
 
+# CPU seconds that ngspice reports for one run
+set cpu_seconds 0.0
+proc count_cpu {text} {
+    global cpu_seconds
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        set cpu_seconds [expr {$cpu_seconds + $seconds}]
+    }
+}
+
+proc run_deck {deck log} {
+    set text [measure::ngspice $deck $log]
+    count_cpu $text
+    return [measure::values $text]
+}
+
 # SC resistances and vref at this corner, from the cutoff bench itself
 proc sc_figures {} {
     global root work env electrode cells
     set deck [file join $work cutoff.sp]
     set body [project_text [file join $root bench cutoff.sp]]
     set body [join [lrange [split $body "\n"] 1 end] "\n"]
-    write_file $deck "* trim: SC resistors at this corner\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $cells\n$body\n"
-    set found [measure::values [measure::ngspice $deck [file join $work cutoff.log]]]
+    write_file $deck "* trim: SC resistors at this corner\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $cells\n$body\n.control\nrun\nrusage everything\n.endc\n"
+    set found [run_deck $deck [file join $work cutoff.log]]
     lassign [measure::require $found {fc_low_hz fc_high_hz vref_v} cutoff] low high vref
     return [list [measure::sc_resistance $low $electrode] [measure::sc_resistance $high $electrode] $vref]
 }
 
+# start of the read window of a site in a frame
+proc window {frame site} {
+    global slot slot_shift window_start
+    set start [expr {(3 * $frame + $site) * $slot + $window_start}]
+    if {$frame > 0 || $site > 0} {
+        set start [expr {$start + $slot_shift}]
+    }
+    return $start
+}
+
 # One whole-channel run with three sites, each with gate offsets {a b} in volts held by currents
-# into its gates. A short run stops after frame 0, where the DAC sits at midscale, and gives the
-# offsets before trim; a full run goes on through calibration and the first trimmed frame. Returns
-# per site: pretrim, and for a full run also residual, common mode after trim and gate A drift.
+# into its gates. A short run stops after the pretrim frame; a full run goes on through calibration
+# and the first trimmed frame. Returns per site the offset before trim and its gate difference, and
+# for a full run also the residual, the common mode after trim and the trimmed gate difference.
 proc channel_run {tag offsets resistances vref full} {
-    global root work env slot run_start cells
+    global root work env slot slot_shift cells pretrim_frame trimmed_frame window_length
     lassign $resistances ra rb
     set sources {}
     set initial {}
@@ -94,21 +127,24 @@ proc channel_run {tag offsets resistances vref full} {
     set names {}
     set measures "let diff = v(xch.out_a) - v(xch.out_b)\n"
     foreach site {0 1 2} {
-        set pre_from [expr {(3 + $site) * $slot + 350e-9}]
-        append measures "meas tran pretrim$site avg diff from=$pre_from to=[expr {$pre_from + 100e-9}]\n"
-        lappend names pretrim$site
+        append measures "let gates$site = v(ea$site) - v(eb$site)\n"
+        set from [window $pretrim_frame $site]
+        set to [expr {$from + $window_length}]
+        append measures "meas tran pretrim$site avg diff from=$from to=$to\n"
+        append measures "meas tran gates_before$site avg gates$site from=$from to=$to\n"
+        lappend names pretrim$site gates_before$site
         if {$full} {
-            set run_from [expr {$run_start + $site * $slot + 350e-9}]
-            set run_to [expr {$run_from + 100e-9}]
-            append measures "meas tran residual$site avg diff from=$run_from to=$run_to\n"
-            append measures "meas tran out_a$site avg v(xch.out_a) from=$run_from to=$run_to\n"
-            append measures "meas tran out_b$site avg v(xch.out_b) from=$run_from to=$run_to\n"
-            append measures "meas tran gate_start$site find v(ea$site) at=[expr {3 * $slot}]\n"
-            append measures "meas tran gate_end$site find v(ea$site) at=[expr {$run_start + 3 * $slot - 10e-9}]\n"
-            lappend names residual$site out_a$site out_b$site gate_start$site gate_end$site
+            set from [window $trimmed_frame $site]
+            set to [expr {$from + $window_length}]
+            append measures "meas tran residual$site avg diff from=$from to=$to\n"
+            append measures "meas tran out_a$site avg v(xch.out_a) from=$from to=$to\n"
+            append measures "meas tran out_b$site avg v(xch.out_b) from=$from to=$to\n"
+            append measures "meas tran gates_after$site avg gates$site from=$from to=$to\n"
+            lappend names residual$site out_a$site out_b$site gates_after$site
         }
     }
-    set stop [expr {$full ? $run_start + 3 * $slot : 6 * $slot}]
+    set frames [expr {$full ? $trimmed_frame + 1 : $pretrim_frame + 1}]
+    set stop [expr {3 * $frames * $slot + $slot_shift}]
     set deck [file join $work "channel_$tag.sp"]
     write_file $deck [string cat \
         "* trim: whole channel, run $tag\n" \
@@ -121,23 +157,24 @@ proc channel_run {tag offsets resistances vref full} {
         [string map [list "$root/build/ctrl_sim.vvp" ./ctrl_trim.vvp] [project_text [file join $root bench include logic.inc]]] "\n" \
         [project_text [file join $root bench include adc.inc]] "\n" \
         "vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\n" \
-        "vclk clk 0 dc 0 pulse(0 {vddd} 0 100p 100p 12.4n 25n)\n" \
-        "vrst rst_n 0 dc 0 pwl(0 0 10n 0 10.1n {vddd})\n" \
+        "vclk_first clk clk_run dc 0 pwl(0 0 0.5n 0 0.6n {vddd} 2n {vddd} 2.1n 0)\n" \
+        "vclk_run clk_run 0 dc 0 pulse(0 {vddd} 5n 100p 100p 12.4n 25n)\n" \
+        "vrst rst_n 0 dc 0 pwl(0 0 3n 0 3.1n {vddd})\n" \
         "vlp lp 0 dc 0\nvcal cal 0 dc 0\n" \
         "xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe\n" \
         "+ d0 d1 d2 d3 d4 dh vdda 0 channel\n" \
         $sources \
         ".ic [join $initial { }]\n" \
-        ".save v(xch.out_a) v(xch.out_b) v(ea0) v(ea1) v(ea2)\n" \
+        ".save v(xch.out_a) v(xch.out_b) v(ea0) v(ea1) v(ea2) v(eb0) v(eb1) v(eb2)\n" \
         ".tran 1n $stop\n" \
-        ".control\nrun\n" $measures ".endc\n.end\n"]
-    set found [measure::values [measure::ngspice $deck [file join $work "channel_$tag.log"]]]
+        ".control\nrun\n" $measures "rusage everything\n.endc\n.end\n"]
+    set found [run_deck $deck [file join $work "channel_$tag.log"]]
     set result {}
     foreach site {0 1 2} {
         set figures [measure::require $found [lsearch -all -inline -glob $names *$site] "run $tag"]
         if {$full} {
-            lassign $figures pretrim residual out_a out_b gate_start gate_end
-            lappend result [list $pretrim $residual [expr {($out_a + $out_b) / 2}] [expr {$gate_end - $gate_start}]]
+            lassign $figures pretrim before residual out_a out_b after
+            lappend result [list $pretrim $before $residual [expr {($out_a + $out_b) / 2}] $after]
         } else {
             lappend result $figures
         }
@@ -160,25 +197,41 @@ set resistances [list $ra $rb]
 puts "sc_a_mohm = [expr {$ra / 1e6}]"
 puts "sc_b_kohm = [expr {$rb / 1e3}]"
 
-# slopes from a short run with 10 mV on gate A of site 0 and on gate B of site 1
-set probe 0.010
-lassign [channel_run slopes [list [list $probe 0] [list 0 $probe] {0 0}] $resistances $vref 0] first second third
-set baseline [lindex $third 0]
-set slope_a [expr {([lindex $first 0] - $baseline) / $probe}]
-set slope_b [expr {([lindex $second 0] - $baseline) / $probe}]
+# Transfer of each path from two short runs, one with +probe and -probe on its gate at sites 0 and 1
+# and site 2 untouched. Path B's runs differ from path A's by the start-up loss of its injected
+# offset and by its gate's common mode, so each path gets its own fit. Both switches of every SC
+# resistor are closed until 17.5 ns, which takes about a tenth of each injected offset; the transfer
+# runs lose the same share, so the placement allows for it.
+set probe 0.020
+set fits {}
+set baselines {}
+foreach path {a b} {
+    set pairs [expr {$path eq "a" ? [list [list $probe 0] [list -$probe 0]] : [list [list 0 $probe] [list 0 -$probe]]}]
+    lassign [channel_run transfer_$path [concat $pairs {{0 0}}] $resistances $vref 0] plus minus zero
+    set baseline [lindex $zero 0]
+    lappend baselines $baseline
+    dict set fits $path [measure::quadratic_fit $probe [lindex $plus 0] [lindex $minus 0] $baseline]
+    lassign [dict get $fits $path] slope curvature
+    puts "slope_${path}_vv = $slope"
+    puts "curvature_${path}_per_v = $curvature"
+}
+set baseline [expr {([lindex $baselines 0] + [lindex $baselines 1]) / 2.0}]
 puts "baseline_mv = [expr {$baseline * 1e3}]"
-puts "slope_a_vv = $slope_a"
-puts "slope_b_vv = $slope_b"
-# Each path's gain from gate to first-stage output is near 10 with opposite signs; anything far from
-# that means the run did not reach its working point, and no offset could be placed from it.
-if {$slope_a < 3 || $slope_b > -3} {
-    puts stderr "trim: slopes $slope_a and $slope_b V/V: the channel is not at its working point"
+# Each path's gain is near 10 V/V with opposite signs; anything far from that means the run did not
+# reach its working point, and no offset could be placed from it.
+if {[lindex [dict get $fits a] 0] < 3 || [lindex [dict get $fits b] 0] > -3} {
+    puts stderr "trim: slopes [lindex [dict get $fits a] 0] and [lindex [dict get $fits b] 0] V/V: the channel is not at its working point"
     exit 1
 }
 
-proc offsets_for {target share baseline slope_a slope_b} {
-    set a [measure::gate_offset [expr {$baseline + $share * ($target - $baseline)}] $baseline $slope_a]
-    set b [expr {$share < 1.0 ? [measure::gate_offset [expr {$baseline + (1 - $share) * ($target - $baseline)}] $baseline $slope_b] : 0.0}]
+# gate offsets {a b} for an output change aim, share on path A
+proc offsets_for {aim share} {
+    global fits
+    set a [measure::inverse_quadratic [expr {$share * $aim}] {*}[dict get $fits a]]
+    set b 0.0
+    if {$share < 1.0} {
+        set b [measure::inverse_quadratic [expr {(1.0 - $share) * $aim}] {*}[dict get $fits b]]
+    }
     return [list $a $b]
 }
 
@@ -202,34 +255,37 @@ proc offsets_of {group plan} {
     return $offsets
 }
 
-# Each case is placed from the slopes and checked in short runs; a case that missed its target by more
-# than the landing tolerance is placed once more from its own result.
+# Every case is placed from the transfer and calibrated in full runs of three. The offset before trim
+# is read in the same run, so a case that misses its target by more than the landing tolerance is
+# placed once more, aimed past its target by its own miss, and run again.
 set plan {}
+set aims {}
 set targets {}
+set shares {}
 foreach case $cases {
     lassign $case name target share
-    dict set plan $name [offsets_for $target $share $baseline $slope_a $slope_b]
     dict set targets $name $target
+    dict set shares $name $share
+    dict set aims $name [expr {$target - $baseline}]
+    dict set plan $name [offsets_for [dict get $aims $name] $share]
 }
 set pending [dict keys $plan]
-set pretrims {}
-foreach attempt {1 2 3} {
+set results {}
+set count 0
+foreach attempt {1 2} {
     set missed {}
-    set count 0
     foreach group [groups $pending] {
-        set measured [channel_run "land${attempt}_[incr count]" [offsets_of $group $plan] $resistances $vref 0]
+        set measured [channel_run "full[incr count]" [offsets_of $group $plan] $resistances $vref 1]
         foreach name $group figures $measured {
             if {$name eq ""} {
                 continue
             }
-            set pretrim [lindex $figures 0]
-            set target [dict get $targets $name]
-            dict set pretrims $name $pretrim
-            if {abs($pretrim - $target) > $landing} {
+            dict set results $name $figures
+            set miss [expr {[dict get $targets $name] - [lindex $figures 0]}]
+            if {abs($miss) > $landing} {
                 lappend missed $name
-                set scale [expr {($target - $baseline) / ($pretrim - $baseline)}]
-                lassign [dict get $plan $name] a b
-                dict set plan $name [list [expr {$a * $scale}] [expr {$b * $scale}]]
+                dict set aims $name [expr {[dict get $aims $name] + $miss}]
+                dict set plan $name [offsets_for [dict get $aims $name] [dict get $shares $name]]
             }
         }
     }
@@ -238,33 +294,22 @@ foreach attempt {1 2 3} {
         break
     }
 }
-if {[llength $pending] > 0} {
-    puts stderr "trim: could not land [join $pending {, }] within 5 mV of its target"
-    exit 1
-}
-
-# calibration of the landed cases
-set results {}
-set count 0
-foreach group [groups [dict keys $plan]] {
-    set measured [channel_run "full[incr count]" [offsets_of $group $plan] $resistances $vref 1]
-    foreach name $group figures $measured {
-        if {$name ne ""} {
-            dict set results $name $figures
-        }
-    }
-}
 
 set residuals {}
 set drifts {}
 foreach case $cases {
     set name [lindex $case 0]
-    lassign [dict get $results $name] pretrim residual common drift
+    lassign [dict get $results $name] pretrim before residual common after
     puts "pretrim_mv_$name = [expr {$pretrim * 1e3}]"
     puts "residual_mv_$name = [expr {$residual * 1e3}]"
     puts "cm_after_mv_$name = [expr {$common * 1e3}]"
     lappend residuals $residual
-    lappend drifts $drift
+    lappend drifts [expr {$after - $before}]
 }
 puts "gate_drift_mv = [expr {abs([measure::worst $drifts]) * 1e3}]"
+puts "cpu_min = [expr {$cpu_seconds / 60.0}]"
+if {[llength $pending] > 0} {
+    puts stderr "trim: could not land [join $pending {, }] within 5 mV of its target"
+    exit 1
+}
 puts "residual_mv = [expr {abs([measure::worst $residuals]) * 1e3}]"

@@ -99,6 +99,18 @@ expect_error worst_empty {measure::worst {}}
 report gate_offset_known [near [measure::gate_offset 0.300 0.020 10.0] 0.028 1e-12] [measure::gate_offset 0.300 0.020 10.0]
 report gate_offset_sign [near [measure::gate_offset -0.150 0.0 -10.0] 0.015 1e-12] [measure::gate_offset -0.150 0.0 -10.0]
 expect_error gate_offset_flat {measure::gate_offset 0.3 0.0 0}
+# quadratic transfer: fit from +-20 mV and its inverse, both signs of slope and curvature
+lassign [measure::quadratic_fit 0.020 0.201 -0.179 0.001] fit_slope fit_curvature
+report quadratic_fit_known [expr {[near $fit_slope 9.5 1e-9] && [near $fit_curvature 25.0 1e-6]}] "$fit_slope $fit_curvature"
+report quadratic_fit_sign [near [lindex [measure::quadratic_fit 0.020 -0.19 0.19 0.0] 0] -9.5 1e-9] [measure::quadratic_fit 0.020 -0.19 0.19 0.0]
+expect_error quadratic_fit_garbled {measure::quadratic_fit 0 0.2 -0.2 0}
+set inverse [measure::inverse_quadratic -0.300 10.0 -800.0]
+report inverse_quadratic_known [near [expr {10.0 * $inverse - 800.0 * $inverse * $inverse}] -0.300 1e-12] $inverse
+report inverse_quadratic_branch [expr {$inverse < 0 && $inverse > -0.05}] $inverse
+report inverse_quadratic_falling [near [measure::inverse_quadratic 0.100 -10.0 0.0] -0.010 1e-12] [measure::inverse_quadratic 0.100 -10.0 0.0]
+report inverse_quadratic_bent [near [measure::inverse_quadratic 0.2 -10.0 500.0] -0.0123607 1e-6] [measure::inverse_quadratic 0.2 -10.0 500.0]
+expect_error inverse_quadratic_unreachable {measure::inverse_quadratic -0.5 10.0 100.0}
+expect_error inverse_quadratic_flat {measure::inverse_quadratic 0.1 0 0}
 report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]
 expect_error sc_resistance_garbled {measure::sc_resistance -300.0 106e-12}
 

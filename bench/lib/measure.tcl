@@ -54,6 +54,34 @@ proc measure::gate_offset {target baseline slope} {
     return [expr {($target - $baseline) / double($slope)}]
 }
 
+# Slope and curvature of a transfer f(x) = baseline + slope x + curvature x^2 from its values at
+# +probe and -probe.
+proc measure::quadratic_fit {probe plus minus baseline} {
+    if {$probe <= 0} {
+        error "probe must be positive"
+    }
+    set slope [expr {($plus - $minus) / (2.0 * $probe)}]
+    set curvature [expr {($plus + $minus - 2.0 * $baseline) / (2.0 * $probe * $probe)}]
+    return [list $slope $curvature]
+}
+
+# Input that moves such a transfer by change, on the branch through zero. A change beyond the
+# transfer's turning point has no input and is an error.
+proc measure::inverse_quadratic {change slope curvature} {
+    if {$slope == 0} {
+        error "zero slope: the path does not respond to its gate"
+    }
+    set discriminant [expr {$slope * $slope + 4.0 * $curvature * $change}]
+    if {$discriminant < 0} {
+        error "change $change is beyond the reach of the transfer"
+    }
+    set root [expr {sqrt($discriminant)}]
+    if {$slope < 0} {
+        set root [expr {-$root}]
+    }
+    return [expr {2.0 * $change / ($slope + $root)}]
+}
+
 # Equivalent resistance of a switched-capacitor resistor from the cutoff it gives with the electrode.
 proc measure::sc_resistance {cutoff_hz electrode_f} {
     if {$cutoff_hz <= 0 || $electrode_f <= 0} {

@@ -95,10 +95,6 @@ report worst_negative_first [expr {[measure::worst {-3.0 2.0}] == -3.0}] [measur
 report worst_positive [expr {[measure::worst {-1.5 4.0 0.5}] == 4.0}] [measure::worst {-1.5 4.0 0.5}]
 expect_error worst_empty {measure::worst {}}
 
-# gate offset for a target output, and the SC resistance of a cutoff
-report gate_offset_known [near [measure::gate_offset 0.300 0.020 10.0] 0.028 1e-12] [measure::gate_offset 0.300 0.020 10.0]
-report gate_offset_sign [near [measure::gate_offset -0.150 0.0 -10.0] 0.015 1e-12] [measure::gate_offset -0.150 0.0 -10.0]
-expect_error gate_offset_flat {measure::gate_offset 0.3 0.0 0}
 # quadratic transfer: fit from +-20 mV and its inverse, both signs of slope and curvature
 lassign [measure::quadratic_fit 0.020 0.201 -0.179 0.001] fit_slope fit_curvature
 report quadratic_fit_known [expr {[near $fit_slope 9.5 1e-9] && [near $fit_curvature 25.0 1e-6]}] "$fit_slope $fit_curvature"
@@ -111,6 +107,8 @@ report inverse_quadratic_falling [near [measure::inverse_quadratic 0.100 -10.0 0
 report inverse_quadratic_bent [near [measure::inverse_quadratic 0.2 -10.0 500.0] -0.0123607 1e-6] [measure::inverse_quadratic 0.2 -10.0 500.0]
 expect_error inverse_quadratic_unreachable {measure::inverse_quadratic -0.5 10.0 100.0}
 expect_error inverse_quadratic_flat {measure::inverse_quadratic 0.1 0 0}
+
+# SC resistance of a cutoff
 report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]
 expect_error sc_resistance_garbled {measure::sc_resistance -300.0 106e-12}
 

@@ -45,15 +45,6 @@ proc measure::worst {numbers} {
     return $worst
 }
 
-# Gate offset that moves the first-stage output difference from baseline to target, at a
-# measured slope (output volts per gate volt).
-proc measure::gate_offset {target baseline slope} {
-    if {$slope == 0} {
-        error "zero slope: the path does not respond to its gate"
-    }
-    return [expr {($target - $baseline) / double($slope)}]
-}
-
 # Slope and curvature of a transfer f(x) = baseline + slope x + curvature x^2 from its values at
 # +probe and -probe.
 proc measure::quadratic_fit {probe plus minus baseline} {

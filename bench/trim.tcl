@@ -224,13 +224,23 @@ if {[lindex [dict get $fits a] 0] < 3 || [lindex [dict get $fits b] 0] > -3} {
     exit 1
 }
 
+# Gate offset of one path for an output change. A change past the fitted transfer's turning point
+# is placed on the path's slope alone, and its landing decides.
+proc path_offset {path change} {
+    global fits
+    lassign [dict get $fits $path] slope curvature
+    if {[catch {measure::inverse_quadratic $change $slope $curvature} offset]} {
+        set offset [expr {$change / $slope}]
+    }
+    return $offset
+}
+
 # gate offsets {a b} for an output change aim, share on path A
 proc offsets_for {aim share} {
-    global fits
-    set a [measure::inverse_quadratic [expr {$share * $aim}] {*}[dict get $fits a]]
+    set a [path_offset a [expr {$share * $aim}]]
     set b 0.0
     if {$share < 1.0} {
-        set b [measure::inverse_quadratic [expr {(1.0 - $share) * $aim}] {*}[dict get $fits b]]
+        set b [path_offset b [expr {(1.0 - $share) * $aim}]]
     }
     return [list $a $b]
 }

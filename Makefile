@@ -11,16 +11,12 @@ TCLSH ?= tclsh
 all: scan
 
 # ctrl for ngspice co-simulation: three sites, and neither fast settle nor settle wait, because the
-# decks find their operating point in the reset state with every gate at vref
-rtl: build/ctrl_sim.vvp build/ctrl_trim.vvp
+# decks find their operating point in the reset state with every gate at vref. The trim bench starts
+# its gates at the injection equilibrium, which a fast settle would disturb, and reads the offsets
+# before trim in frame 0.
+rtl: build/ctrl_sim.vvp
 
 build/ctrl_sim.vvp: rtl/ctrl.sv Makefile
-	mkdir -p build
-	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=0 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
-
-# The trim bench starts its gates at the injection equilibrium, which a fast settle would disturb.
-# Its gate offsets hold from the first slot on, so it reads them in frame 0 and calibrates at once.
-build/ctrl_trim.vvp: rtl/ctrl.sv Makefile
 	mkdir -p build
 	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=0 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
 

@@ -154,7 +154,7 @@ proc channel_run {tag offsets resistances vref full} {
         ".include [file join $root spice channel.spice]\n" \
         [project_text [file join $root bench include interface.inc]] "\n" \
         [project_text [file join $root bench include column.inc]] "\n" \
-        [string map [list "$root/build/ctrl_sim.vvp" ./ctrl_trim.vvp] [project_text [file join $root bench include logic.inc]]] "\n" \
+        [string map [list "$root/build/ctrl_sim.vvp" ./ctrl_sim.vvp] [project_text [file join $root bench include logic.inc]]] "\n" \
         [project_text [file join $root bench include adc.inc]] "\n" \
         "vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\n" \
         "vclk_first clk clk_run dc 0 pwl(0 0 0.5n 0 0.6n {vddd} 2n {vddd} 2.1n 0)\n" \
@@ -183,13 +183,13 @@ proc channel_run {tag offsets resistances vref full} {
 }
 
 # ngspice lowers the case of a co-simulation path, so the compiled logic is linked into the run folder
-set compiled [file join $root build ctrl_trim.vvp]
+set compiled [file join $root build ctrl_sim.vvp]
 if {![file exists $compiled]} {
     puts stderr "trim: $compiled is missing; run make rtl"
     exit 2
 }
-file delete -force [file join $work ctrl_trim.vvp]
-file link -symbolic [file join $work ctrl_trim.vvp] $compiled
+file delete -force [file join $work ctrl_sim.vvp]
+file link -symbolic [file join $work ctrl_sim.vvp] $compiled
 cd $work
 
 lassign [sc_figures] ra rb vref

@@ -81,6 +81,9 @@ expect_error settle_no_track {deck settle_no_track}
 expect_deck tone_known {tone_mv 3.0 0.03}
 expect_error tone_no_signal {deck tone_no_signal}
 
+# an ngspice error line fails the run even when ngspice exits normally
+expect_error error_line {deck error_line}
+
 # figures from a log
 set log "gain_vv = 101.5\nsettle_ns=212\nnote = text\nbad_figure = nan\n  power_mw =  0.31 extra\n"
 set found [measure::values $log]

@@ -94,7 +94,7 @@ proc measure::ngspice {deck log} {
         error "ngspice on $deck exited with an error, see $log"
     }
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error\b|^.*fatal|timestep too small|no such vector|could not find} $line]} {
+        if {[regexp -nocase {^\s*error\y|^.*fatal|timestep too small|no such vector|could not find} $line]} {
             error "ngspice on $deck: [string trim $line] (see $log)"
         }
     }

@@ -266,8 +266,10 @@ proc offsets_of {group plan} {
 }
 
 # Every case is placed from the transfer and calibrated in full runs of three. The offset before trim
-# is read in the same run, so a case that misses its target by more than the landing tolerance is
-# placed once more, aimed past its target by its own miss, and run again.
+# is read in the same run, so a case that misses its target by more than the landing tolerance can be
+# placed again, aimed past its target by its own miss. Each round of full runs costs about 40
+# CPU-minutes a corner, so the sign-off places once, and a case that misses fails the bench.
+set placements 1
 set plan {}
 set aims {}
 set targets {}
@@ -282,7 +284,7 @@ foreach case $cases {
 set pending [dict keys $plan]
 set results {}
 set count 0
-foreach attempt {1 2} {
+for {set attempt 1} {$attempt <= $placements} {incr attempt} {
     set missed {}
     foreach group [groups $pending] {
         set measured [channel_run "full[incr count]" [offsets_of $group $plan] $resistances $vref 1]

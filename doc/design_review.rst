@@ -134,7 +134,8 @@ Review of the first landing
 ---------------------------
 
 A review of the first whole-channel landing read every netlist, deck and the logic, ran a clean
-clone's CI, and ran cut-down operating points of the channel. Its findings are L1 to L12.
+clone's CI and ran cut-down operating points of the channel. Its findings are L1 to L12. Where a row
+says open, the gap stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +147,7 @@ clone's CI, and ran cut-down operating points of the channel. Its findings are L
      - Fix
      - Covered by
    * - L1
-     - No DC operating point: every whole-channel deck failed gmin and source stepping at slow_cold
+     - No DC operating point. Every whole-channel deck failed gmin and source stepping at slow_cold
        (the noise deck at typical too), and the transient fallback started the run from a dead
        channel.
      - high
@@ -154,9 +155,9 @@ clone's CI, and ran cut-down operating points of the channel. Its findings are L
        decks hold ctrl's reset levels for the operating point, which d_cosim reads as zeros. The
        stale node sets inside bias and first_stage are gone, every node has 1 TOhm to ground, the
        noise deck closes phi1, and the co-simulated decks start with source stepping.
-     - Every whole-channel deck (scan, scan_lp, reject, noise, and trim's runs) at every corner,
-       with no 'Transient op started' in its log; scan and scan_lp print ``vref_mv``,
-       ``out_a_mv`` and ``out_b_mv``.
+     - Every whole-channel deck (scan, scan_lp, reject, noise and trim's runs) at every corner, with
+       no 'Transient op started' in its log. scan and scan_lp print ``vref_mv`` or
+       ``vref_before_mv``, ``out_a_mv`` and ``out_b_mv``.
    * - L2
      - In low-power mode both first-stage outputs fell to about 0 V, because one bleed sized for
        fast_hot could not be driven down to the low-power current.
@@ -165,64 +166,70 @@ clone's CI, and ran cut-down operating points of the channel. Its findings are L
      - ``scan_lp`` prints ``out_a_mv``, ``out_b_mv`` and ``settle_ns`` in low-power mode at every
        corner.
    * - L3
-     - Noise read 50.5 uV at slow_hot against 45 uV; the site fingers make about 29 uV and the rest
-       must fall under about 27 uV.
+     - Noise read 50.5 uV at slow_hot against 45 uV.
      - high
-     - Open: more degeneration or less current in every column source and more gm in the CBIA's
-       input stage.
-     - ``noise`` at every corner; the row stands in ``signoff/pending`` until met.
+     - Open. The CBIA's input stage got more gm, which did not help (51.1 uV). The device shares put
+       the site fingers near half of the noise power and the first stage's column sources at most of
+       the rest, so the column sources need more degeneration or less current.
+     - ``noise`` at every corner.
    * - L4
      - trim gave no figure at any corner, its slope runs disagreed between the paths, and the
        -300 mV cases compressed.
      - medium
-     - See the trim row of ``signoff/pending`` and the trim bench.
+     - The slopes disagreed because ctrl's phase register was never reset in the trim deck, which
+       left every SC switch half on. The deck now clocks once inside reset and places each case
+       from a fit of each path's transfer. Open: at slow_cold a one-sided -300 mV offset saturates
+       the first stage, whose common-mode loop lifts an output by only about 96 mV there.
      - ``trim`` at every corner, and a DC sweep of the first stage's differential range.
    * - L5
      - The loops deck fed the CBIA and the buffers from fixed sinks and never measured low-power
        mode.
      - medium
-     - Every loop is fed from the bias block, and each has a low-power copy; pm_min_deg is the
-       smallest margin over both modes.
+     - Every loop is fed from the bias block and has a low-power copy. pm_min_deg is the smallest
+       margin over both modes.
      - ``loops`` at every corner, one margin per loop and mode.
    * - L6
      - xtalk_pct read 1.4 % at every corner, above the 1 % accuracy of one sample.
      - medium
      - Open.
-     - ``scan`` prints ``xtalk_pct``; listed in ``signoff/pending``.
+     - ``scan`` prints ``xtalk_pct``.
    * - L7
      - Gain fell 12 % from typical to fast_hot.
      - medium
-     - Open.
+     - The CBIA reworked for range holds its gain within 2 % of 10, and the channel now reads
+       92 V/V at fast_hot and 105 V/V at slow_cold against 103 V/V at typical.
      - ``scan`` gain at every corner.
    * - L8
      - vref carried 40 pF of MIM, about 26,600 um2.
      - low
      - Open.
-     - ``scan`` prints ``vref_mv``; listed in ``signoff/pending``.
+     - ``scan`` prints ``vref_mv``.
    * - L9
      - A clean clone's CI took 56 minutes on 8 cores and 360 minutes of CPU.
      - high
-     - The benches start at their working point, so ctrl is built without fast settle; reject holds
-       site 0 from its first slot; the co-simulated decks clock ctrl from a sine, which saves about a
-       quarter of the time points; the operating point skips the steps that fail.
+     - The benches start at their working point, so ctrl runs without fast settle. reject holds
+       site 0 from its first slot. The co-simulated decks clock ctrl from a sine and buffer its
+       outputs, which together cut the time points by about a third. The operating point skips the
+       steps that fail. Open: scan_lp and trim still need about 30 and 50 CPU-minutes a corner.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.
      - high
-     - The CBIA's output level has a reference that does not follow vdda, its output sources have
-       their own low-density gate and a triode-replica cascode bias, and the steering switches are
-       wider.
-     - ``make range``: the chain's differential range at slow_cold and fast_hot in both modes.
+     - The CBIA's output level has a reference that does not follow vdda. Its output sources have
+       their own low-density gate and a triode-replica cascode bias, the steering switches are
+       wider, and the shunts run at 6 uA with half-size copies. Open: +-43 mV at slow_hot in full
+       rate.
+     - ``make range``: the chain's differential range at slow_cold, slow_hot and fast_hot in both
+       modes.
    * - L11
      - scan_lp raised lp inside the fast settle, before any full-rate calibration.
      - medium
      - lp rises inside the first trimmed full-rate frame and takes effect at its end.
      - ``scan_lp`` prints ``switch_error_ns``, ``vref_before_mv`` and ``vref_after_mv`` across the
-       switch and each site's code at both rates.
+       switch, each site's code at full rate and site 0's in low-power mode.
    * - L12
      - After a mode change the DAC reference needs about 1.5 us to 3 us to settle, yet the first
        decision came at once.
      - medium
      - After a change of lp, ctrl runs one dummy frame that decides nothing before calibrating.
-     - ctrl; a scan_lp case with site 0 at -0.7 of a step is not built yet and is listed in
-       ``signoff/pending``.
+     - ctrl. The scan_lp case with site 0 near -0.7 of a step is not built yet.

@@ -39,42 +39,26 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The table below is the specification table of the sign-off run of commit 0dd25a7 (`bash .ci/run` in a
+The table below is the specification table of the sign-off run of commit 2a048a6 (`bash .ci/run` in a
 clean clone), at the corners typical, slow_cold, slow_hot and fast_hot, on schematic netlists with
-estimated wire loads. Rows that are not met, and parts not built yet, stand in `signoff/pending` with
-their reasons. Every whole-channel deck fails its operating point at slow_cold in this first cut, the
-low-power scan ran past that run's 30-minute limit, and the trim bench did not yet place its cases, so
-those rows have no figure there. A later scan_lp run at typical, on the same netlists with a 75-minute
-limit, gave 0.092 mW in low-power mode (met) and 2004 ns of settling (missed).
+estimated wire loads; no block is drawn yet. Rows that are not met, and parts not built yet, stand in
+`signoff/pending` with their reasons. Every whole-channel deck now finds its working point by Newton at
+every corner. The datasheet gives each figure at each corner.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 103.23 | V/V | typical | 103.23 | 103.23 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 |  | V/V |  |  |  | not measured |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 |  | ns |  |  |  | not measured |
-| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 |  | ns |  |  |  | not measured |
-| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 |  | dB |  |  |  | not measured |
-| The same rejection over fixed-seed mismatch samples | at least 20 | 37.937 | dB | typical sample 13 | 37.937 | 64.015 | met on the schematic |
-| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 287.36 | Hz | fast_hot | 287.36 | 312 | met on the schematic |
-| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6574.3 | Hz | slow_cold | 5444.8 | 6574.3 | met on the schematic |
-| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 3.4387e+10 | uV | slow_cold | 43.596 | 3.4387e+10 | missed on the schematic |
-| Analog power at full rate | at most 0.6 | 0.25708 | mW | typical | 0.25708 | 0.25708 | met on the schematic |
-| Analog power in low-power mode | at most 0.2 |  | mW |  |  |  | not measured |
-| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
-| Smallest phase margin of every feedback loop in the channel | at least 45 | 45.528 | deg | slow_cold | 45.528 | 57.882 | met on the schematic |
-| Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
-| Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
-| Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
-| Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+ROWS_PLACEHOLDER
+
+That run took TIME_PLACEHOLDER on 8 cores (CPU_PLACEHOLDER of CPU), with other simulations sharing the
+machine for its first hour. It misses the aim of 45 minutes and 200 CPU-minutes: trim needs about 40
+CPU-minutes a corner for its three whole-channel runs through calibration, and scan_lp about 30 for its
+low-power calibration frames (listed as ci_time in `signoff/pending`). The commits after it order the
+benches longest first and place the trim cases once.
 
 ## Commands
 
 `make` builds the co-simulated logic from source and runs the scan bench at the typical corner,
 printing its figures. `make sim BENCH=cutoff CORNER=slow_cold` runs one bench at one corner.
+`make range` sweeps the chain from the first-stage outputs to the pins at slow_cold, slow_hot and
+fast_hot in both modes, outside the sign-off, and fails below +-45 mV.
 
 `make test` is the test command. It runs the project's own tests of its measurement code
 (`tests/run.tcl`) and then the whole sign-off, `signoff run signoff/limscan.toml`.

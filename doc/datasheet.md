@@ -54,11 +54,15 @@ resistors grow four times, which keeps the gain.
 | Parameter | Product | ngspice benches | Meaning |
 |---|---|---|---|
 | PIXELS | 200 | 3 | sites in the half column |
-| FAST_CYCLES | 400 (10 us) | 112 (scan, reject), 0 (trim) | fast settle after reset |
-| SETTLE_CYCLES | 640000 (16 ms) | 0 (scan, reject), 100 (trim) | settle wait before calibration |
+| FAST_CYCLES | 400 (10 us) | 0 | fast settle after reset |
+| SETTLE_CYCLES | 640000 (16 ms) | 0 | settle wait before calibration |
 
-The benches start from an operating point with every gate at vref and every cleft at the bath, which
-is the state that the product reaches during its settle wait, so they use a short wait.
+While reset is low, ctrl keeps site 0 on the column and site 1 on the dummy line, and both sampling
+capacitors track, so the first stage holds its working point before the first slot. The benches find
+their operating point in that state, with every gate at vref and every cleft at the bath, which is
+where the product stands after its settle wait, so they use neither fast settle nor settle wait.
+After a change of lp, ctrl runs one dummy frame before it calibrates, so the DAC reference has
+settled to the new mode before the first decision.
 
 ## Performance
 
@@ -69,38 +73,43 @@ is drawn yet.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 103.2 | no operating point | 93.1 | 91.1 | scan |
-| 1 % settling of the sampled output (ns) | 178 | no operating point | 192 | 138 | scan |
-| Analog power, full rate (mW) | 0.257 | no operating point | 0.204 | 0.611 | scan |
-| Crosstalk into the next site's sample (%) | 1.44 | no operating point | 1.39 | 1.40 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 20.9 / 0.14 | no operating point | 20.1 / 0.07 | 33.7 / 1.8 | scan |
-| Quiescent out_a / out_b (mV) | 233.5 / 233.2 | no operating point | 266.5 / 266.2 | 277.0 / 276.8 | scan |
-| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 63.8 / 67.5 / 71.3 | no operating point | 60.7 / 64.8 / 68.7 | 66.3 / 68.1 / 67.0 | reject |
-| The same, worst of 16 mismatch samples (dB) | 37.9 | | | | reject |
+| Channel gain, 2 mV step, at the pins (V/V) | 103.2 | 105.4 | 94.1 | 91.7 | scan |
+| 1 % settling of the sampled output (ns) | 191 | 242 | 207 | 137 | scan |
+| Analog power, full rate (mW) | 0.267 | 0.132 | 0.215 | 0.632 | scan |
+| Crosstalk into the next site's sample (%) | 1.43 | 1.39 | 1.39 | 1.20 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 21.1 / 0.12 | 13.9 / 0.02 | 20.2 / 0.06 | 34.0 / 1.85 | scan |
+| Quiescent out_a / out_b (mV) | 233.3 / 233.1 | 209.7 / 209.6 | 266.0 / 266.0 | 275.9 / 276.0 | scan |
+| Low-power 1 % settling (ns) | 650 | 947 | 778 | 424 | scan_lp |
+| Low-power gain (V/V) | 106.7 | 108.3 | 96.4 | 96.3 | scan_lp |
+| Analog power, low-power mode (mW) | 0.099 | 0.049 | 0.079 | 0.234 | scan_lp |
+| vref before / after the mode change (mV) | 428.9 / 428.5 | 423.7 / 423.6 | 457.6 / 457.5 | 492.2 / 491.7 | scan_lp |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 97.0 / 94.9 / 89.6 | 99.2 / 101.6 / 100.9 | 100.5 / 103.0 / 102.5 | 85.7 / 76.7 / 70.2 | reject |
+| The same, worst of 16 mismatch samples (dB) | 38.8 | | | | reject |
 | 300 Hz / 6 kHz cutoffs (Hz) | 297 / 6011 | 312 / 6574 | 307 / 6573 | 287 / 5445 | cutoff |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | no valid operating point | no operating point | 50.5 | 43.6 | noise |
-| Smallest phase margin (deg) | 56.7 (CBIA) | 45.5 (CBIA) | 57.9 (CBIA) | 55.3 (buffer) | loops |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | 42.5 | 45.1 | 51.1 | 44.1 | noise |
+| Smallest phase margin, full rate / low power (deg) | 61.2 / 53.2 | 61.9 / 55.2 | 62.3 / 54.6 | 60.2 / 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Low-power gain / 1 % settling (V/V, ns) | 106.3 / 2004 | | | | scan_lp |
-| Analog power, low-power mode (mW) | 0.092 | | | | scan_lp |
 
-Figures from the sign-off run of commit 0dd25a7, read from each run's log, except the low-power
-rows, which come from a scan_lp run at typical on the same netlists with a 75-minute run limit. In
-that run both first-stage outputs sit near 0 V in low-power mode, and its settling misses 1800 ns. The
-trim bench and the noise deck at typical gave no figure yet (see `signoff/pending`). Note that the full-rate power at fast_hot, 0.611 mW, is
-above 0.6 mW; the specification binds power at typical only.
+Figures from the clean-clone sign-off run of commit 2a048a6, read from each run's log. The smallest
+low-power margins belong to the sampling buffer. The trim bench gives no figure yet, and noise misses
+45 uV at slow_hot and slow_cold (see `signoff/pending`). Note that the full-rate power at fast_hot,
+0.632 mW, is above 0.6 mW; the specification binds power at typical only.
+
+The chain from out_a - out_b to outp - outn carries +-49 mV at slow_cold, +-43 mV at slow_hot and
++-54 mV at fast_hot in full rate, and +-49, +-47 and +-57 mV in low-power mode, within 1 % of its
+gain of about 10 (make range, schematic, commit 70b64c7).
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | scan | whole channel, three sites and 197 idle ones, ctrl co-simulated: calibration, then frames with steps of 2, -1 and +1 mV on the three sites' A electrodes; the clock is stopped in site 0's third slot so that its tracking capacitor settles fully | gain_vv (pins), settle_ns (tracking capacitor, from the select edge, 1 %), power_mw, kick_pre_mv, kick_sel_mv, out_a_mv, out_b_mv, xtalk_pct, code of each site |
-| scan_lp | the same in low-power mode, with lp raised during the first frame | as scan, and vref before and after the switch |
+| scan_lp | full-rate calibration, lp raised inside the first trimmed frame, a dummy frame and recalibration in low-power mode; a 2 mV step on site 0 lands after its last decision, and the clock stops in its first trimmed slot, where the step settles and is then taken back | settle_ns, gain_vv (tracking capacitor), power_mw, switch_error_ns, vref_before_mv, vref_after_mv, out_a_mv, out_b_mv, codes at both rates |
 | reject | site 0 held selected by a stopped clock, a 1 MHz tone on electrode A alone and then common to both, each normalised to the tone at gate A | rejection_db at seals of 1, 5 and 10 MOhm, and over 16 mismatch samples |
 | cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz |
 | noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
-| trim | command bench: places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, within 5 mV, then lets ctrl calibrate | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
-| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop | pm_min_deg and one margin a loop |
+| trim | command bench: places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, from a fit of each path's transfer, checks each landing within 5 mV, and lets ctrl calibrate three cases a run | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
+| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the switched-capacitor

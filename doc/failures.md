@@ -166,3 +166,29 @@ swing is still short, +-43 mV at full rate against +-45 mV.
 
 Gmin stepping failed at every corner before source stepping succeeded, so one corner took about
 340 s. The deck now goes straight to source stepping and takes under a minute.
+
+## The trim deck left every SC switch half on
+
+The trim deck released reset at 10 ns, before the first falling clock edge. Co-simulation does not
+pass a reset edge at time zero, so ctrl's falling-edge phase register stayed unknown, every SC phase
+line sat near 0.7 V from 38 ns on, and the injected gate offsets drifted. The slope runs then read 8.3
+and -10.6 V/V from gate A and gate B although a DC sweep gives +-10.38 V/V at slow_cold and +-9.20 V/V
+at fast_hot for both paths (trim, typical, and a DC sweep of the whole channel with static logic,
+schematic). The deck now gives the clock one short pulse inside reset. The decks with a longer reset
+(scan, scan_lp, reject) see falling clock edges while reset is low and were not affected.
+
+## The first stage cannot carry a one-sided -300 mV offset at slow_cold
+
+At slow_cold the common-mode loop can lift an output only about 96 mV, from 0.209 V to 0.306 V, where
+the bleed is off. A one-sided -300 mV offset therefore puts out_a at ground: the DC sweep saturates at
+-305 mV and the a_m300 trim case reached only -246 mV (trim and DC sweep, slow_cold, schematic). The
+first stage needs its bleed-off output level at least 0.2 V above the common-mode level at slow_cold,
+through a larger bleed share or a lower common-mode reference. This is open, and trim gives no figure
+until it is fixed.
+
+## Calibration on transistors is slow
+
+A whole-channel run through calibration is about 10.5 us of co-simulation, at 40 s to 75 s of CPU per
+microsecond, and the trim bench needs three of them a corner for its eight cases, so trim costs about
+50 CPU-minutes a corner (trim, typical, slow_cold and fast_hot, schematic). scan_lp costs about 30 at
+typical for its five low-power calibration frames.

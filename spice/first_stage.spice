@@ -24,9 +24,17 @@ xpoa4 out_a mina nsoa4 vdda sg13_lv_pmos w=8u l=1u ng=1
 xrdoa4 vdda nsoa4 vss rhigh w=1u l=32u b=0
 
 * path A bleed
-* 15 uA in saturation at fast_hot with 0.3 V on the resistor
-xpba col_a vbl nsba vdda sg13_lv_pmos w=6u l=2.8u ng=1
-xrba vdda nsba vss rhigh w=1u l=20u b=0
+* Four equal segments, together 15 uA in saturation at fast_hot with 0.3 V on the resistors. lpb
+* parks three, so the last one runs the low-power current at the full-rate density and vbl stays
+* within the common-mode amplifier's range in both modes.
+xpba0 col_a vbl nsba0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba0 vdda nsba0 vss rhigh w=1u l=80u b=0
+xpba1 col_a vblp nsba1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba1 vdda nsba1 vss rhigh w=1u l=80u b=0
+xpba2 col_a vblp nsba2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba2 vdda nsba2 vss rhigh w=1u l=80u b=0
+xpba3 col_a vblp nsba3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba3 vdda nsba3 vss rhigh w=1u l=80u b=0
 
 * path A load
 * Four 120 kOhm segments in parallel, three of them opened by lpb.
@@ -57,8 +65,23 @@ xpob4 out_b minb nsob4 vdda sg13_lv_pmos w=8u l=1u ng=1
 xrdob4 vdda nsob4 vss rhigh w=1u l=32u b=0
 
 * path B bleed
-xpbb col_b vbl nsbb vdda sg13_lv_pmos w=6u l=2.8u ng=1
-xrbb vdda nsbb vss rhigh w=1u l=20u b=0
+xpbb0 col_b vbl nsbb0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb0 vdda nsbb0 vss rhigh w=1u l=80u b=0
+xpbb1 col_b vblp nsbb1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb1 vdda nsbb1 vss rhigh w=1u l=80u b=0
+xpbb2 col_b vblp nsbb2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb2 vdda nsbb2 vss rhigh w=1u l=80u b=0
+xpbb3 col_b vblp nsbb3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb3 vdda nsbb3 vss rhigh w=1u l=80u b=0
+
+* parked bleed gates
+* One gate line serves the switched segments of both paths, so they stay matched. The switches carry
+* only gate charge and are drawn small. In low-power mode the pull-up holds the line at vdda.
+xilpn lp lpb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xilpp lp lpb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtbn vbl lpb vblp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtbp vbl lp vblp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpkb vblp lpb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * path B load
 xrlb0 out_b vss vss rhigh w=1u l=81u b=0

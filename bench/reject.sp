@@ -6,19 +6,21 @@
 .include include/logic.inc
 .include include/adc.inc
 
-* Site 0 is held selected by stopping the clock 370 ns into its first slot after the fast settle, in
-* a low phase of clk. The SC resistors then stop switching, which leaves the 1 MHz response untouched,
-* because both cutoffs lie far below it. The DAC holds midscale and the half step.
-.param t_stop=3.47u
+* Site 0 is held selected by stopping the clock 370 ns into its first slot, in a low phase of clk. The
+* SC resistors then stop switching, which leaves the 1 MHz response untouched, because both cutoffs lie
+* far below it. The DAC holds its reset code, midscale.
+.param t_stop=470n
 .param tone_a=1m tone_common=1m tone_freq=1meg
-.param tone_a_on=4u tone_a_off=8u tone_common_on=8u
+.param tone_a_on=1u tone_a_off=5u tone_common_on=5u
 .csparam tone_freq={tone_freq}
 .csparam tone_a_on={tone_a_on}
 .csparam tone_common_on={tone_common_on}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vclk_run clk_run 0 dc 0 pulse(0 {vddd} 0 100p 100p 12.4n 25n)
+* The clock is a sine crossing mid-supply 50 ps after each period starts. It reaches only ctrl's port
+* bridge, and a pulse source's corners cost about ten time points at every edge.
+vclk_run clk_run 0 dc 0 sin({vddd/2} {vddd/2} 40meg 0 0 -0.72)
 vclk_stop clk clk_run dc 0 pwl(0 0 {t_stop} 0 {t_stop+100p} {-vddd})
 vrst rst_n 0 dc 0 pwl(0 0 110n 0 110.1n {vddd})
 vlp lp 0 dc 0

@@ -52,8 +52,9 @@ proc deck {name} {
     return [measure::values $text]
 }
 
-proc expect_deck {name checks} {
-    if {[catch {deck $name} found]} {
+# figures of a deck, run by deck or by another runner such as range_deck, against expected values
+proc expect_deck {name checks {runner deck}} {
+    if {[catch {$runner $name} found]} {
         report $name 0 $found
         return
     }
@@ -139,29 +140,14 @@ proc range_deck {name} {
     return $found
 }
 
-proc expect_range {name checks} {
-    if {[catch {range_deck $name} found]} {
-        report $name 0 $found
-        return
-    }
-    foreach {figure expected tolerance} $checks {
-        if {![dict exists $found $figure]} {
-            report "$name.$figure" 0 "not printed"
-        } else {
-            set value [dict get $found $figure]
-            report "$name.$figure" [near $value $expected $tolerance] "$value, expected $expected +- $tolerance"
-        }
-    }
-}
-
-expect_range range_known {
+expect_deck range_known {
     gain_full 10.0 0.02 range_full_mv 40 0 range_full_up_mv 40 0 range_full_down_mv 40 0
     gain_low 12.5 0.02 range_low_mv 20 0
-}
-expect_range range_one_sided {
+} range_deck
+expect_deck range_one_sided {
     range_full_up_mv 30 0 range_full_down_mv 78 0 range_full_mv 30 0
     range_low_up_mv 78 0 range_low_down_mv 25 0 range_low_mv 25 0
-}
+} range_deck
 expect_error range_no_sweep {range_deck range_no_sweep}
 expect_error range_dead {range_deck range_dead}
 expect_error range_inverted {range_deck range_inverted}

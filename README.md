@@ -45,10 +45,32 @@ estimated wire loads; no block is drawn yet. Rows that are not met, and parts no
 `signoff/pending` with their reasons. Every whole-channel deck now finds its working point by Newton at
 every corner. The datasheet gives each figure at each corner.
 
-ROWS_PLACEHOLDER
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 103.22 | V/V | typical | 103.22 | 103.22 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 91.746 | V/V | fast_hot | 91.746 | 105.42 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 241.81 | ns | slow_cold | 137.33 | 241.81 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 946.78 | ns | slow_cold | 424.05 | 946.78 | met on the schematic |
+| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 70.187 | dB | fast_hot rseal=10000000.0 | 70.187 | 103.04 | met on the schematic |
+| The same rejection over fixed-seed mismatch samples | at least 20 | 38.754 | dB | typical sample 16 | 38.754 | 60.777 | met on the schematic |
+| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 287.37 | Hz | fast_hot | 287.37 | 312 | met on the schematic |
+| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6574.3 | Hz | slow_cold | 5444.8 | 6574.3 | met on the schematic |
+| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 51.105 | uV | slow_hot | 42.494 | 51.105 | missed on the schematic |
+| Analog power at full rate | at most 0.6 | 0.26704 | mW | typical | 0.26704 | 0.26704 | met on the schematic |
+| Analog power in low-power mode | at most 0.2 | 0.099349 | mW | typical | 0.099349 | 0.099349 | met on the schematic |
+| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
+| Smallest phase margin of every feedback loop in the channel | at least 45 | 51.252 | deg | fast_hot | 51.252 | 55.165 | met on the schematic |
+| Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
+| Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
+| Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
+| Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
+| Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-That run took TIME_PLACEHOLDER on 8 cores (CPU_PLACEHOLDER of CPU), with other simulations sharing the
-machine for its first hour. It misses the aim of 45 minutes and 200 CPU-minutes: trim needs about 40
+That run took 109 minutes on 8 cores (475 minutes of CPU), with other simulations sharing the machine
+for its first hour and trim placing its missed cases a second time. It misses the aim of 45 minutes and 200 CPU-minutes: trim needs about 40
 CPU-minutes a corner for its three whole-channel runs through calibration, and scan_lp about 30 for its
 low-power calibration frames (listed as ci_time in `signoff/pending`). The commits after it order the
 benches longest first and place the trim cases once.

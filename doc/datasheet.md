@@ -89,9 +89,11 @@ is drawn yet.
 | Input-referred noise, 1 kHz to 2 MHz (uV) | 42.5 | 45.1 | 51.1 | 44.1 | noise |
 | Smallest phase margin, full rate / low power (deg) | 61.2 / 53.2 | 61.9 / 55.2 | 62.3 / 54.6 | 60.2 / 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
+| Trim residual of the cases that ran, before the landing check failed (mV) | -11.3 to +10.1 | -8.1 to +100.3 | no figure | -13.5 to +13.0 | trim |
 
 Figures from the clean-clone sign-off run of commit 2a048a6, read from each run's log. The smallest
-low-power margins belong to the sampling buffer. The trim bench gives no figure yet, and noise misses
+low-power margins belong to the sampling buffer. The trim bench gives no figure yet, because first
+placements miss the 5 mV landing and, at slow_cold, split +300 mV leaves 100 mV after trim. Noise misses
 45 uV at slow_hot and slow_cold (see `signoff/pending`). Note that the full-rate power at fast_hot,
 0.632 mW, is above 0.6 mW; the specification binds power at typical only.
 

@@ -21,15 +21,22 @@ set landing 5e-3
 # ctrl is built with no fast settle and no settle wait, so the injected gate offsets start at their
 # equilibrium and frame 0 runs at midscale. Calibration takes frames 1 to 5 and frame 6 is the first
 # trimmed one.
-# The clock gives one short pulse while reset is low, because co-simulation does not pass the reset
-# edge at time zero: without a falling edge in reset, ctrl's phase register stays unknown and every SC
-# switch sits half on. Reset ends at 3 ns and the regular clock rises first at 5 ns, so slot k starts
-# at k x 500 ns - 20 ns and both SC switches of every site open at 17.5 ns.
-set slot_shift -20e-9
+# ctrl's clock is a sine that rises through mid-supply 50 ps after each period starts (a pulse source's
+# corners cost about ten time points an edge). Reset ends at 15 ns, after the falling edge at 12.55 ns:
+# co-simulation passes no reset edge at time zero, and without a falling edge in reset ctrl's phase
+# register stays unknown and every SC switch sits half on. Slot k then starts at k x 500 ns, and both
+# SC switches of every site stay closed until 37.5 ns, which takes a share of each injected offset
+# that the placement runs lose alike.
 set pretrim_frame 0
 set trimmed_frame 6
 set window_start 340e-9
 set window_length 100e-9
+
+# Placement: each group of three cases runs frame 0 alone until every case sits within aim_tolerance
+# of its target, at most short_runs times. The full run repeats those offsets, so its frame 0 is the
+# same simulation and lands where the last short run did.
+set aim_tolerance 2e-3
+set short_runs 4
 
 # cases: name, first-stage offset before trim in volts, share on path A
 set cases {
@@ -100,20 +107,20 @@ proc sc_figures {} {
 
 # start of the read window of a site in a frame
 proc window {frame site} {
-    global slot slot_shift window_start
-    set start [expr {(3 * $frame + $site) * $slot + $window_start}]
-    if {$frame > 0 || $site > 0} {
-        set start [expr {$start + $slot_shift}]
-    }
-    return $start
+    global slot window_start
+    return [expr {(3 * $frame + $site) * $slot + $window_start}]
 }
 
-# One whole-channel run with three sites, each with gate offsets {a b} in volts held by currents
-# into its gates. A short run stops after the pretrim frame; a full run goes on through calibration
-# and the first trimmed frame. Returns per site the offset before trim and its gate difference, and
-# for a full run also the residual, the common mode after trim and the trimmed gate difference.
+# One run of the channel's front end with three sites, each with gate offsets {a b} in volts held by
+# currents into its gates. The front end is the channel up to the first-stage outputs and the
+# comparator that reads them: references, first stage, trim DAC, comparator and ctrl. The CBIA, the
+# buffers and the samplers lie behind the comparator's inputs and take no part in a trim decision;
+# left out, they halve the cost of each time point. Their bias sinks return to vdda. A short run
+# stops after the pretrim frame; a full run goes on through calibration and the first trimmed frame.
+# Returns per site the offset before trim and its gate difference, and for a full run also the
+# residual, the common mode after trim and the trimmed gate difference.
 proc channel_run {tag offsets resistances vref full} {
-    global root work env slot slot_shift cells pretrim_frame trimmed_frame window_length
+    global root work env slot cells pretrim_frame trimmed_frame window_length
     lassign $resistances ra rb
     set sources {}
     set initial {}
@@ -125,7 +132,7 @@ proc channel_run {tag offsets resistances vref full} {
         lappend initial "v(ea$site)=[expr {$vref + $va}]" "v(eb$site)=[expr {$vref + $vb}]"
     }
     set names {}
-    set measures "let diff = v(xch.out_a) - v(xch.out_b)\n"
+    set measures "let diff = v(out_a) - v(out_b)\n"
     foreach site {0 1 2} {
         append measures "let gates$site = v(ea$site) - v(eb$site)\n"
         set from [window $pretrim_frame $site]
@@ -137,17 +144,17 @@ proc channel_run {tag offsets resistances vref full} {
             set from [window $trimmed_frame $site]
             set to [expr {$from + $window_length}]
             append measures "meas tran residual$site avg diff from=$from to=$to\n"
-            append measures "meas tran out_a$site avg v(xch.out_a) from=$from to=$to\n"
-            append measures "meas tran out_b$site avg v(xch.out_b) from=$from to=$to\n"
+            append measures "meas tran out_a$site avg v(out_a) from=$from to=$to\n"
+            append measures "meas tran out_b$site avg v(out_b) from=$from to=$to\n"
             append measures "meas tran gates_after$site avg gates$site from=$from to=$to\n"
             lappend names residual$site out_a$site out_b$site gates_after$site
         }
     }
     set frames [expr {$full ? $trimmed_frame + 1 : $pretrim_frame + 1}]
-    set stop [expr {3 * $frames * $slot + $slot_shift}]
+    set stop [expr {3 * $frames * $slot}]
     set deck [file join $work "channel_$tag.sp"]
     write_file $deck [string cat \
-        "* trim: whole channel, run $tag\n" \
+        "* trim: channel front end, run $tag\n" \
         ".include $env(SIGNOFF_HEADER)\n" \
         ".include $env(SIGNOFF_NETLIST)\n" \
         ".include $cells\n" \
@@ -155,18 +162,16 @@ proc channel_run {tag offsets resistances vref full} {
         [project_text [file join $root bench include interface.inc]] "\n" \
         [project_text [file join $root bench include column.inc]] "\n" \
         [string map [list "$root/build/ctrl_sim.vvp" ./ctrl_sim.vvp] [project_text [file join $root bench include logic.inc]]] "\n" \
-        [project_text [file join $root bench include adc.inc]] "\n" \
         "vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\n" \
-        "vclk_first clk clk_run dc 0 pwl(0 0 0.5n 0 0.6n {vddd} 2n {vddd} 2.1n 0)\n" \
-        "vclk_run clk_run 0 dc 0 pulse(0 {vddd} 5n 100p 100p 12.4n 25n)\n" \
-        "vrst rst_n 0 dc 0 pwl(0 0 3n 0 3.1n {vddd})\n" \
+        "vclk clk 0 dc 0 sin({vddd/2} {vddd/2} 40meg 0 0 -0.72)\n" \
+        "vrst rst_n 0 dc 0 pwl(0 0 15n 0 15.1n {vddd})\n" \
         "vlp lp 0 dc 0\nvcal cal 0 dc 0\n" \
-        "xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe\n" \
-        "+ d0 d1 d2 d3 d4 dh vdda 0 channel\n" \
+        "xfront col_a col_b dum vref out_a out_b q lpb strobe d0 d1 d2 d3 d4 dh\n" \
+        "+ vdda vdda vdda vdda vdda vdda 0 front_end\n" \
         $sources \
         ".ic [join $initial { }]\n" \
-        ".save v(xch.out_a) v(xch.out_b) v(ea0) v(ea1) v(ea2) v(eb0) v(eb1) v(eb2)\n" \
-        ".tran 1n $stop\n" \
+        ".save v(out_a) v(out_b) v(ea0) v(ea1) v(ea2) v(eb0) v(eb1) v(eb2)\n" \
+        ".tran 1n $stop 0 5n\n" \
         ".control\nrun\n" $measures "rusage everything\n.endc\n.end\n"]
     set found [run_deck $deck [file join $work "channel_$tag.log"]]
     set result {}
@@ -200,8 +205,8 @@ puts "sc_b_kohm = [expr {$rb / 1e3}]"
 # Transfer of each path from two short runs, one with +probe and -probe on its gate at sites 0 and 1
 # and site 2 untouched. Path B's runs differ from path A's by the start-up loss of its injected
 # offset and by its gate's common mode, so each path gets its own fit. Both switches of every SC
-# resistor are closed until 17.5 ns, which takes about a tenth of each injected offset; the transfer
-# runs lose the same share, so the placement allows for it.
+# resistor are closed until 37.5 ns, which takes a share of each injected offset; the transfer runs
+# lose the same share, and the placement runs measure what is left.
 set probe 0.020
 set fits {}
 set baselines {}
@@ -265,46 +270,84 @@ proc offsets_of {group plan} {
     return $offsets
 }
 
-# Every case is placed from the transfer and calibrated in full runs of three. The offset before trim
-# is read in the same run, so a case that misses its target by more than the landing tolerance can be
-# placed again, aimed past its target by its own miss. Each round of full runs costs about 40
-# CPU-minutes a corner, so the sign-off places once, and a case that misses fails the bench.
-set placements 1
-set plan {}
-set aims {}
+# Cases in fixed groups of three, each group placed by its own short runs and then calibrated in one
+# full run. A case's aim is the output change asked of the fitted transfers; the first short run takes
+# the aim from the fits, the second moves it by the miss, later ones by the secant through the last
+# two runs. Neighbours in a slot sequence leave a little of their level in each other's reading, so a
+# group is placed as it will run.
 set targets {}
 set shares {}
 foreach case $cases {
     lassign $case name target share
     dict set targets $name $target
     dict set shares $name $share
-    dict set aims $name [expr {$target - $baseline}]
-    dict set plan $name [offsets_for [dict get $aims $name] $share]
 }
-set pending [dict keys $plan]
+set names [lmap case $cases {lindex $case 0}]
 set results {}
+set unplaced {}
 set count 0
-for {set attempt 1} {$attempt <= $placements} {incr attempt} {
-    set missed {}
-    foreach group [groups $pending] {
-        set measured [channel_run "full[incr count]" [offsets_of $group $plan] $resistances $vref 1]
+foreach group [groups $names] {
+    set history {}
+    set aims {}
+    foreach name $group {
+        dict set aims $name [expr {[dict get $targets $name] - $baseline}]
+        dict set history $name {}
+    }
+    for {set run 1} {$run <= $short_runs} {incr run} {
+        set plan {}
+        foreach name $group {
+            dict set plan $name [offsets_for [dict get $aims $name] [dict get $shares $name]]
+        }
+        set measured [channel_run "place[incr count]" [offsets_of $group $plan] $resistances $vref 0]
+        set worst 0.0
         foreach name $group figures $measured {
             if {$name eq ""} {
                 continue
             }
-            dict set results $name $figures
-            set miss [expr {[dict get $targets $name] - [lindex $figures 0]}]
-            if {abs($miss) > $landing} {
-                lappend missed $name
-                dict set aims $name [expr {[dict get $aims $name] + $miss}]
-                dict set plan $name [offsets_for [dict get $aims $name] [dict get $shares $name]]
+            set got [lindex $figures 0]
+            dict lappend history $name [list [dict get $aims $name] $got]
+            set worst [expr {max($worst, abs([dict get $targets $name] - $got))}]
+        }
+        if {$worst <= $aim_tolerance || $run == $short_runs} {
+            break
+        }
+        foreach name $group {
+            set target [dict get $targets $name]
+            set points [dict get $history $name]
+            lassign [lindex $points end] aim got
+            if {[llength $points] == 1} {
+                dict set aims $name [expr {$aim + $target - $got}]
+            } else {
+                lassign [lindex $points end-1] aim_before got_before
+                dict set aims $name [measure::secant_step $aim_before $got_before $aim $got $target]
             }
         }
     }
-    set pending $missed
-    if {[llength $pending] == 0} {
-        break
+    set landed 1
+    foreach name $group {
+        set got [lindex [dict get $history $name] end 1]
+        puts "placed_mv_$name = [expr {$got * 1e3}]"
+        if {abs([dict get $targets $name] - $got) > $landing} {
+            lappend unplaced $name
+            set landed 0
+        }
     }
+    # a group with a case that can't be placed has no full run; the bench fails below
+    if {!$landed} {
+        continue
+    }
+    set measured [channel_run "full[incr count]" [offsets_of $group $plan] $resistances $vref 1]
+    foreach name $group figures $measured {
+        if {$name ne ""} {
+            dict set results $name $figures
+        }
+    }
+}
+puts "runs = $count"
+if {[llength $unplaced] > 0} {
+    puts "cpu_min = [expr {$cpu_seconds / 60.0}]"
+    puts stderr "trim: could not place [join $unplaced {, }] within 5 mV of its target in $short_runs short runs"
+    exit 1
 }
 
 set residuals {}
@@ -320,8 +363,15 @@ foreach case $cases {
 }
 puts "gate_drift_mv = [expr {abs([measure::worst $drifts]) * 1e3}]"
 puts "cpu_min = [expr {$cpu_seconds / 60.0}]"
-if {[llength $pending] > 0} {
-    puts stderr "trim: could not land [join $pending {, }] within 5 mV of its target"
+set missed {}
+foreach case $cases {
+    lassign $case name target
+    if {abs($target - [lindex [dict get $results $name] 0]) > $landing} {
+        lappend missed $name
+    }
+}
+if {[llength $missed] > 0} {
+    puts stderr "trim: [join $missed {, }] landed more than 5 mV from its target in the full run"
     exit 1
 }
 puts "residual_mv = [expr {abs([measure::worst $residuals]) * 1e3}]"

@@ -73,6 +73,23 @@ proc measure::inverse_quadratic {change slope curvature} {
     return [expr {2.0 * $change / ($slope + $root)}]
 }
 
+# Next input of a search for target on a rising transfer, by the secant through (x1, y1) and
+# (x2, y2). The secant's slope is held between 0.25 and 2, so a flat or noisy pair cannot throw the
+# next input far; two equal inputs give slope 1.
+proc measure::secant_step {x1 y1 x2 y2 target} {
+    foreach value [list $x1 $y1 $x2 $y2 $target] {
+        if {![string is double -strict $value]} {
+            error "secant_step: '$value' is not a number"
+        }
+    }
+    set slope 1.0
+    if {$x2 != $x1} {
+        set slope [expr {double($y2 - $y1) / ($x2 - $x1)}]
+    }
+    set slope [expr {min(2.0, max(0.25, $slope))}]
+    return [expr {$x2 + ($target - $y2) / $slope}]
+}
+
 # Equivalent resistance of a switched-capacitor resistor from the cutoff it gives with the electrode.
 proc measure::sc_resistance {cutoff_hz electrode_f} {
     if {$cutoff_hz <= 0 || $electrode_f <= 0} {

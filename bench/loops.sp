@@ -1,5 +1,6 @@
 * loops: loop gain and phase margin of every feedback loop in the channel
 
+.include include/margin.inc
 .include loops_fs.inc
 .include loops_amp.inc
 

@@ -89,7 +89,7 @@ elp_amp_t lp_amp_t 0 lp_amp_i1 lp_amp_one 1
 .meas ac lp_amp_cb_rad find vp(lp_amp_t) when vdb(lp_amp_t)=0
 .meas ac lp_amp_cb_raw param='lp_amp_cb_rad*180/3.14159265'
 .meas ac ugf_cbia_mhz param='lp_amp_cb_hz/1e6'
-.meas ac pm_cbia_deg param='180+lp_amp_cb_raw'
+.meas ac pm_cbia_deg param='margin_deg(lp_amp_cb_rad)'
 
 * the same loops in low-power mode
 xllamp_bias lp_lamp_ibcb lp_lamp_ibbp lp_lamp_ibbn lp_lamp_ibbuf 0 lp_amp_vdda lp_amp_bias
@@ -152,4 +152,4 @@ elp_lamp_t lp_lamp_t 0 lp_lamp_i1 lp_lamp_one 1
 .meas ac lp_lamp_cb_rad find vp(lp_lamp_t) when vdb(lp_lamp_t)=0
 .meas ac lp_lamp_cb_raw param='lp_lamp_cb_rad*180/3.14159265'
 .meas ac ugf_cbia_lp_mhz param='lp_lamp_cb_hz/1e6'
-.meas ac pm_cbia_lp_deg param='180+lp_lamp_cb_raw'
+.meas ac pm_cbia_lp_deg param='margin_deg(lp_lamp_cb_rad)'

@@ -53,20 +53,25 @@ vlfs_cd_sense lp_fs_src lp_fs_cd_drive 0
 clfs_cd_outa lp_fs_cd_drive lp_fs_cd_outa 1
 clfs_cd_outb lp_fs_cd_drive lp_fs_cd_outb 1
 
-* open copy: the gate of the path A cascode and the bleed gates are held at AC ground
+* open copies: the gate of the path A cascode and the bleed gates are held at AC ground for the
+* column loop, the bleed gates alone for the common-mode loop
+* The common-mode sense resistors tie out_a to out_b, so a column injection in the same copy would
+* reach the common-mode reading; each loop has its own open copy.
 xlfs_co lp_fs_co_cola lp_fs_co_colb lp_fs_co_dum lp_fs_co_outa lp_fs_co_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 clfs_co_ng xlfs_co.xfs.nga 0 1
 clfs_co_vbl xlfs_co.xfs.vbl 0 1
 flfs_co_col 0 lp_fs_co_cola vlfs_ca_sense 1
-flfs_co_outa 0 lp_fs_co_outa vlfs_cd_sense 0.5
-flfs_co_outb 0 lp_fs_co_outb vlfs_cd_sense 0.5
 
-* Each open node now sits at Y_closed/Y_open = 1 + T. Path A's column current does not reach
-* out_b while the bleed gates are held, so out_b carries the common mode alone.
+xlfs_cm lp_fs_cm_cola lp_fs_cm_colb lp_fs_cm_dum lp_fs_cm_outa lp_fs_cm_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
+clfs_cm_vbl xlfs_cm.xfs.vbl 0 1
+flfs_cm_outa 0 lp_fs_cm_outa vlfs_cd_sense 0.5
+flfs_cm_outb 0 lp_fs_cm_outb vlfs_cd_sense 0.5
+
+* each open node now sits at Y_closed/Y_open = 1 + T
 elfs_tcol lp_fs_tcol 0 lp_fs_co_cola lp_fs_src 1
-elfs_tcm lp_fs_tcm 0 lp_fs_co_outb lp_fs_src 1
+elfs_tcm lp_fs_tcm 0 lp_fs_cm_outb lp_fs_src 1
 
-* the same three chains in low-power mode
+* the same four chains in low-power mode
 xlfs_lca lp_fs_lca_cola lp_fs_lca_colb lp_fs_lca_dum lp_fs_lca_outa lp_fs_lca_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
 vlfs_lca_sense lp_fs_src lp_fs_lca_drive 0
 clfs_lca_col lp_fs_lca_drive lp_fs_lca_cola 1
@@ -80,13 +85,16 @@ xlfs_lco lp_fs_lco_cola lp_fs_lco_colb lp_fs_lco_dum lp_fs_lco_outa lp_fs_lco_ou
 clfs_lco_ng xlfs_lco.xfs.nga 0 1
 clfs_lco_vbl xlfs_lco.xfs.vbl 0 1
 flfs_lco_col 0 lp_fs_lco_cola vlfs_lca_sense 1
-flfs_lco_outa 0 lp_fs_lco_outa vlfs_lcd_sense 0.5
-flfs_lco_outb 0 lp_fs_lco_outb vlfs_lcd_sense 0.5
+
+xlfs_lcm lp_fs_lcm_cola lp_fs_lcm_colb lp_fs_lcm_dum lp_fs_lcm_outa lp_fs_lcm_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
+clfs_lcm_vbl xlfs_lcm.xfs.vbl 0 1
+flfs_lcm_outa 0 lp_fs_lcm_outa vlfs_lcd_sense 0.5
+flfs_lcm_outb 0 lp_fs_lcm_outb vlfs_lcd_sense 0.5
 
 elfs_ltcol lp_fs_ltcol 0 lp_fs_lco_cola lp_fs_src 1
-elfs_ltcm lp_fs_ltcm 0 lp_fs_lco_outb lp_fs_src 1
+elfs_ltcm lp_fs_ltcm 0 lp_fs_lcm_outb lp_fs_src 1
 
-* Three chains solve together; they start from the working state, since at slow_cold gmin and
+* Four chains solve together; they start from the working state, since at slow_cold gmin and
 * source stepping fail with more copies and ngspice's transient fallback cannot charge 1 F.
 .nodeset v(xlfs_ca.xbias.vgm)=0.42 v(xlfs_ca.xbias.ngm)=0.55 v(xlfs_ca.xbias.vpt)=0.15 v(xlfs_ca.xbias.npt)=0.65 v(xlfs_ca.xbias.npx)=0.5 v(xlfs_ca.xbias.vcas)=0.4
 .nodeset v(xlfs_ca.xfs.nga)=0.68 v(xlfs_ca.xfs.ngb)=0.68 v(xlfs_ca.xfs.ngd)=0.7 v(xlfs_ca.xfs.mina)=0.6 v(xlfs_ca.xfs.minb)=0.6 v(xlfs_ca.xfs.vbl)=0.35 v(xlfs_ca.vref)=0.42
@@ -107,21 +115,26 @@ elfs_ltcm lp_fs_ltcm 0 lp_fs_lco_outb lp_fs_src 1
 .nodeset v(xlfs_lco.xfs.nga)=0.68 v(xlfs_lco.xfs.ngb)=0.68 v(xlfs_lco.xfs.ngd)=0.7 v(xlfs_lco.xfs.mina)=0.6 v(xlfs_lco.xfs.minb)=0.6 v(xlfs_lco.xfs.vbl)=0.35 v(xlfs_lco.vref)=0.42
 .nodeset v(lp_fs_lco_cola)=0.4 v(lp_fs_lco_colb)=0.4 v(lp_fs_lco_dum)=0.4 v(lp_fs_lco_outa)=0.23 v(lp_fs_lco_outb)=0.23
 
+.nodeset v(xlfs_cm.xbias.vgm)=0.42 v(xlfs_cm.xbias.ngm)=0.55 v(xlfs_cm.xbias.vpt)=0.15 v(xlfs_cm.xbias.npt)=0.65 v(xlfs_cm.xbias.npx)=0.5 v(xlfs_cm.xbias.vcas)=0.4
+.nodeset v(xlfs_cm.xfs.nga)=0.68 v(xlfs_cm.xfs.ngb)=0.68 v(xlfs_cm.xfs.ngd)=0.7 v(xlfs_cm.xfs.mina)=0.6 v(xlfs_cm.xfs.minb)=0.6 v(xlfs_cm.xfs.vbl)=0.35 v(xlfs_cm.vref)=0.42
+.nodeset v(lp_fs_cm_cola)=0.4 v(lp_fs_cm_colb)=0.4 v(lp_fs_cm_dum)=0.4 v(lp_fs_cm_outa)=0.23 v(lp_fs_cm_outb)=0.23
+.nodeset v(xlfs_lcm.xbias.vgm)=0.42 v(xlfs_lcm.xbias.ngm)=0.55 v(xlfs_lcm.xbias.vpt)=0.15 v(xlfs_lcm.xbias.npt)=0.65 v(xlfs_lcm.xbias.npx)=0.5 v(xlfs_lcm.xbias.vcas)=0.4
+.nodeset v(xlfs_lcm.xfs.nga)=0.68 v(xlfs_lcm.xfs.ngb)=0.68 v(xlfs_lcm.xfs.ngd)=0.7 v(xlfs_lcm.xfs.mina)=0.6 v(xlfs_lcm.xfs.minb)=0.6 v(xlfs_lcm.xfs.vbl)=0.35 v(xlfs_lcm.vref)=0.42
+.nodeset v(lp_fs_lcm_cola)=0.4 v(lp_fs_lcm_colb)=0.4 v(lp_fs_lcm_dum)=0.4 v(lp_fs_lcm_outa)=0.23 v(lp_fs_lcm_outb)=0.23
 
 * ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.
 .save v(lp_fs_tcol) v(lp_fs_tcm) v(lp_fs_ltcol) v(lp_fs_ltcm)
 
-* both loop gains are positive at low frequency, so the margin is 180 degrees plus the phase
-* at the crossover; ngspice gives vp() in radians
+* both loop gains are positive at low frequency
 .meas ac lp_fs_col_ugf_hz when vdb(lp_fs_tcol)=0
 .meas ac lp_fs_col_rad find vp(lp_fs_tcol) when vdb(lp_fs_tcol)=0
-.meas ac pm_col_deg param='180+lp_fs_col_rad*180/3.14159265'
+.meas ac pm_col_deg param='margin_deg(lp_fs_col_rad)'
 .meas ac lp_fs_cm_ugf_hz when vdb(lp_fs_tcm)=0
 .meas ac lp_fs_cm_rad find vp(lp_fs_tcm) when vdb(lp_fs_tcm)=0
-.meas ac pm_cm_deg param='180+lp_fs_cm_rad*180/3.14159265'
+.meas ac pm_cm_deg param='margin_deg(lp_fs_cm_rad)'
 .meas ac lp_fs_col_lp_ugf_hz when vdb(lp_fs_ltcol)=0
 .meas ac lp_fs_col_lp_rad find vp(lp_fs_ltcol) when vdb(lp_fs_ltcol)=0
-.meas ac pm_col_lp_deg param='180+lp_fs_col_lp_rad*180/3.14159265'
+.meas ac pm_col_lp_deg param='margin_deg(lp_fs_col_lp_rad)'
 .meas ac lp_fs_cm_lp_ugf_hz when vdb(lp_fs_ltcm)=0
 .meas ac lp_fs_cm_lp_rad find vp(lp_fs_ltcm) when vdb(lp_fs_ltcm)=0
-.meas ac pm_cm_lp_deg param='180+lp_fs_cm_lp_rad*180/3.14159265'
+.meas ac pm_cm_lp_deg param='margin_deg(lp_fs_cm_lp_rad)'

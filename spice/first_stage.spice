@@ -107,14 +107,21 @@ xpcr vcmr ib_cm vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=2
 xrcr1 vcmr ncr vss rhigh w=1u l=81u b=0
 xrcr2 ncr vss vss rhigh w=1u l=81u b=0
 
+* common-mode sense
+* Two equal resistors average the outputs, so the loop reads their common mode over the whole swing
+* of an untrimmed offset; two half pairs on the outputs clipped at +-70 mV and pinned vbl under
+* 0.41 V at slow_cold. Each resistor costs the differential gain 2.4 %, and its bypass keeps the
+* average flat past the loop's crossover.
+xrcsa out_a vcs vss rhigh w=0.5u l=405u b=0
+xrcsb out_b vcs vss rhigh w=0.5u l=405u b=0
+xccsa out_a vcs cap_cmim w=8u l=8u
+xccsb out_b vcs cap_cmim w=8u l=8u
+
 * common-mode amplifier
 xpfs ib_fs ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=4
-xpt1 nt1 ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1
-xpt2 nt2 ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1
-xp1 vbl out_a nt1 vdda sg13_lv_pmos w=2u l=1u ng=1
-xp2 ncq vcmr nt1 vdda sg13_lv_pmos w=2u l=1u ng=1
-xp3 vbl out_b nt2 vdda sg13_lv_pmos w=2u l=1u ng=1
-xp4 ncq vcmr nt2 vdda sg13_lv_pmos w=2u l=1u ng=1
+xpt nt ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=2
+xp1 vbl vcs nt vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
+xp2 ncq vcmr nt vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
 xnq ncq ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
 xnp vbl ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
 * dominant pole of the common-mode loop, with a zero near 3 MHz against the output and mirror poles

@@ -82,6 +82,16 @@ expect_error settle_no_track {deck settle_no_track}
 expect_deck tone_known {tone_mv 3.0 0.03}
 expect_error tone_no_signal {deck tone_no_signal}
 
+# phase margin: three equal poles at 1 MHz, past -180 degrees at the crossover behind a gain of 10
+# (-7.03 degrees) and short of it behind 3 (41.69 degrees); with no crossover there is no margin
+expect_deck margin_known {pm_deg -7.03 0.1 ugf_hz 1.908e6 2e4}
+expect_deck margin_stable {pm_deg 41.69 0.1}
+if {[catch {deck margin_no_crossover} found]} {
+    report margin_no_crossover 1 ""
+} else {
+    report margin_no_crossover [expr {![dict exists $found pm_deg]}] "printed [expr {[dict exists $found pm_deg] ? [dict get $found pm_deg] : {}}]"
+}
+
 # an ngspice error line fails the run even when ngspice exits normally
 expect_error error_line {deck error_line}
 

@@ -22,7 +22,9 @@ samples. Every run below found its operating point by Newton, most of them after
 
 ## Results
 
-All figures come from schematic netlists with estimated wire loads, at the commit that adds this page.
+All figures come from schematic netlists with estimated wire loads, on the circuits of commit daedc43,
+before the first stage's common-mode sense changed; that change costs the differential gain about
+2.4 %.
 Each row names its bench and corner.
 
 | Bench | Corner | Figure | Value | Limit | Status |

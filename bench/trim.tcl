@@ -36,7 +36,7 @@ set window_length 100e-9
 # of its target, at most short_runs times. The full run repeats those offsets, so its frame 0 is the
 # same simulation and lands where the last short run did.
 set aim_tolerance 2e-3
-set short_runs 4
+set short_runs 6
 
 # cases: name, first-stage offset before trim in volts, share on path A
 set cases {

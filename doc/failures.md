@@ -177,18 +177,43 @@ at fast_hot for both paths (trim, typical, and a DC sweep of the whole channel w
 schematic). The deck now gives the clock one short pulse inside reset. The decks with a longer reset
 (scan, scan_lp, reject) see falling clock edges while reset is low and were not affected.
 
-## The first stage cannot carry a one-sided -300 mV offset at slow_cold
+## The common-mode loop lost the outputs' mean under an untrimmed offset
 
-At slow_cold the common-mode loop can lift an output only about 96 mV, from 0.209 V to 0.306 V, where
-the bleed is off. A one-sided -300 mV offset therefore puts out_a at ground: the DC sweep saturates at
--305 mV and the a_m300 trim case reached only -246 mV (trim and DC sweep, slow_cold, schematic). The
-first stage needs its bleed-off output level at least 0.2 V above the common-mode level at slow_cold,
-through a larger bleed share or a lower common-mode reference. This is open, and trim gives no figure
-until it is fixed.
+The common-mode amplifier took out_a and out_b on two half pairs in weak inversion, which clip at about
++-70 mV, and an output near ground held vbl under 0.41 V at slow_cold, since that input device's drain
+cannot rise past its gate by more than a threshold. With +-15 mV split over the gates the mean of the
+outputs sagged from 209 mV to 167 mV, and a one-sided -30 mV on gate A read -279 mV with out_a at
+24 mV and out_b held at 0.30 V (DC sweep of the front end with static logic, slow_cold, schematic).
+Trim placements then chased a transfer that folded back, and trim gave no figure at slow_cold. Two
+1.2 MOhm rhigh with 96 fF bypass capacitors now average the outputs into one pair. The same sweep
+holds the mean at 206 mV, reads -273 mV for -30 mV on gate A with out_a at 70 mV, and +-301 mV to
++-307 mV for +-15 mV split with the lower output at 56 mV or more. The resistors cost the differential
+gain 2.4 % (scan gain 89.5 V/V at fast_hot against 91.7 before, schematic).
+
+## The loops deck read the common-mode loop through the column injection
+
+With the outputs tied by the common-mode sense, the column injection in the shared open copy reached
+out_b, where the deck read the common-mode loop. The low-power common-mode loop then read a phase of
++143 degrees at its crossover and a margin of 323 degrees, which the formula could not tell from a
+loop already past -180 degrees (loops, typical, schematic). Each first-stage loop now has its own open
+copy, and a margin read past -180 degrees is taken as negative, with tests on three-pole loops of known
+margin. The common-mode margins read 75.7 to 86.6 degrees at full rate and 57.0 to 68.5 degrees in
+low-power mode.
 
 ## Calibration on transistors is slow
 
-A whole-channel run through calibration is about 10.5 us of co-simulation, at 40 s to 75 s of CPU per
-microsecond, and the trim bench needs three of them a corner for its eight cases, so trim costs about
-50 CPU-minutes a corner (trim, typical, slow_cold and fast_hot, schematic). scan_lp costs about 30 at
+A whole-channel run through calibration is about 10.5 us of co-simulation at 40 s to 75 s of CPU per
+microsecond, and the trim bench needed three of them a corner for its eight cases, about 50
+CPU-minutes a corner (trim, typical, slow_cold and fast_hot, schematic). The back end behind the
+first-stage outputs took half the cost of each time point while taking no part in a trim decision, and
+a pulse clock's corners cost about ten time points an edge. trim now runs the channel's front end on a
+sine clock, at about 25 CPU-minutes a corner with its placement runs. scan_lp costs about 30 at
 typical for its five low-power calibration frames.
+
+## Trim placements chased their neighbours
+
+A case's offset before trim moves with the cases beside it in the slot sequence, so a case placed from
+one run and re-placed in another group missed again (split +150 mV at typical read 140.9 mV after its
+second placement, trim, typical, schematic). Each group of three now runs its own frame 0 until every
+case sits within 2 mV, and its full run repeats those offsets, whose frame 0 is the same simulation.
+

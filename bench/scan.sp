@@ -10,7 +10,10 @@
 * (sites 0, 1, 2) is slots 18 to 20 and ready rises at slot 19.
 .param slot=500n
 .param t_run=9.1u
-.param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+slot+100n}
+* Site 0's step comes 150 ns into site 2's slot of the first trimmed frame, after the pre-selection
+* kick is read and while site 1's sample of that frame is held, so neither site 0's nor site 1's
+* samples of that frame see its edge.
+.param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+2*slot+150n}
 .param step0=2m step1=-1m step2=1m
 * clock stopped 262.5 ns into site 0's slot of the third frame, in a low phase of clk
 .param t_stop={t_run+6*slot+262.5n}

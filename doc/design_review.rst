@@ -54,8 +54,7 @@ run; where a bench does not yet cover the case in full, the row says so and the 
      - high
      - The DAC unit is a PTAT current on an rhigh matched to the load, so the step is 19.5 mV at
        0 C and 24.5 mV at 70 C.
-     - ``trim`` at every corner with +-300 mV cases (the bench does not yet give a figure; see
-       ``signoff/pending``).
+     - ``trim`` at every corner with +-300 mV cases, split and one-sided.
    * - R6
      - gm-tracking currents move x0.5 to x2.7 over corners; the bleed left saturation at fast_hot and
        lifted the outputs past the CBIA's range.
@@ -170,23 +169,29 @@ says open, the gap stands in ``signoff/pending``.
      - high
      - Open. The CBIA's input stage got more gm, which did not help (51.1 uV). The device shares put
        the site fingers near half of the noise power and the first stage's column sources at most of
-       the rest, so the column sources need more degeneration or less current.
-     - ``noise`` at every corner.
+       the rest. A rework with a mostly passive bleed, degenerated DAC cells, 60 kOhm loads and the
+       CBIA at gain 5 reached 45.3 uV at slow_hot and is not taken yet (doc/attempts.md).
+     - ``noise`` at every corner, printed only when ngspice's total agrees within 2 % with the
+       bench's own band integral of the input-referred spectrum, which has tests of known spectra.
    * - L4
      - trim gave no figure at any corner, its slope runs disagreed between the paths, and the
        -300 mV cases compressed.
      - medium
      - The slopes disagreed because ctrl's phase register was never reset in the trim deck, which
-       left every SC switch half on. The deck now clocks once inside reset and places each case
-       from a fit of each path's transfer. Open: at slow_cold a one-sided -300 mV offset saturates
-       the first stage, whose common-mode loop lifts an output by only about 96 mV there.
-     - ``trim`` at every corner, and a DC sweep of the first stage's differential range.
+       left every SC switch half on; the deck now sees a falling clock edge inside reset. At
+       slow_cold the common-mode amplifier's two half pairs clipped and held vbl low, so the mean
+       of the outputs sagged and a one-sided -300 mV offset saturated the first stage. Two resistors
+       now average the outputs into one pair. Each group of cases is placed by its own short runs
+       before its full run, so neighbours in the slot sequence are placed as they run. Open: the
+       committed DC-sweep deck and its plot.
+     - ``trim`` at every corner: ``residual_mv``, ``pretrim_mv`` and ``cm_after_mv`` for each case.
    * - L5
      - The loops deck fed the CBIA and the buffers from fixed sinks and never measured low-power
        mode.
      - medium
      - Every loop is fed from the bias block and has a low-power copy. pm_min_deg is the smallest
-       margin over both modes.
+       margin over both modes. Each first-stage loop has its own open copy, and a margin read past
+       -180 degrees counts as negative.
      - ``loops`` at every corner, one margin per loop and mode.
    * - L6
      - xtalk_pct read 1.4 % at every corner, above the 1 % accuracy of one sample.
@@ -210,7 +215,8 @@ says open, the gap stands in ``signoff/pending``.
      - The benches start at their working point, so ctrl runs without fast settle. reject holds
        site 0 from its first slot. The co-simulated decks clock ctrl from a sine and buffer its
        outputs, which together cut the time points by about a third. The operating point skips the
-       steps that fail. Open: scan_lp and trim still need about 30 and 50 CPU-minutes a corner.
+       steps that fail. trim runs the channel's front end alone on a sine clock, about 25
+       CPU-minutes a corner. Open: scan_lp still needs about 30 CPU-minutes a corner.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.

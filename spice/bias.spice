@@ -9,8 +9,9 @@ xn1 vgm vgm vss vss sg13_lv_nmos w=1.06u l=3u ng=1 m=1
 xn2 ngm vgm nsr vss sg13_lv_nmos w=1.06u l=3u ng=1 m=4
 xrc nsr vss vss rhigh w=1u l=30u b=0
 * 2.5 uA with 0.3 V of V_SD left at slow_cold
-xp3 ngm ngm vdda vdda sg13_lv_pmos w=2u l=2u ng=1
-xp4 vgm ngm vdda vdda sg13_lv_pmos w=2u l=2u ng=1
+* 36 um2 each, because their flicker noise moves every gm-tracking sink and reaches vref
+xp3 ngm ngm vdda vdda sg13_lv_pmos w=6u l=6u ng=1
+xp4 vgm ngm vdda vdda sg13_lv_pmos w=6u l=6u ng=1
 
 * PTAT reference
 * Deep weak inversion keeps dVgs = n kT/q ln 8 proportional to temperature at slow_cold. The

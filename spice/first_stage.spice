@@ -3,38 +3,51 @@
 .subckt first_stage col_a col_b dum out_a out_b d0 d1 d2 d3 d4 dh lpb ib_fs ib_dac ib_cm vdda vss
 
 * path A column regulation
-* xma is a site finger at the bias core's density, so the column rests near the core's vgm. xrxa sets the
-* amplifier gain to about 5, which keeps the loop damped with 1.2 pF on the column.
-xma nga col_a vss vss sg13_lv_nmos w=1.06u l=3u ng=1
-xrxa vdda nga vss rhigh w=0.5u l=78u b=0
+* xma is two site fingers at the bias core's density, so the column rests near the core's vgm. Two
+* fingers on half the resistor keep the amplifier gain near 5, which keeps the loop damped with 1.2 pF
+* on the column, and halve the noise that the amplifier writes onto the column capacitance.
+xma nga col_a vss vss sg13_lv_nmos w=1.06u l=3u ng=1 m=2
+xrxa vdda nga vss rhigh w=1u l=78u b=0
 * weak inversion at 2.1 uA for the largest gm on the column
 xmca mina nga col_a vss sg13_lv_nmos w=8u l=0.5u ng=1
 
 * path A mirror 1:4
-* 0.1 V across each degeneration resistor at any corner, since the common-mode loop fixes I x R
-xpia mina mina nsia vdda sg13_lv_pmos w=8u l=1u ng=1
+* 0.1 V across each degeneration resistor at any corner, since the common-mode loop fixes I x R.
+* Wide for a low Vsg, which leaves xmca 40 mV above saturation at slow_hot.
+xpia mina mina nsia vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdia vdda nsia vss rhigh w=1u l=32u b=0
-xpoa1 out_a mina nsoa1 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpoa1 out_a mina nsoa1 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdoa1 vdda nsoa1 vss rhigh w=1u l=32u b=0
-xpoa2 out_a mina nsoa2 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpoa2 out_a mina nsoa2 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdoa2 vdda nsoa2 vss rhigh w=1u l=32u b=0
-xpoa3 out_a mina nsoa3 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpoa3 out_a mina nsoa3 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdoa3 vdda nsoa3 vss rhigh w=1u l=32u b=0
-xpoa4 out_a mina nsoa4 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpoa4 out_a mina nsoa4 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdoa4 vdda nsoa4 vss rhigh w=1u l=32u b=0
 
 * path A bleed
-* Four equal segments, together 15 uA in saturation at fast_hot with 0.3 V on the resistors. lpb
-* parks three, so the last one runs the low-power current at the full-rate density and vbl stays
+* Most of the bleed is a plain rhigh across the whole headroom, whose noise current is the lowest
+* for its current. Four segments of 776 squares give 1.6 uA at slow_cold, the corner that needs the
+* least bleed, and lp opens three of them at the vdda end.
+xrfa0 vdda col_a vss rhigh w=0.5u l=388u b=0
+xrfa1 nfa1 col_a vss rhigh w=0.5u l=388u b=0
+xrfa2 nfa2 col_a vss rhigh w=0.5u l=388u b=0
+xrfa3 nfa3 col_a vss rhigh w=0.5u l=388u b=0
+xsfa1 nfa1 lp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsfa2 nfa2 lp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsfa3 nfa3 lp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* The common-mode loop drives the rest through four equal segments, 11 uA together at fast_hot.
+* lpb parks three, so the last one runs the low-power current at the full-rate density and vbl stays
 * within the common-mode amplifier's range in both modes.
-xpba0 col_a vbl nsba0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba0 vdda nsba0 vss rhigh w=1u l=80u b=0
-xpba1 col_a vblp nsba1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba1 vdda nsba1 vss rhigh w=1u l=80u b=0
-xpba2 col_a vblp nsba2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba2 vdda nsba2 vss rhigh w=1u l=80u b=0
-xpba3 col_a vblp nsba3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba3 vdda nsba3 vss rhigh w=1u l=80u b=0
+xpba0 col_a vbl nsba0 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrba0 vdda nsba0 vss rhigh w=1u l=120u b=0
+xpba1 col_a vblp nsba1 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrba1 vdda nsba1 vss rhigh w=1u l=120u b=0
+xpba2 col_a vblp nsba2 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrba2 vdda nsba2 vss rhigh w=1u l=120u b=0
+xpba3 col_a vblp nsba3 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrba3 vdda nsba3 vss rhigh w=1u l=120u b=0
 
 * path A load
 * Four 120 kOhm segments in parallel, three of them opened by lpb.
@@ -48,31 +61,39 @@ xsla3 nla3 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcla out_a vss cap_cmim w=18.2u l=18.2u
 
 * path B column regulation
-xmb ngb col_b vss vss sg13_lv_nmos w=1.06u l=3u ng=1
-xrxb vdda ngb vss rhigh w=0.5u l=78u b=0
+xmb ngb col_b vss vss sg13_lv_nmos w=1.06u l=3u ng=1 m=2
+xrxb vdda ngb vss rhigh w=1u l=78u b=0
 xmcb minb ngb col_b vss sg13_lv_nmos w=8u l=0.5u ng=1
 
 * path B mirror 1:4
-xpib minb minb nsib vdda sg13_lv_pmos w=8u l=1u ng=1
+xpib minb minb nsib vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdib vdda nsib vss rhigh w=1u l=32u b=0
-xpob1 out_b minb nsob1 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpob1 out_b minb nsob1 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdob1 vdda nsob1 vss rhigh w=1u l=32u b=0
-xpob2 out_b minb nsob2 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpob2 out_b minb nsob2 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdob2 vdda nsob2 vss rhigh w=1u l=32u b=0
-xpob3 out_b minb nsob3 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpob3 out_b minb nsob3 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdob3 vdda nsob3 vss rhigh w=1u l=32u b=0
-xpob4 out_b minb nsob4 vdda sg13_lv_pmos w=8u l=1u ng=1
+xpob4 out_b minb nsob4 vdda sg13_lv_pmos w=16u l=1u ng=1
 xrdob4 vdda nsob4 vss rhigh w=1u l=32u b=0
 
 * path B bleed
-xpbb0 col_b vbl nsbb0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb0 vdda nsbb0 vss rhigh w=1u l=80u b=0
-xpbb1 col_b vblp nsbb1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb1 vdda nsbb1 vss rhigh w=1u l=80u b=0
-xpbb2 col_b vblp nsbb2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb2 vdda nsbb2 vss rhigh w=1u l=80u b=0
-xpbb3 col_b vblp nsbb3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb3 vdda nsbb3 vss rhigh w=1u l=80u b=0
+xrfb0 vdda col_b vss rhigh w=0.5u l=388u b=0
+xrfb1 nfb1 col_b vss rhigh w=0.5u l=388u b=0
+xrfb2 nfb2 col_b vss rhigh w=0.5u l=388u b=0
+xrfb3 nfb3 col_b vss rhigh w=0.5u l=388u b=0
+xsfb1 nfb1 lp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsfb2 nfb2 lp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsfb3 nfb3 lp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+xpbb0 col_b vbl nsbb0 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrbb0 vdda nsbb0 vss rhigh w=1u l=120u b=0
+xpbb1 col_b vblp nsbb1 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrbb1 vdda nsbb1 vss rhigh w=1u l=120u b=0
+xpbb2 col_b vblp nsbb2 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrbb2 vdda nsbb2 vss rhigh w=1u l=120u b=0
+xpbb3 col_b vblp nsbb3 vdda sg13_lv_pmos w=1u l=2.8u ng=1
+xrbb3 vdda nsbb3 vss rhigh w=1u l=120u b=0
 
 * parked bleed gates
 * One gate line serves the switched segments of both paths, so they stay matched. The switches carry
@@ -122,39 +143,50 @@ xccm nzc vbl cap_cmim w=32u l=32u
 xrzc vdda nzc vss rhigh w=1u l=24u b=0
 
 * trim DAC reference
-* Unit 93 nA from the PTAT sink; long devices keep the unit in strong inversion for noise.
-xpdr ib_dac ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=5
+* Unit 93 nA from the PTAT sink. Every cell is degenerated by the same 0.15 V, so its noise current
+* falls to about that of its resistor. The drop is a PTAT current on rhigh over the PTAT rhigh, so it
+* holds over process, and the unit keeps the plain mirror ratio. R_u is 944 squares.
+xpdr ib_dac ib_dac nsdr vdda sg13_lv_pmos w=1u l=10u ng=1 m=5
+xrdr vdda nsdr vss rhigh w=0.5u l=94.4u b=0
 
 * DAC cells
 * A set bit steers its cell into col_a, which lowers out_a.
-xpu0 nu0 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+xpu0 nu0 ib_dac nsu0 vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
+xru0 vdda nsu0 vss rhigh w=0.5u l=472u b=0
 xsa0 nu0 d0 col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb0 nu0 d0b col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpu1 nu1 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=2
+xpu1 nu1 ib_dac nsu1 vdda sg13_lv_pmos w=1u l=10u ng=1 m=2
+xru1 vdda nsu1 vss rhigh w=0.5u l=236u b=0
 xsa1 nu1 d1 col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb1 nu1 d1b col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpu2 nu2 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=4
+xpu2 nu2 ib_dac nsu2 vdda sg13_lv_pmos w=1u l=10u ng=1 m=4
+xru2 vdda nsu2 vss rhigh w=0.5u l=118u b=0
 xsa2 nu2 d2 col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsb2 nu2 d2b col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpu3 nu3 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=8
+xpu3 nu3 ib_dac nsu3 vdda sg13_lv_pmos w=1u l=10u ng=1 m=8
+xru3 vdda nsu3 vss rhigh w=0.5u l=59u b=0
 xsa3 nu3 d3 col_a vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsb3 nu3 d3b col_b vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpu4 nu4 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1 m=16
+xpu4 nu4 ib_dac nsu4 vdda sg13_lv_pmos w=1u l=10u ng=1 m=16
+xru4 vdda nsu4 vss rhigh w=0.5u l=29.5u b=0
 xsa4 nu4 d4 col_a vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsb4 nu4 d4b col_b vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* half-step cell, two units in series
+* half-step cell, two units in series on twice R_u
 * With dh low it sits in col_a; dh moves it to col_b and raises out_a - out_b by half a step.
-xpuh1 nuh1 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1
-xpuh2 nuh ib_dac nuh1 vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xpuh1 nuh1 ib_dac nsuh vdda sg13_lv_pmos w=1u l=10u ng=1
+xruh vdda nsuh vss rhigh w=0.5u l=944u b=0
+xpuh2 nuh ib_dac nuh1 vdda sg13_lv_pmos w=1u l=10u ng=1
 xsah nuh dhb col_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsbh nuh dh col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * offset cell
 * A fixed 1.5 units into col_b centres the transfer on code 16 with dh low.
-xpuf nuf ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1
-xpuf1 nuf1 ib_dac vdda vdda sg13_lv_pmos w=0.5u l=20u ng=1
-xpuf2 nuf ib_dac nuf1 vdda sg13_lv_pmos w=0.5u l=20u ng=1
+xpuf nuf ib_dac nsuf vdda sg13_lv_pmos w=1u l=10u ng=1
+xruf vdda nsuf vss rhigh w=0.5u l=472u b=0
+xpuf1 nuf1 ib_dac nsuf1 vdda sg13_lv_pmos w=1u l=10u ng=1
+xruf1 vdda nsuf1 vss rhigh w=0.5u l=944u b=0
+xpuf2 nuf ib_dac nuf1 vdda sg13_lv_pmos w=1u l=10u ng=1
 xsbf nuf vdda col_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * code complements

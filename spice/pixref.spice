@@ -24,8 +24,9 @@ xr3 n2 vref n3 vss sg13_lv_nmos w=1.06u l=3u m=9
 xrs n3 vdda vss vss sg13_lv_nmos w=0.33u l=0.13u m=9
 
 * decoupling against the switching kicks of the column's SC resistors
-* Every phi2 edge shares vref with 80 pF of column SC capacitors, so 40 pF
-* here holds what the dummy switches leave to well under a millivolt.
-xcd vref vss cap_cmim w=81.6u l=81.6u m=4
+* Every phi2 edge shares vref with 80 pF of column SC capacitors, so about 40 pF here holds what the
+* dummy switches leave to well under a millivolt. NMOS gate capacitance, since vref keeps the channel
+* inverted: 10.2 fF/um2 at slow_cold (41 pF) to 11.7 fF/um2 at fast_hot, on a seventh of the MIM area.
+xcd vss vref vss vss sg13_lv_nmos w=5u l=5u m=160
 
 .ends pixref

@@ -61,11 +61,28 @@ xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 
 .control
 run
+
+* ngspice's total, checked against the band integral of the input-referred spectrum
 setplot noise2
-let vin_uvrms = inoise_total*1e6
-echo vin_uvrms = $&vin_uvrms
+let vin_total = inoise_total
 * every device's integrated share, input-referred, kept beside the run's log
 print all > noise_shares.txt
+setplot noise1
+let noise_spectrum = inoise_spectrum
+let noise_from = 1k
+let noise_to = 2meg
+let noise_total = noise2.vin_total
+let noise_tolerance = 0.02
+.include measure/noise_band.ctl
+let band_uvrms = band_rms*1e6
+echo band_uvrms = $&band_uvrms
+echo band_ratio = $&band_ratio
+
+* The figure is printed only when the two agree.
+if abs(band_ratio - 1) le noise_tolerance
+  let vin_uvrms = noise_total*1e6
+  echo vin_uvrms = $&vin_uvrms
+end
 .endc
 
 .end

@@ -82,6 +82,14 @@ expect_error settle_no_track {deck settle_no_track}
 expect_deck tone_known {tone_mv 3.0 0.03}
 expect_error tone_no_signal {deck tone_no_signal}
 
+# noise band integral: a one-pole density against its closed form, a divider's thermal noise
+# against ngspice's total, then a total twice the integral, a missing density and a short sweep
+expect_deck noise_band_known {band_uvrms 4.862 0.03 total_uvrms 4.862 0.001}
+expect_deck noise_band_resistor {band_uvrms 25.71 0.2 band_ratio 1.0 0.005}
+expect_error noise_band_mismatch {deck noise_band_mismatch}
+expect_error noise_band_missing {deck noise_band_missing}
+expect_error noise_band_short {deck noise_band_short}
+
 # an ngspice error line fails the run even when ngspice exits normally
 expect_error error_line {deck error_line}
 

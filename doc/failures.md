@@ -217,3 +217,20 @@ one run and re-placed in another group missed again (split +150 mV at typical re
 second placement, trim, typical, schematic). Each group of three now runs its own frame 0 until every
 case sits within 2 mV, and its full run repeats those offsets, whose frame 0 is the same simulation.
 
+## The channel gain follows the supply and the passives at crossed corners
+
+At ff, 1.08 V, 70 C with bcs passives the channel gain read 81.9 V/V, and at ss, 1.32 V, 0 C with wcs
+passives 116.4 V/V (scan, crossed corners, circuits of commit daedc43, schematic). The first stage
+carries the loss: 8.24 from gate to out_a - out_b against about 10.6. The bias core's current moves
+13 % to 16 % between 1.08 V and 1.32 V, and the site fingers' gm follows the core's 1/R only in part,
+so gm times R_out tracks neither. The locked corners pair the low supply with wcs passives and the
+high supply with bcs ones, which hides both. A core whose current does not follow the supply, with
+the fingers at the core's inversion level, is the likely fix; it is not made yet.
+
+## The CBIA's cascodes sit in triode at fast_hot
+
+The CBIA stacks two NMOS under the shunt's Vgs, which is 0.27 V at fast_hot, while the pair needs
+0.29 V, so xmkca and xmkcb sit about 40 mV into triode there, and xmqa and xmqb have 2 mV of
+saturation margin at slow_cold (operating point of the noise deck, schematic). The gain and range rows
+still pass at every corner. A shunt with a larger Vgs or a lower cascode gate would give both room;
+it is not made yet.

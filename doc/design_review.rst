@@ -32,8 +32,8 @@ run; where a bench does not yet cover the case in full, the row says so and the 
      - The next site is pre-selected one slot ahead onto the dummy line, which the first stage
        clamps at the column potential.
      - ``scan`` prints ``kick_pre_mv`` and ``kick_sel_mv`` (common-mode gate step of site 0 at pre
-       and at sel) and is held to settle_full at every corner. The kick is printed at the default
-       1 MOhm seal only.
+       and at sel) and is held to settle_full at every corner, at the default 1 MOhm seal. Run once
+       outside the sign-off at 5 and 10 MOhm (scan, typical, schematic): 27.0 mV and 27.9 mV.
    * - R3
      - The ADC's 50 fF shared charge with the 1.5 pF hold capacitor at each swap, leaving 3 % of the
        pixel-to-pixel difference in the sample.
@@ -106,9 +106,9 @@ run; where a bench does not yet cover the case in full, the row says so and the 
        about 2 dB of rejection.
      - medium
      - The gate injection offset is counted in the path-match budget.
-     - ``reject`` holds site 0 selected at midscale plus half a step, from the operating point with
-       the gates at vref. Running it trimmed and from the injection equilibrium is not done yet and is
-       listed as pending.
+     - ``reject`` trims site 0 first, by ctrl's search on operating points with the gates at vref,
+       and then holds it selected with every SC switch open, for each seal and each mismatch sample.
+       The gates' own injection offset is not in that trim yet, and is listed as pending.
    * - S2
      - A cal edge or an lp change during the settle wait could start calibration on unsettled gates.
      - medium
@@ -196,7 +196,8 @@ says open, the gap stands in ``signoff/pending``.
    * - L6
      - xtalk_pct read 1.4 % at every corner, above the 1 % accuracy of one sample.
      - medium
-     - Open.
+     - Open. Site 0's step now lands in site 2's slot, outside the samples that it is read against,
+       and the figure stays at 1.42 % (scan, typical, schematic), so the path lies in the channel.
      - ``scan`` prints ``xtalk_pct``.
    * - L7
      - Gain fell 12 % from typical to fast_hot.
@@ -207,8 +208,9 @@ says open, the gap stands in ``signoff/pending``.
    * - L8
      - vref carried 40 pF of MIM, about 26,600 um2.
      - low
-     - Open.
-     - ``scan`` prints ``vref_mv``.
+     - vref is decoupled by 6,000 um2 of NMOS gate capacitance, about 65 pF at typical, which holds
+       the switching ripple near the MIM's 2 mV peak to peak.
+     - ``scan`` prints ``vref_mv`` and the gate kicks at every corner.
    * - L9
      - A clean clone's CI took 56 minutes on 8 cores and 360 minutes of CPU.
      - high
@@ -216,7 +218,8 @@ says open, the gap stands in ``signoff/pending``.
        site 0 from its first slot. The co-simulated decks clock ctrl from a sine and buffer its
        outputs, which together cut the time points by about a third. The operating point skips the
        steps that fail. trim runs the channel's front end alone on a sine clock, about 25
-       CPU-minutes a corner. Open: scan_lp still needs about 30 CPU-minutes a corner.
+       CPU-minutes a corner. reject runs with static logic. Open: scan_lp still needs about 30
+       CPU-minutes a corner.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.

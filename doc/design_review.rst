@@ -106,9 +106,9 @@ run; where a bench does not yet cover the case in full, the row says so and the 
        about 2 dB of rejection.
      - medium
      - The gate injection offset is counted in the path-match budget.
-     - ``reject`` trims site 0 first, by ctrl's search on operating points with the gates at vref,
-       and then holds it selected with every SC switch open, for each seal and each mismatch sample.
-       The gates' own injection offset is not in that trim yet, and is listed as pending.
+     - ``reject`` holds site 0 selected at midscale plus half a step, from the operating point with
+       the gates at vref. Running it trimmed and from the injection equilibrium is not done yet and is
+       listed as pending.
    * - S2
      - A cal edge or an lp change during the settle wait could start calibration on unsettled gates.
      - medium
@@ -218,8 +218,7 @@ says open, the gap stands in ``signoff/pending``.
        site 0 from its first slot. The co-simulated decks clock ctrl from a sine and buffer its
        outputs, which together cut the time points by about a third. The operating point skips the
        steps that fail. trim runs the channel's front end alone on a sine clock, about 25
-       CPU-minutes a corner. reject runs with static logic. Open: scan_lp still needs about 30
-       CPU-minutes a corner.
+       CPU-minutes a corner. Open: scan_lp still needs about 30 CPU-minutes a corner.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.

@@ -32,4 +32,5 @@ stays in `signoff/pending` with its best figure until it is met.
 |---|---|---|---|
 | 1 | first trim bench, offsets placed from slope runs in three rounds | no figure: the -300 mV cases compressed to -287 mV and -259 mV at typical | trim, typical, schematic |
 | 2 | ctrl's phase register reset inside reset, cases placed from per-path transfer fits, one retry | no figure: a_m300 saturates at -246 mV at slow_cold, and first placements miss by 5 mV to 60 mV at fast_hot; the cases that ran reached residuals of -13.6 mV to 20.9 mV | trim, slow_cold and fast_hot, schematic |
+| 3 | the channel's front end alone on a sine clock; each group of three cases placed by its own short runs with a secant search, then one full run with the same offsets; the first stage's common mode sensed by two resistors into one pair | met: 11.5 mV at typical and 10.7 mV at slow_cold with the new common-mode sense, 8.1 mV at slow_hot and 11.6 mV at fast_hot before it; every case within 5 mV of its target | trim, four corners, schematic |
 

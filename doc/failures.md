@@ -234,3 +234,14 @@ The CBIA stacks two NMOS under the shunt's Vgs, which is 0.27 V at fast_hot, whi
 saturation margin at slow_cold (operating point of the noise deck, schematic). The gain and range rows
 still pass at every corner. A shunt with a larger Vgs or a lower cascode gate would give both room;
 it is not made yet.
+
+## The held sample keeps 1.2 % to 1.4 % of the previous pixel
+
+scan reads 1.2 % to 1.4 % of site 0's step in site 1's next held sample at every corner. A pair of
+scan runs at typical with and without the step, identical up to it, gives the same first-stage and
+CBIA outputs at the end of site 1's slot to 0.01 mV, while the held sample at the pins moves by
+2.5 mV (scan, typical, schematic). So the memory is in the readout: at each swap the output
+follower's input node, about 21 fF of wire, switch and gate, still carries the previous pixel's held
+value and shares it with the newly held 1.5 pF capacitor. A follower for each held capacitor with
+the swap after the followers, or much less capacitance on that node against the held one, would
+remove it; neither is made yet.

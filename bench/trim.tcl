@@ -87,8 +87,18 @@ proc count_cpu {text} {
     }
 }
 
+# Some placements at slow_hot leave source stepping without an operating point; gmin stepping ahead of
+# it then finds one. That costs about a minute, so a run takes it only on a second try.
 proc run_deck {deck log} {
-    set text [measure::ngspice $deck $log]
+    if {[catch {measure::ngspice $deck $log} text]} {
+        set first $text
+        count_cpu [read_file $log]
+        set retry [regsub {\n\.ic } [read_file $deck] "\n.options gminsteps=10\n.ic "]
+        write_file $deck $retry
+        if {[catch {measure::ngspice $deck $log} text]} {
+            error "$first; again with gmin stepping: $text"
+        }
+    }
     count_cpu $text
     return [measure::values $text]
 }

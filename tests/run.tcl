@@ -102,6 +102,8 @@ expect_error noise_band_short {deck noise_band_short}
 
 # an ngspice error line fails the run even when ngspice exits normally
 expect_error error_line {deck error_line}
+# so does a transient operating point, which is no working point
+expect_error transient_op {deck transient_op}
 
 # figures from a log
 set log "gain_vv = 101.5\nsettle_ns=212\nnote = text\nbad_figure = nan\n  power_mw =  0.31 extra\n"

@@ -114,6 +114,10 @@ proc measure::ngspice {deck log} {
         if {[regexp -nocase {^\s*error\y|^.*fatal|timestep too small|no such vector|could not find} $line]} {
             error "ngspice on $deck: [string trim $line] (see $log)"
         }
+        # a transient operating point is no working point, so the run measured nothing
+        if {[regexp -nocase {transient op started} $line]} {
+            error "ngspice on $deck: no operating point by Newton (see $log)"
+        }
     }
     return $text
 }

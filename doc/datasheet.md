@@ -15,7 +15,9 @@ A slot is 20 cycles of the 40 MHz clock (80 in low-power mode). At the start of 
 next site onto the column lines and pre-selects the one after it onto the dummy line, so that its
 devices leave triode one slot before they reach the column. The first stage holds both column nodes
 near 0.4 V with a regulated cascode, mirrors each path's current four times into a 30 kOhm load, and
-holds the common mode of the two outputs near 0.25 V by moving both bleed currents together. The CBIA
+holds the common mode of the two outputs near 0.25 V by moving both bleed currents together. Two
+1.2 MOhm resistors average the outputs for that loop, so it holds their mean over the whole swing of
+an untrimmed offset. The CBIA
 amplifies the difference ten times. One sampling capacitor per side tracks the CBIA output through a
 unity follower while the other, holding the previous slot, drives outp and outn through a second
 follower. The tracking capacitor opens 25 ns before the end of the slot, and the comparator is then
@@ -109,10 +111,13 @@ gain of about 10 (make range, schematic, commit 70b64c7).
 | scan_lp | full-rate calibration, lp raised inside the first trimmed frame, a dummy frame and recalibration in low-power mode; a 2 mV step on site 0 lands after its last decision, and the clock stops in its first trimmed slot, where the step settles and is then taken back | settle_ns, gain_vv (tracking capacitor), power_mw, switch_error_ns, vref_before_mv, vref_after_mv, out_a_mv, out_b_mv, codes at both rates |
 | reject | site 0 held selected by a stopped clock, a 1 MHz tone on electrode A alone and then common to both, each normalised to the tone at gate A | rejection_db at seals of 1, 5 and 10 MOhm, and over 16 mismatch samples |
 | cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz |
-| noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
-| trim | command bench: places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, from a fit of each path's transfer, checks each landing within 5 mV, and lets ctrl calibrate three cases a run | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
+| noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless; the figure is printed only when ngspice's total agrees within 2 % with the bench's own band integral of the spectrum | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
+| trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, each group of three cases by its own short runs to within 2 mV, then lets ctrl calibrate the group in one run and checks each landing within 5 mV | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
 | loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the switched-capacitor
-resistors stand in as resistors that carry the same 4kT/R below half the clock frequency.
+resistors stand in as resistors that carry the same 4kT/R below half the clock frequency. In
+noise_shares.txt each device's input-referred total is right (their squares add up to the figure),
+but one component line of each OSDI device, PSP's idid and r3_cmc's body thermal noise, carries the
+device's output-referred total instead of its own value, so devices are ranked by their totals.

@@ -33,7 +33,8 @@ run; where a bench does not yet cover the case in full, the row says so and the 
        clamps at the column potential.
      - ``scan`` prints ``kick_pre_mv`` and ``kick_sel_mv`` (common-mode gate step of site 0 at pre
        and at sel) and is held to settle_full at every corner, at the default 1 MOhm seal. Run once
-       outside the sign-off at 5 and 10 MOhm (scan, typical, schematic): 27.0 mV and 27.9 mV.
+       outside the sign-off at 5 and 10 MOhm (scan, typical, schematic, commit 8740787): 27.0 mV
+       and 27.9 mV, against 21.0 mV at 1 MOhm.
    * - R3
      - The ADC's 50 fF shared charge with the 1.5 pF hold capacitor at each swap, leaving 3 % of the
        pixel-to-pixel difference in the sample.
@@ -220,7 +221,8 @@ says open, the gap stands in ``signoff/pending``.
        site 0 from its first slot. The co-simulated decks clock ctrl from a sine and buffer its
        outputs, which together cut the time points by about a third. The operating point skips the
        steps that fail. trim runs the channel's front end alone on a sine clock, about 25
-       CPU-minutes a corner. Open: scan_lp still needs about 30 CPU-minutes a corner.
+       CPU-minutes a corner. Open: the clean-clone run of commit 4618ecb took 56 minutes on 8 cores
+       and 346 minutes of CPU; scan_lp still needs about 30 CPU-minutes a corner.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.

@@ -30,7 +30,7 @@ every 500 ns (or every 2 us in low-power mode).
 | buffer | `spice/buffer.spice` | Miller two-stage op-amp, wired as four unity followers |
 | sampler | `spice/sampler.spice` | two 1.5 pF capacitors per side, alternating track and hold |
 | comparator | `spice/comparator.spice` | preamplified StrongARM with an SR latch, for the offset search |
-| channel | `spice/channel.spice` | wires the column blocks |
+| channel | `spice/channel.spice` | wires the column blocks; its front_end level, which trim runs alone, ends at the comparator |
 | ctrl | `rtl/ctrl.sv` | slot sequencer, SC phases, ping-pong, settle wait and the five-frame offset search |
 
 The design is described in `doc/datasheet.md`. The plan's review findings and the run that covers
@@ -39,26 +39,26 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The table below is the specification table of the sign-off run of commit 2a048a6 (`bash .ci/run` in a
+The table below is the specification table of the sign-off run of commit 4618ecb (`bash .ci/run` in a
 clean clone), at the corners typical, slow_cold, slow_hot and fast_hot, on schematic netlists with
 estimated wire loads; no block is drawn yet. Rows that are not met, and parts not built yet, stand in
-`signoff/pending` with their reasons. Every whole-channel deck now finds its working point by Newton at
-every corner. The datasheet gives each figure at each corner.
+`signoff/pending` with their reasons. Every whole-channel deck found its working point by Newton at
+every corner. The datasheet gives each figure at each corner, power included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 103.22 | V/V | typical | 103.22 | 103.22 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 91.746 | V/V | fast_hot | 91.746 | 105.42 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 241.81 | ns | slow_cold | 137.33 | 241.81 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 946.78 | ns | slow_cold | 424.05 | 946.78 | met on the schematic |
-| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 70.187 | dB | fast_hot rseal=10000000.0 | 70.187 | 103.04 | met on the schematic |
-| The same rejection over fixed-seed mismatch samples | at least 20 | 38.754 | dB | typical sample 16 | 38.754 | 60.777 | met on the schematic |
-| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 287.37 | Hz | fast_hot | 287.37 | 312 | met on the schematic |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 101.06 | V/V | typical | 101.06 | 101.06 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 89.134 | V/V | fast_hot | 89.134 | 103.24 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 248.56 | ns | slow_cold | 145.4 | 248.56 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 958.67 | ns | slow_cold | 420 | 958.67 | met on the schematic |
+| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 70.204 | dB | fast_hot rseal=10000000.0 | 70.204 | 102.55 | met on the schematic |
+| The same rejection over fixed-seed mismatch samples | at least 20 | 39.57 | dB | typical sample 16 | 39.57 | 62.051 | met on the schematic |
+| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 287.34 | Hz | fast_hot | 287.34 | 312.01 | met on the schematic |
 | Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6574.3 | Hz | slow_cold | 5444.8 | 6574.3 | met on the schematic |
-| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 51.105 | uV | slow_hot | 42.494 | 51.105 | missed on the schematic |
-| Analog power at full rate | at most 0.6 | 0.26704 | mW | typical | 0.26704 | 0.26704 | met on the schematic |
-| Analog power in low-power mode | at most 0.2 | 0.099349 | mW | typical | 0.099349 | 0.099349 | met on the schematic |
-| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
+| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 51.266 | uV | slow_hot | 42.624 | 51.266 | missed on the schematic |
+| Analog power at full rate | at most 0.6 | 0.26736 | mW | typical | 0.26736 | 0.26736 | met on the schematic |
+| Analog power in low-power mode | at most 0.2 | 0.099351 | mW | typical | 0.099351 | 0.099351 | met on the schematic |
+| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 | 13.92 | mV | slow_hot | 8.5146 | 13.92 | met on the schematic |
 | Smallest phase margin of every feedback loop in the channel | at least 45 | 51.252 | deg | fast_hot | 51.252 | 55.165 | met on the schematic |
 | Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
 | Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
@@ -69,11 +69,10 @@ every corner. The datasheet gives each figure at each corner.
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-That run took 109 minutes on 8 cores (475 minutes of CPU), with other simulations sharing the machine
-for its first hour and trim placing its missed cases a second time. It misses the aim of 45 minutes and 200 CPU-minutes: trim needs about 40
-CPU-minutes a corner for its three whole-channel runs through calibration, and scan_lp about 30 for its
-low-power calibration frames (listed as ci_time in `signoff/pending`). The commits after it order the
-benches longest first and place the trim cases once.
+That run took 56 minutes on 8 cores and 346 minutes of CPU, and ended `60 passed, 0 failed` with
+SIGNOFF OPEN. It misses the aim of 45 minutes and 200 CPU-minutes (listed as ci_time in
+`signoff/pending`): scan_lp needs about 30 CPU-minutes a corner for its low-power calibration frames,
+trim 24 to 28 for its placement and calibration runs, and reject about 2 for each of its 28 runs.
 
 ## Commands
 

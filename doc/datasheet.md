@@ -75,29 +75,33 @@ is drawn yet.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 103.2 | 105.4 | 94.1 | 91.7 | scan |
-| 1 % settling of the sampled output (ns) | 191 | 242 | 207 | 137 | scan |
-| Analog power, full rate (mW) | 0.267 | 0.132 | 0.215 | 0.632 | scan |
-| Crosstalk into the next site's sample (%) | 1.43 | 1.39 | 1.39 | 1.20 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 21.1 / 0.12 | 13.9 / 0.02 | 20.2 / 0.06 | 34.0 / 1.85 | scan |
-| Quiescent out_a / out_b (mV) | 233.3 / 233.1 | 209.7 / 209.6 | 266.0 / 266.0 | 275.9 / 276.0 | scan |
-| Low-power 1 % settling (ns) | 650 | 947 | 778 | 424 | scan_lp |
-| Low-power gain (V/V) | 106.7 | 108.3 | 96.4 | 96.3 | scan_lp |
+| Channel gain, 2 mV step, at the pins (V/V) | 101.1 | 103.2 | 92.2 | 89.1 | scan |
+| 1 % settling of the sampled output (ns) | 192 | 249 | 211 | 145 | scan |
+| Analog power, full rate (mW) | 0.267 | 0.133 | 0.215 | 0.631 | scan |
+| Crosstalk into the next site's sample (%) | 1.26 | 1.36 | 1.39 | 0.92 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 21.0 / 0.13 | 13.8 / 0.03 | 20.4 / 0.07 | 34.0 / 1.74 | scan |
+| Quiescent out_a / out_b (mV) | 233.1 / 233.1 | 209.8 / 209.8 | 266.2 / 266.2 | 276.2 / 276.7 | scan |
+| vref (mV) | 428.6 | 423.6 | 457.5 | 490.9 | scan |
+| Low-power 1 % settling (ns) | 649 | 959 | 799 | 420 | scan_lp |
+| Low-power gain (V/V) | 97.7 | 99.3 | 88.4 | 87.9 | scan_lp |
 | Analog power, low-power mode (mW) | 0.099 | 0.049 | 0.079 | 0.234 | scan_lp |
-| vref before / after the mode change (mV) | 428.9 / 428.5 | 423.7 / 423.6 | 457.6 / 457.5 | 492.2 / 491.7 | scan_lp |
-| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 97.0 / 94.9 / 89.6 | 99.2 / 101.6 / 100.9 | 100.5 / 103.0 / 102.5 | 85.7 / 76.7 / 70.2 | reject |
-| The same, worst of 16 mismatch samples (dB) | 38.8 | | | | reject |
+| vref before / after the mode change (mV) | 428.6 / 428.3 | 423.6 / 423.5 | 457.5 / 457.4 | 490.9 / 490.4 | scan_lp |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 97.8 / 95.0 / 89.7 | 98.3 / 100.4 / 99.7 | 100.2 / 102.6 / 102.1 | 85.7 / 76.7 / 70.2 | reject |
+| The same, worst of 16 mismatch samples (dB) | 39.6 | | | | reject |
 | 300 Hz / 6 kHz cutoffs (Hz) | 297 / 6011 | 312 / 6574 | 307 / 6573 | 287 / 5445 | cutoff |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | 42.5 | 45.1 | 51.1 | 44.1 | noise |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | 42.6 | 45.2 | 51.3 | 44.2 | noise |
 | Smallest phase margin, full rate / low power (deg) | 61.2 / 53.2 | 61.9 / 55.2 | 62.3 / 54.6 | 60.2 / 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Trim residual of the cases that ran, before the landing check failed (mV) | -11.3 to +10.1 | -8.1 to +100.3 | no figure | -13.5 to +13.0 | trim |
+| Trim residual, eight cases of -300 to +300 mV before trim (mV) | -6.8 to +9.9 | -5.9 to +10.0 | -5.6 to +13.9 | -8.4 to +8.5 | trim |
+| Gate drift during a trim run (mV) | 1.29 | 1.26 | 1.07 | 1.57 | trim |
 
-Figures from the clean-clone sign-off run of commit 2a048a6, read from each run's log. The smallest
-low-power margins belong to the sampling buffer. The trim bench gives no figure yet, because first
-placements miss the 5 mV landing and, at slow_cold, split +300 mV leaves 100 mV after trim. Noise misses
-45 uV at slow_hot and slow_cold (see `signoff/pending`). Note that the full-rate power at fast_hot,
-0.632 mW, is above 0.6 mW; the specification binds power at typical only.
+Figures from the clean-clone sign-off run of commit 4618ecb, read from each run's log. The smallest
+low-power margins belong to the sampling buffer. Noise misses 45 uV at slow_hot and slow_cold (see
+`signoff/pending`). The full-rate power at fast_hot, 0.631 mW, is above 0.6 mW; the specification
+binds power at typical only. The common-mode sense resistors cost the gain about 2.4 % at full rate
+and about 9 % in low-power mode, where the load is 120 kOhm. The gate kick grows with the seal: a
+run outside the sign-off read 27.0 mV at 5 MOhm and 27.9 mV at 10 MOhm at typical (scan, schematic,
+commit 8740787).
 
 The chain from out_a - out_b to outp - outn carries +-49 mV at slow_cold, +-43 mV at slow_hot and
 +-54 mV at fast_hot in full rate, and +-49, +-47 and +-57 mV in low-power mode, within 1 % of its

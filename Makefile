@@ -30,10 +30,15 @@ sim: rtl
 # Differential range of the chain from the first-stage outputs to the pins, both modes, at the
 # corners that bound its headroom: the top of the output swing at slow_cold and slow_hot, the
 # follower tracking at fast_hot. It runs outside the sign-off and fails below +-45 mV.
+# The same corners then sweep the front end's gate offset, path A alone and split over both paths,
+# and fail on any side that reaches less than 300 mV of out_a - out_b. doc/range_first_plot.py draws
+# the transfers of those runs at slow_cold and fast_hot.
 PDK_ROOT ?= /opt/pdk
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RANGE_MIN_MV := 45
+REACH_MIN_MV := 300
 
 range:
 	status=0; for corner in slow_cold slow_hot fast_hot; do \
@@ -64,6 +69,34 @@ range:
 	        else \
 	            echo "range $$corner $$mode: +-$$mv mV (+$$up, -$$down) at gain $$gain"; \
 	            [ "$$mv" -ge $(RANGE_MIN_MV) ] || status=1; \
+	        fi; \
+	    done; \
+	    dir=build/range_first/$$corner; mkdir -p $$dir; cp build/range/$$corner/.spiceinit $$dir; \
+	    { echo "* range_first at $$corner"; \
+	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$mos"; \
+	      echo ".lib $(MODELS)/cornerRES.lib res_$$rc"; \
+	      echo ".lib $(MODELS)/cornerCAP.lib cap_$$rc"; \
+	      echo ".include $(CELLS)"; \
+	      echo ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12"; \
+	      echo ".temp $$temp"; echo ".param vdd=$$vdd vddd=$$vdd"; \
+	      sed -e 's#\.\./spice/#$(CURDIR)/spice/#' \
+	          -e 's#^\.include \([a-z][a-z]*/\)#.include $(CURDIR)/bench/\1#' \
+	          -e '1d' bench/range_first.sp; } > $$dir/run.sp; \
+	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || status=1; \
+	    if grep -q 'Transient op started' $$dir/run.log || grep -qi '^error' $$dir/run.log; then \
+	        echo "range_first $$corner: failed, see $$dir/run.log"; status=1; \
+	    fi; \
+	    for sweep in a split; do \
+	        up=$$(sed -n "s/^reach_$${sweep}_up_mv = //p" $$dir/run.log); \
+	        down=$$(sed -n "s/^reach_$${sweep}_down_mv = //p" $$dir/run.log); \
+	        slope=$$(sed -n "s/^slope_$${sweep} = //p" $$dir/run.log); \
+	        bounds=$$(sed -n "s/^reach_$${sweep}_\(up\|down\)_open = 1/ \1/p" $$dir/run.log | tr -d '\n'); \
+	        if [ -z "$$up" ] || [ -z "$$down" ] || [ -z "$$slope" ]; then \
+	            echo "range_first $$corner $$sweep: no figure, see $$dir/run.log"; status=1; \
+	        else \
+	            echo "range_first $$corner $$sweep: +$$up mV, -$$down mV, slope $$slope$${bounds:+, sweep end reached:$$bounds}"; \
+	            awk -v up=$$up -v down=$$down 'BEGIN { exit !(up >= $(REACH_MIN_MV) && down >= $(REACH_MIN_MV)) }' \
+	                || status=1; \
 	        fi; \
 	    done; \
 	done; exit $$status

@@ -178,6 +178,17 @@ expect_error range_no_sweep {range_deck range_no_sweep}
 expect_error range_dead {range_deck range_dead}
 expect_error range_inverted {range_deck range_inverted}
 
+# first-stage reach: a transfer clipped at the floor in both orders of its output levels, one that
+# folds back, one that runs to the sweep's ends, then a falling one and one with an output missing
+expect_deck reach_known {
+    reach_up_mv 339 0.01 reach_down_mv 336 0.01 reach_slope 9 0.001 reach_up_open 0 0 reach_down_open 0 0
+}
+expect_deck reach_mirrored {reach_up_mv 336 0.01 reach_down_mv 339 0.01 reach_slope 9 0.001}
+expect_deck reach_fold {reach_up_mv 200 0.01 reach_down_mv 200 0.01 reach_slope 10 0.01}
+expect_deck reach_open {reach_up_mv 225 0.01 reach_down_mv 225 0.01 reach_up_open 1 0 reach_down_open 1 0}
+expect_error reach_inverted {deck reach_inverted}
+expect_error reach_missing {deck reach_missing}
+
 if {[llength $misses] > 0} {
     puts "known misses: [join $misses {, }]"
 }

@@ -1,0 +1,25 @@
+* reach_fold: gain 10 that folds back at +-30 mV, 200 mV, with both outputs well off the floor
+
+* The default tolerances leave the outputs up to 0.1 mV off their formulas, enough to move a fold.
+.options reltol=1e-9 vntol=1e-12 abstol=1e-15
+vin in 0 0
+ba out_a 0 v = 0.3 + 5*(v(in) - v(in)*v(in)*v(in)/0.0027)
+bb out_b 0 v = 0.3 - 5*(v(in) - v(in)*v(in)*v(in)/0.0027)
+
+.control
+dc vin -0.045 0.045 0.0005
+let reach_input = v(in)
+let reach_out_a = v(out_a)
+let reach_out_b = v(out_b)
+let reach_floor = 0.03
+.include ../../bench/measure/reach.ctl
+let reach_up_mv = reach_up*1000
+let reach_down_mv = reach_down*1000
+echo reach_up_mv = $&reach_up_mv
+echo reach_down_mv = $&reach_down_mv
+echo reach_slope = $&reach_slope
+echo reach_up_open = $&reach_up_open
+echo reach_down_open = $&reach_down_open
+.endc
+
+.end

@@ -183,9 +183,10 @@ says open, the gap stands in ``signoff/pending``.
        slow_cold the common-mode amplifier's two half pairs clipped and held vbl low, so the mean
        of the outputs sagged and a one-sided -300 mV offset saturated the first stage. Two resistors
        now average the outputs into one pair. Each group of cases is placed by its own short runs
-       before its full run, so neighbours in the slot sequence are placed as they run. Open: the
-       committed DC-sweep deck and its plot.
+       before its full run, so neighbours in the slot sequence are placed as they run.
      - ``trim`` at every corner: ``residual_mv``, ``pretrim_mv`` and ``cm_after_mv`` for each case.
+       ``make range`` sweeps the front end's gate offset at slow_cold, slow_hot and fast_hot, path A
+       alone and split, and reaches at least 349 mV of out_a - out_b on every side.
    * - L5
      - The loops deck fed the CBIA and the buffers from fixed sinks and never measured low-power
        mode.

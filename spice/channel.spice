@@ -30,22 +30,18 @@ xfront col_a col_b dum vref out_a out_b q lpb strobe d0 d1 d2 d3 d4 dh
 * subtraction
 xcbia out_a out_b cb_p cb_n lpb ib_cbia vdda vss cbia
 
-* sampling buffers and ping-pong capacitors
+* sampling buffers, ping-pong capacitors and output followers
 xbuf_sp cb_p s_p s_p ib_buf0 vdda vss buffer
 xbuf_sn cb_n s_n s_n ib_buf1 vdda vss buffer
-xsample_p s_p h_p t0 t0b t1 t1b r0 r0b r1 r1b vdda vss sampler
-xsample_n s_n h_n t0 t0b t1 t1b r0 r0b r1 r1b vdda vss sampler
-
-* output followers
-xbuf_op h_p outp outp ib_buf2 vdda vss buffer
-xbuf_on h_n outn outn ib_buf3 vdda vss buffer
+xsample_p s_p outp t0 t0b t1 t1b r0 r0b r1 r1b ib_buf2 vdda vss sampler
+xsample_n s_n outn t0 t0b t1 t1b r0 r0b r1 r1b ib_buf3 vdda vss sampler
 
 * estimated wire loads
 xw_cb_p cb_p vss cparasitic c=15f
 xw_cb_n cb_n vss cparasitic c=15f
 xw_s_p s_p vss cparasitic c=15f
 xw_s_n s_n vss cparasitic c=15f
-xw_h_p h_p vss cparasitic c=10f
-xw_h_n h_n vss cparasitic c=10f
+xw_outp outp vss cparasitic c=10f
+xw_outn outn vss cparasitic c=10f
 
 .ends channel

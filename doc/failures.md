@@ -244,4 +244,7 @@ CBIA outputs at the end of site 1's slot to 0.01 mV, while the held sample at th
 follower's input node, about 21 fF of wire, switch and gate, still carries the previous pixel's held
 value and shares it with the newly held 1.5 pF capacitor. A follower for each held capacitor with
 the swap after the followers, or much less capacitance on that node against the held one, would
-remove it; neither is made yet.
+remove it. The first of these, a follower for each held capacitor with the read switches between the
+followers' outputs, reads 0.04 %, 0.22 % and -0.32 % at typical, slow_cold and fast_hot for 0.079 mW
+more at typical (scan, schematic, commit e27dc33); it is recorded in the history and not taken yet,
+because scan_lp, reject and the whole sign-off have not run on it.

@@ -201,7 +201,8 @@ says open, the gap stands in ``signoff/pending``.
      - Open. Site 0's step now lands in site 2's slot, outside the samples that it is read against,
        and the figure stays at 1.42 % (scan, typical, schematic). Paired runs with and without the
        step put the path in the readout: the output follower's input node shares the previous
-       pixel's held value with the next held capacitor at each swap (doc/failures.md).
+       pixel's held value with the next held capacitor at each swap (doc/failures.md). A follower for
+       each held capacitor removes it (commit e27dc33, not taken yet).
      - ``scan`` prints ``xtalk_pct``.
    * - L7
      - Gain fell 12 % from typical to fast_hot.

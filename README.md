@@ -73,6 +73,9 @@ That run took 56 minutes on 8 cores and 346 minutes of CPU, and ended `60 passed
 SIGNOFF OPEN. It misses the aim of 45 minutes and 200 CPU-minutes (listed as ci_time in
 `signoff/pending`): scan_lp needs about 30 CPU-minutes a corner for its low-power calibration frames,
 trim 24 to 28 for its placement and calibration runs, and reject about 2 for each of its 28 runs.
+The commits after 4618ecb add documents, the first stage's DC-sweep deck under `make range` with its
+tests, and history records of two reworks that are not taken; the project's own tests (76) pass on
+the last one, and the whole sign-off was not run again on it.
 
 ## Commands
 

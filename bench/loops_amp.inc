@@ -87,7 +87,6 @@ elp_amp_t lp_amp_t 0 lp_amp_i1 lp_amp_one 1
 .meas ac lp_amp_cb_p0 find vp(lp_amp_t) at=10k
 .meas ac lp_amp_cb_hz when vdb(lp_amp_t)=0
 .meas ac lp_amp_cb_rad find vp(lp_amp_t) when vdb(lp_amp_t)=0
-.meas ac lp_amp_cb_raw param='lp_amp_cb_rad*180/3.14159265'
 .meas ac ugf_cbia_mhz param='lp_amp_cb_hz/1e6'
 .meas ac pm_cbia_deg param='margin_deg(lp_amp_cb_rad)'
 
@@ -150,6 +149,5 @@ elp_lamp_t lp_lamp_t 0 lp_lamp_i1 lp_lamp_one 1
 .meas ac lp_lamp_cb_p0 find vp(lp_lamp_t) at=10k
 .meas ac lp_lamp_cb_hz when vdb(lp_lamp_t)=0
 .meas ac lp_lamp_cb_rad find vp(lp_lamp_t) when vdb(lp_lamp_t)=0
-.meas ac lp_lamp_cb_raw param='lp_lamp_cb_rad*180/3.14159265'
 .meas ac ugf_cbia_lp_mhz param='lp_lamp_cb_hz/1e6'
 .meas ac pm_cbia_lp_deg param='margin_deg(lp_lamp_cb_rad)'

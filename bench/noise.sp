@@ -21,20 +21,8 @@ r_sc_bi ebi vref {r_sc_b/197}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* logic state in the middle of site 0's slot: site 1 pre-selected, capacitor 0 tracking, code 16
-* phi1 is held closed, so each SC capacitor rests on its gate rather than floating between two open switches.
-vhigh high 0 {vddd}
-xd_sel0 sel0 high vddd 0 sg13g2_buf_2
-xd_sel1 sel1 0 vddd 0 sg13g2_buf_2
-xd_sel2 sel2 0 vddd 0 sg13g2_buf_2
-xd_pre0 pre0 0 vddd 0 sg13g2_buf_2
-xd_pre1 pre1 high vddd 0 sg13g2_buf_2
-xd_pre2 pre2 0 vddd 0 sg13g2_buf_2
-xd_lpb lpb high vddd 0 sg13g2_buf_16
-xd_phi1 phi1_0 high vddd 0 sg13g2_buf_16
-xd_phi1b phi1b_0 0 vddd 0 sg13g2_buf_16
-xd_phi2 phi2_0 0 vddd 0 sg13g2_buf_16
-xd_phi2b phi2b_0 high vddd 0 sg13g2_buf_16
+.include include/static_logic.inc
+* capacitor 0 tracking
 xd_t0 t0 high vddd 0 sg13g2_buf_2
 xd_t0b t0b 0 vddd 0 sg13g2_buf_2
 xd_t1 t1 0 vddd 0 sg13g2_buf_2
@@ -43,13 +31,6 @@ xd_r0 r0 0 vddd 0 sg13g2_buf_2
 xd_r0b r0b high vddd 0 sg13g2_buf_2
 xd_r1 r1 high vddd 0 sg13g2_buf_2
 xd_r1b r1b 0 vddd 0 sg13g2_buf_2
-xd_strobe strobe 0 vddd 0 sg13g2_buf_2
-xd_d4 d4 high vddd 0 sg13g2_buf_2
-xd_d3 d3 0 vddd 0 sg13g2_buf_2
-xd_d2 d2 0 vddd 0 sg13g2_buf_2
-xd_d1 d1 0 vddd 0 sg13g2_buf_2
-xd_d0 d0 0 vddd 0 sg13g2_buf_2
-xd_dh dh 0 vddd 0 sg13g2_buf_2
 
 xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + d0 d1 d2 d3 d4 dh vdda 0 channel

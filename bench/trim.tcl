@@ -93,7 +93,9 @@ proc run_deck {deck log} {
     if {[catch {measure::ngspice $deck $log} text]} {
         set first $text
         count_cpu [read_file $log]
-        set retry [regsub {\n\.ic } [read_file $deck] "\n.options gminsteps=10\n.ic "]
+        if {![regsub {\n\.ic } [read_file $deck] "\n.options gminsteps=10\n.ic " retry]} {
+            error $first
+        }
         write_file $deck $retry
         if {[catch {measure::ngspice $deck $log} text]} {
             error "$first; again with gmin stepping: $text"

@@ -132,13 +132,14 @@ report inverse_quadratic_bent [near [measure::inverse_quadratic 0.2 -10.0 500.0]
 expect_error inverse_quadratic_unreachable {measure::inverse_quadratic -0.5 10.0 100.0}
 expect_error inverse_quadratic_flat {measure::inverse_quadratic 0.1 0 0}
 
-# SC resistance of a cutoff
 # secant search step: exact on a line in either order, its slope held, a garbled input fails
 report secant_known [near [measure::secant_step 1.0 0.5 2.0 1.0 2.0] 4.0 1e-12] [measure::secant_step 1.0 0.5 2.0 1.0 2.0]
 report secant_swapped [near [measure::secant_step 2.0 1.0 1.0 0.5 2.0] 4.0 1e-12] [measure::secant_step 2.0 1.0 1.0 0.5 2.0]
 report secant_flat [near [measure::secant_step 0.0 0.0 1.0 0.01 0.26] 2.0 1e-12] [measure::secant_step 0.0 0.0 1.0 0.01 0.26]
 report secant_same_input [near [measure::secant_step 1.0 0.2 1.0 0.3 0.5] 1.2 1e-12] [measure::secant_step 1.0 0.2 1.0 0.3 0.5]
 expect_error secant_garbled {measure::secant_step 1.0 x 2.0 1.0 2.0}
+
+# SC resistance of a cutoff
 report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]
 expect_error sc_resistance_garbled {measure::sc_resistance -300.0 106e-12}
 

@@ -74,8 +74,10 @@ SIGNOFF OPEN. It misses the aim of 45 minutes and 200 CPU-minutes (listed as ci_
 `signoff/pending`): scan_lp needs about 30 CPU-minutes a corner for its low-power calibration frames,
 trim 24 to 28 for its placement and calibration runs, and reject about 2 for each of its 28 runs.
 The commits after 4618ecb add documents, the first stage's DC-sweep deck under `make range` with its
-tests, and history records of two reworks that are not taken; the project's own tests (76) pass on
-the last one, and the whole sign-off was not run again on it.
+tests, history records of two reworks that are not taken, and a clean-up of the benches (a shared
+static-logic include, trim's retry limited to decks with gate initial conditions, two unread loop
+figures dropped). The project's own tests (76) pass on the last one, noise and loops at typical and
+`make range` give the same figures as before the clean-up, and the whole sign-off was not run again.
 
 ## Commands
 

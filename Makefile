@@ -6,7 +6,7 @@ CORNER ?= typical
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
 
-.PHONY: all rtl scan sim test unit signoff range clean
+.PHONY: all rtl layout scan sim test unit signoff range clean
 
 all: scan
 
@@ -101,11 +101,21 @@ range:
 	    done; \
 	done; exit $$status
 
+# drawn blocks, each from its KLayout script on the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t sg13g2 -r $< -rd output=$@
+
 unit: rtl
 	$(TCLSH) tests/run.tcl
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -14,11 +14,16 @@ all: scan
 # decks find their operating point in the reset state with every gate at vref. The trim bench starts
 # its gates at the injection equilibrium, which a fast settle would disturb, and reads the offsets
 # before trim in frame 0.
-rtl: build/ctrl_sim.vvp
+# scan_lp runs two sites behind the same ports, since its low-power frames are four times as long.
+rtl: build/ctrl_sim.vvp build/ctrl_two.vvp
 
 build/ctrl_sim.vvp: rtl/ctrl.sv Makefile
 	mkdir -p build
 	$(IVERILOG) -g2012 -Pctrl.PIXELS=3 -Pctrl.FAST_CYCLES=0 -Pctrl.SETTLE_CYCLES=0 -o $@ $<
+
+build/ctrl_two.vvp: rtl/ctrl.sv bench/lib/ctrl_two.sv Makefile
+	mkdir -p build
+	$(IVERILOG) -g2012 -s ctrl_two -o $@ rtl/ctrl.sv bench/lib/ctrl_two.sv
 
 scan: rtl
 	signoff sim $(SIGNOFF_CONFIG) scan --corner $(CORNER)

@@ -21,7 +21,7 @@ vlfs_src lp_fs_src 0 dc 0 ac 1
 .subckt lp_fs_vref vref ib vdda
 xpd ib ib vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 xpm vref ib vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=4
-xnr vref vref 0 0 sg13_lv_nmos w=1.06u l=3u ng=1 m=4
+xnr vref vref 0 0 sg13_lv_nmos w=4.24u l=3u ng=4 m=4
 xcr vref 0 cap_cmim w=30u l=30u
 .ends lp_fs_vref
 
@@ -97,29 +97,29 @@ elfs_ltcm lp_fs_ltcm 0 lp_fs_lcm_outb lp_fs_src 1
 * Four chains solve together; they start from the working state, since at slow_cold gmin and
 * source stepping fail with more copies and ngspice's transient fallback cannot charge 1 F.
 .nodeset v(xlfs_ca.xbias.vgm)=0.42 v(xlfs_ca.xbias.ngm)=0.55 v(xlfs_ca.xbias.vpt)=0.15 v(xlfs_ca.xbias.npt)=0.65 v(xlfs_ca.xbias.npx)=0.5 v(xlfs_ca.xbias.vcas)=0.4
-.nodeset v(xlfs_ca.xfs.nga)=0.68 v(xlfs_ca.xfs.ngb)=0.68 v(xlfs_ca.xfs.ngd)=0.7 v(xlfs_ca.xfs.mina)=0.6 v(xlfs_ca.xfs.minb)=0.6 v(xlfs_ca.xfs.vbl)=0.35 v(xlfs_ca.vref)=0.42
+.nodeset v(xlfs_ca.xfs.nga)=0.68 v(xlfs_ca.xfs.ngb)=0.68 v(xlfs_ca.xfs.ngd)=0.7 v(xlfs_ca.xfs.mina)=0.6 v(xlfs_ca.xfs.minb)=0.6 v(xlfs_ca.xfs.vbl)=0.35 v(xlfs_ca.vref)=0.34
 .nodeset v(lp_fs_ca_cola)=0.4 v(lp_fs_ca_colb)=0.4 v(lp_fs_ca_dum)=0.4 v(lp_fs_ca_outa)=0.23 v(lp_fs_ca_outb)=0.23
 .nodeset v(xlfs_cd.xbias.vgm)=0.42 v(xlfs_cd.xbias.ngm)=0.55 v(xlfs_cd.xbias.vpt)=0.15 v(xlfs_cd.xbias.npt)=0.65 v(xlfs_cd.xbias.npx)=0.5 v(xlfs_cd.xbias.vcas)=0.4
-.nodeset v(xlfs_cd.xfs.nga)=0.68 v(xlfs_cd.xfs.ngb)=0.68 v(xlfs_cd.xfs.ngd)=0.7 v(xlfs_cd.xfs.mina)=0.6 v(xlfs_cd.xfs.minb)=0.6 v(xlfs_cd.xfs.vbl)=0.35 v(xlfs_cd.vref)=0.42
+.nodeset v(xlfs_cd.xfs.nga)=0.68 v(xlfs_cd.xfs.ngb)=0.68 v(xlfs_cd.xfs.ngd)=0.7 v(xlfs_cd.xfs.mina)=0.6 v(xlfs_cd.xfs.minb)=0.6 v(xlfs_cd.xfs.vbl)=0.35 v(xlfs_cd.vref)=0.34
 .nodeset v(lp_fs_cd_cola)=0.4 v(lp_fs_cd_colb)=0.4 v(lp_fs_cd_dum)=0.4 v(lp_fs_cd_outa)=0.23 v(lp_fs_cd_outb)=0.23
 .nodeset v(xlfs_co.xbias.vgm)=0.42 v(xlfs_co.xbias.ngm)=0.55 v(xlfs_co.xbias.vpt)=0.15 v(xlfs_co.xbias.npt)=0.65 v(xlfs_co.xbias.npx)=0.5 v(xlfs_co.xbias.vcas)=0.4
-.nodeset v(xlfs_co.xfs.nga)=0.68 v(xlfs_co.xfs.ngb)=0.68 v(xlfs_co.xfs.ngd)=0.7 v(xlfs_co.xfs.mina)=0.6 v(xlfs_co.xfs.minb)=0.6 v(xlfs_co.xfs.vbl)=0.35 v(xlfs_co.vref)=0.42
+.nodeset v(xlfs_co.xfs.nga)=0.68 v(xlfs_co.xfs.ngb)=0.68 v(xlfs_co.xfs.ngd)=0.7 v(xlfs_co.xfs.mina)=0.6 v(xlfs_co.xfs.minb)=0.6 v(xlfs_co.xfs.vbl)=0.35 v(xlfs_co.vref)=0.34
 .nodeset v(lp_fs_co_cola)=0.4 v(lp_fs_co_colb)=0.4 v(lp_fs_co_dum)=0.4 v(lp_fs_co_outa)=0.23 v(lp_fs_co_outb)=0.23
 .nodeset v(xlfs_lca.xbias.vgm)=0.42 v(xlfs_lca.xbias.ngm)=0.55 v(xlfs_lca.xbias.vpt)=0.15 v(xlfs_lca.xbias.npt)=0.65 v(xlfs_lca.xbias.npx)=0.5 v(xlfs_lca.xbias.vcas)=0.4
-.nodeset v(xlfs_lca.xfs.nga)=0.68 v(xlfs_lca.xfs.ngb)=0.68 v(xlfs_lca.xfs.ngd)=0.7 v(xlfs_lca.xfs.mina)=0.6 v(xlfs_lca.xfs.minb)=0.6 v(xlfs_lca.xfs.vbl)=0.35 v(xlfs_lca.vref)=0.42
+.nodeset v(xlfs_lca.xfs.nga)=0.68 v(xlfs_lca.xfs.ngb)=0.68 v(xlfs_lca.xfs.ngd)=0.7 v(xlfs_lca.xfs.mina)=0.6 v(xlfs_lca.xfs.minb)=0.6 v(xlfs_lca.xfs.vbl)=0.35 v(xlfs_lca.vref)=0.34
 .nodeset v(lp_fs_lca_cola)=0.4 v(lp_fs_lca_colb)=0.4 v(lp_fs_lca_dum)=0.4 v(lp_fs_lca_outa)=0.23 v(lp_fs_lca_outb)=0.23
 .nodeset v(xlfs_lcd.xbias.vgm)=0.42 v(xlfs_lcd.xbias.ngm)=0.55 v(xlfs_lcd.xbias.vpt)=0.15 v(xlfs_lcd.xbias.npt)=0.65 v(xlfs_lcd.xbias.npx)=0.5 v(xlfs_lcd.xbias.vcas)=0.4
-.nodeset v(xlfs_lcd.xfs.nga)=0.68 v(xlfs_lcd.xfs.ngb)=0.68 v(xlfs_lcd.xfs.ngd)=0.7 v(xlfs_lcd.xfs.mina)=0.6 v(xlfs_lcd.xfs.minb)=0.6 v(xlfs_lcd.xfs.vbl)=0.35 v(xlfs_lcd.vref)=0.42
+.nodeset v(xlfs_lcd.xfs.nga)=0.68 v(xlfs_lcd.xfs.ngb)=0.68 v(xlfs_lcd.xfs.ngd)=0.7 v(xlfs_lcd.xfs.mina)=0.6 v(xlfs_lcd.xfs.minb)=0.6 v(xlfs_lcd.xfs.vbl)=0.35 v(xlfs_lcd.vref)=0.34
 .nodeset v(lp_fs_lcd_cola)=0.4 v(lp_fs_lcd_colb)=0.4 v(lp_fs_lcd_dum)=0.4 v(lp_fs_lcd_outa)=0.23 v(lp_fs_lcd_outb)=0.23
 .nodeset v(xlfs_lco.xbias.vgm)=0.42 v(xlfs_lco.xbias.ngm)=0.55 v(xlfs_lco.xbias.vpt)=0.15 v(xlfs_lco.xbias.npt)=0.65 v(xlfs_lco.xbias.npx)=0.5 v(xlfs_lco.xbias.vcas)=0.4
-.nodeset v(xlfs_lco.xfs.nga)=0.68 v(xlfs_lco.xfs.ngb)=0.68 v(xlfs_lco.xfs.ngd)=0.7 v(xlfs_lco.xfs.mina)=0.6 v(xlfs_lco.xfs.minb)=0.6 v(xlfs_lco.xfs.vbl)=0.35 v(xlfs_lco.vref)=0.42
+.nodeset v(xlfs_lco.xfs.nga)=0.68 v(xlfs_lco.xfs.ngb)=0.68 v(xlfs_lco.xfs.ngd)=0.7 v(xlfs_lco.xfs.mina)=0.6 v(xlfs_lco.xfs.minb)=0.6 v(xlfs_lco.xfs.vbl)=0.35 v(xlfs_lco.vref)=0.34
 .nodeset v(lp_fs_lco_cola)=0.4 v(lp_fs_lco_colb)=0.4 v(lp_fs_lco_dum)=0.4 v(lp_fs_lco_outa)=0.23 v(lp_fs_lco_outb)=0.23
 
 .nodeset v(xlfs_cm.xbias.vgm)=0.42 v(xlfs_cm.xbias.ngm)=0.55 v(xlfs_cm.xbias.vpt)=0.15 v(xlfs_cm.xbias.npt)=0.65 v(xlfs_cm.xbias.npx)=0.5 v(xlfs_cm.xbias.vcas)=0.4
-.nodeset v(xlfs_cm.xfs.nga)=0.68 v(xlfs_cm.xfs.ngb)=0.68 v(xlfs_cm.xfs.ngd)=0.7 v(xlfs_cm.xfs.mina)=0.6 v(xlfs_cm.xfs.minb)=0.6 v(xlfs_cm.xfs.vbl)=0.35 v(xlfs_cm.vref)=0.42
+.nodeset v(xlfs_cm.xfs.nga)=0.68 v(xlfs_cm.xfs.ngb)=0.68 v(xlfs_cm.xfs.ngd)=0.7 v(xlfs_cm.xfs.mina)=0.6 v(xlfs_cm.xfs.minb)=0.6 v(xlfs_cm.xfs.vbl)=0.35 v(xlfs_cm.vref)=0.34
 .nodeset v(lp_fs_cm_cola)=0.4 v(lp_fs_cm_colb)=0.4 v(lp_fs_cm_dum)=0.4 v(lp_fs_cm_outa)=0.23 v(lp_fs_cm_outb)=0.23
 .nodeset v(xlfs_lcm.xbias.vgm)=0.42 v(xlfs_lcm.xbias.ngm)=0.55 v(xlfs_lcm.xbias.vpt)=0.15 v(xlfs_lcm.xbias.npt)=0.65 v(xlfs_lcm.xbias.npx)=0.5 v(xlfs_lcm.xbias.vcas)=0.4
-.nodeset v(xlfs_lcm.xfs.nga)=0.68 v(xlfs_lcm.xfs.ngb)=0.68 v(xlfs_lcm.xfs.ngd)=0.7 v(xlfs_lcm.xfs.mina)=0.6 v(xlfs_lcm.xfs.minb)=0.6 v(xlfs_lcm.xfs.vbl)=0.35 v(xlfs_lcm.vref)=0.42
+.nodeset v(xlfs_lcm.xfs.nga)=0.68 v(xlfs_lcm.xfs.ngb)=0.68 v(xlfs_lcm.xfs.ngd)=0.7 v(xlfs_lcm.xfs.mina)=0.6 v(xlfs_lcm.xfs.minb)=0.6 v(xlfs_lcm.xfs.vbl)=0.35 v(xlfs_lcm.vref)=0.34
 .nodeset v(lp_fs_lcm_cola)=0.4 v(lp_fs_lcm_colb)=0.4 v(lp_fs_lcm_dum)=0.4 v(lp_fs_lcm_outa)=0.23 v(lp_fs_lcm_outb)=0.23
 
 * ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.

@@ -4,6 +4,7 @@
 .include include/interface.inc
 .include include/column.inc
 .include include/logic.inc
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_sim.vvp"]
 .include include/adc.inc
 
 * Slot k starts at 100 ns + k x 500 ns. Calibration takes slots 3 to 17, so the first trimmed frame

@@ -1,14 +1,16 @@
 * scan_lp: calibration at full rate, lp raised after the first trimmed frame, recalibration in
-* low-power mode, and a 2 mV step on site 0 electrode A
+* low-power mode, and a 2 mV step on site 0 electrode A, with two sites scanned
 
 .include ../spice/channel.spice
 .include include/interface.inc
 .include include/column.inc
 .include include/logic.inc
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_two.vvp"]
 .include include/adc.inc
 
-* Full-rate slots of 500 ns start at 100 ns: calibration takes slots 3 to 17 and the first trimmed frame
-* slots 18 to 20 (t_full). lp rises inside that frame and takes effect at its end (t_switch), where the
+* The logic scans sites 0 and 1 and leaves site 2 with the idle ones, so a frame is two slots.
+* Full-rate slots of 500 ns start at 100 ns: calibration takes slots 2 to 11 and the first trimmed frame
+* slots 12 and 13 (t_full). lp rises inside that frame and takes effect at its end (t_switch), where the
 * slots grow to 2 us. One dummy frame and five calibration frames follow, so the first trimmed
 * low-power frame starts at t_run. The step lands in site 1's slot of the last calibration frame, after
 * site 0's last decision, and the clock stops 1.07 us into site 0's first trimmed slot, in a low phase
@@ -16,11 +18,11 @@
 * and is then taken back, so the gain comes from two settled values of one capacitor.
 .param slot_full=500n
 .param slot=2u
-.param t_full=9.1u
-.param t_lp=9.3u
-.param t_switch=10.6u
-.param t_run=46.6u
-.param step0=2m step_time0={t_run-2*slot+100n}
+.param t_full=6.1u
+.param t_lp=6.3u
+.param t_switch=7.1u
+.param t_run=31.1u
+.param step0=2m step_time0={t_run-slot+100n}
 .param t_stop={t_run+1.07u}
 .param step_back0={t_stop+5u}
 
@@ -59,9 +61,9 @@ let switch_error_ns = (lpb_fall - t_switch)*1e9
 echo switch_error_ns = $&switch_error_ns
 
 * vref over the trimmed full-rate frame and over the last low-power calibration frame
-let to = t_full + 3*slot_full
+let to = t_full + 2*slot_full
 meas tran vref_full_v avg v(vref) from=$&t_full to=$&to
-let from = t_run - 3*slot
+let from = t_run - 2*slot
 meas tran vref_lp_v avg v(vref) from=$&from to=$&t_run
 let vref_before_mv = vref_full_v*1e3
 let vref_after_mv = vref_lp_v*1e3
@@ -79,14 +81,12 @@ let at = t_full + 0.4*slot_full
 meas tran code_full_site0 find code at=$&at
 let at = t_full + 1.4*slot_full
 meas tran code_full_site1 find code at=$&at
-let at = t_full + 2.4*slot_full
-meas tran code_full_site2 find code at=$&at
 let at = t_run + 0.5u
 meas tran code_lp_site0 find code at=$&at
 
 * quiescent first-stage outputs with site 0 selected in low power, before the step reaches them
-let from = t_run - 3*slot + 0.6*slot
-let to = t_run - 3*slot + 0.9*slot
+let from = t_run - 2*slot + 0.6*slot
+let to = t_run - 2*slot + 0.9*slot
 meas tran out_a_v avg v(xch.out_a) from=$&from to=$&to
 meas tran out_b_v avg v(xch.out_b) from=$&from to=$&to
 let out_a_mv = out_a_v*1e3

@@ -35,7 +35,7 @@ set window_length 100e-9
 # Placement: each group of three cases runs frame 0 alone until every case sits within aim_tolerance
 # of its target, at most short_runs times. The full run repeats those offsets, so its frame 0 is the
 # same simulation and lands where the last short run did.
-set aim_tolerance 2e-3
+set aim_tolerance 4e-3
 set short_runs 6
 
 # cases: name, first-stage offset before trim in volts, share on path A
@@ -173,7 +173,8 @@ proc channel_run {tag offsets resistances vref full} {
         ".include [file join $root spice channel.spice]\n" \
         [project_text [file join $root bench include interface.inc]] "\n" \
         [project_text [file join $root bench include column.inc]] "\n" \
-        [string map [list "$root/build/ctrl_sim.vvp" ./ctrl_sim.vvp] [project_text [file join $root bench include logic.inc]]] "\n" \
+        [project_text [file join $root bench include logic.inc]] "\n" \
+        ".model ctrl_model d_cosim simulation=\"ivlng\" sim_args=\[\"./ctrl_sim.vvp\"\]\n" \
         "vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\n" \
         "vclk clk 0 dc 0 sin({vddd/2} {vddd/2} 40meg 0 0 -0.72)\n" \
         "vrst rst_n 0 dc 0 pwl(0 0 15n 0 15.1n {vddd})\n" \

@@ -3,7 +3,7 @@
 .subckt bias ib_pix ib_cbia ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_fs ib_dac ib_cm lpb vdda vss
 
 * constant-gm core
-* xn1 is one site finger (w=1.06u l=3u at 2.5 uA), so gm of every device at that density
+* xn1 runs 2.5 uA at W/L 1.06/3, so gm of every device at that density
 * tracks 1/R of the rhigh below.
 xn1 vgm vgm vss vss sg13_lv_nmos w=1.06u l=3u ng=1 m=1
 xn2 ngm vgm nsr vss sg13_lv_nmos w=1.06u l=3u ng=1 m=4

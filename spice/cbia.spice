@@ -1,4 +1,4 @@
-* Current-balancing instrumentation amplifier, gain 10
+* Current-balancing instrumentation amplifier, gain 6
 *
 * Each input drives a PMOS source follower whose current is held constant by a flipped-follower
 * loop, so its source copies the input and R1 sees the input difference. The shunt device that
@@ -120,14 +120,14 @@ xs2bp tb lp fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
 xs2bln tbl lp fb vss sg13_lv_nmos w=2u l=0.13u ng=1
 xs2blp tbl lpb fb vdda sg13_lv_pmos w=4u l=0.13u ng=1
 
-* R2, 2 x 206 kOhm about the common-mode tap, plus 2 x 620 kOhm for low power
-* With the copies at half the shunt current, R2/R1 is 2 x 10.36, because the followers and the
-* output resistance lose 1% to 3% over corners.
+* R2, 2 x 121 kOhm about the common-mode tap, plus 2 x 365 kOhm for low power
+* Gain about 6, since the wide site fingers give the first stage 1.7 times the gain it had. With the
+* copies at half the shunt current, R2/R1 is 2 x 6.11.
 * Narrow, to keep the output pole well above the balancing loop's crossover.
-xr2a oa vc vss rhigh w=0.5u l=63.8u b=0
-xr2b ob vc vss rhigh w=0.5u l=63.8u b=0
-xr2la oal oa vss rhigh w=0.5u l=192u b=0
-xr2lb obl ob vss rhigh w=0.5u l=192u b=0
+xr2a oa vc vss rhigh w=0.5u l=37.6u b=0
+xr2b ob vc vss rhigh w=0.5u l=37.6u b=0
+xr2la oal oa vss rhigh w=0.5u l=113.3u b=0
+xr2lb obl ob vss rhigh w=0.5u l=113.3u b=0
 
 * output current steering
 * Wide, because the signal current through them adds to the swing at the cascode drains.

@@ -4,12 +4,11 @@
 aports [clk rst_n lp cal q] [dclk drst_n dlp dcal dq] port_bridge
 .model port_bridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=20p fall_delay=20p
 
-* sequencer, PIXELS = 3
+* sequencer with three site outputs; each deck names the compiled logic in its ctrl_model
 actrl [dclk drst_n dlp dcal dq]
 + [dsel2_reg dsel1_reg dsel0_reg dpre2_reg dpre1_reg dpre0_reg dlpb_reg dphi1_reg dphi1b_reg dphi2_reg dphi2b_reg
 +  dt0_reg dt0b_reg dt1_reg dt1b_reg dr0_reg dr0b_reg dr1_reg dr1b_reg dstrobe_reg dd4_reg dd3_reg dd2_reg dd1_reg
 +  dd0_reg ddh_reg dready_reg] ctrl_model
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_sim.vvp"]
 
 * reset levels at the operating point
 * d_cosim runs Icarus only once time advances, so every ctrl output reads 0 at the operating point

@@ -6,7 +6,7 @@ CORNER ?= typical
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
 
-.PHONY: all rtl layout scan sim test unit signoff range clean
+.PHONY: all rtl layout site_cutoff scan sim test unit signoff range clean
 
 all: scan
 
@@ -109,7 +109,47 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t sg13g2 -r $< -rd output=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r $< -rd output=$@
+
+# The site's cutoffs on its extracted netlist at the four corners, with the second terminal of every
+# shorted dummy given the junction that the model computes, as in the schematic. Magic's ext2spice
+# gives that terminal its net's whole Metal1 area and perimeter as diffusion, about 3.6 fF too much
+# on the node that sets the low cutoff. Fails outside 255 Hz to 345 Hz.
+SITE_FC_MIN := 255
+SITE_FC_MAX := 345
+
+site_cutoff: layout
+	signoff extract signoff/site.toml site
+	status=0; for corner in typical slow_cold slow_hot fast_hot; do \
+	    case $$corner in \
+	        typical) mos=tt; rc=typ; vdd=1.2; temp=27;; \
+	        slow_cold) mos=ss; rc=wcs; vdd=1.08; temp=0;; \
+	        slow_hot) mos=ss; rc=wcs; vdd=1.08; temp=70;; \
+	        fast_hot) mos=ff; rc=bcs; vdd=1.32; temp=70;; \
+	    esac; \
+	    dir=build/site_cutoff/$$corner; mkdir -p $$dir; \
+	    printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	        'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' > $$dir/.spiceinit; \
+	    awk '/^X/ && $$2 == $$4 { sub(/ as=[^ ]* ps=[^ ]*/, " as=0 ps=0") } { print }' \
+	        build/extracted/site.spice > $$dir/site.spice; \
+	    { echo "* site cutoff at $$corner"; \
+	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$mos"; \
+	      echo ".lib $(MODELS)/cornerRES.lib res_$$rc"; \
+	      echo ".lib $(MODELS)/cornerCAP.lib cap_$$rc"; \
+	      echo ".include $(CELLS)"; \
+	      echo ".include site.spice"; \
+	      echo ".temp $$temp"; echo ".param vdd=$$vdd vddd=$$vdd"; \
+	      sed -e '1d' bench/site/cutoff.sp; } > $$dir/run.sp; \
+	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || status=1; \
+	    low=$$(sed -n 's/^fc_low_hz *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
+	    high=$$(sed -n 's/^fc_high_hz *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
+	    if grep -q 'Transient op started' $$dir/run.log || grep -qi '^error' $$dir/run.log || [ -z "$$low" ]; then \
+	        echo "site_cutoff $$corner: no figure, see $$dir/run.log"; status=1; \
+	    else \
+	        echo "site_cutoff $$corner: fc_low_hz $$low, fc_high_hz $$high"; \
+	        awk -v fc=$$low 'BEGIN { exit !(fc >= $(SITE_FC_MIN) && fc <= $(SITE_FC_MAX)) }' || status=1; \
+	    fi; \
+	done; exit $$status
 
 unit: rtl
 	$(TCLSH) tests/run.tcl

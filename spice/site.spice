@@ -70,10 +70,10 @@ xdp1ac ca phi1 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ac ca phi2 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ar vref phi2 vref vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* With the switch and dummy parasitics this switches 19.7 fF at typical,
-* 20.4 fF at slow_cold and 19.1 fF at fast_hot.
-xca ca vss cap_cmim w=1.98u l=1.98u
-xwa ca vss cparasitic c=0.3f
+* 1.8 um rather than 1.98 um, because the drawn switch rows and strap add about 3.9 fF
+* of wiring to ca. With it the site switches 20.0 fF at typical, 20.8 fF at slow_cold
+* and 19.2 fF at fast_hot after extraction.
+xca ca vss cap_cmim w=1.8u l=1.8u
 
 * SC resistor B, 400 fF, switches as for A (Ron x C is 1.8 ns of a 25 ns phase at slow_cold)
 xn1b eb phi1 cb vss sg13_lv_nmos w=3.5u l=0.13u
@@ -91,8 +91,7 @@ xdp1bc cb phi1 cb vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2bc cb phi2 cb vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2br vref phi2 vref vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* 400 fF at typical, 438 fF at slow_cold and 363 fF at fast_hot
+* 400 fF at typical, 438 fF at slow_cold and 363 fF at fast_hot, before the drawn wiring
 xcb cb vss cap_cmim w=15.87u l=15.87u
-xwb cb vss cparasitic c=1f
 
 .ends site

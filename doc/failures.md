@@ -248,3 +248,19 @@ remove it. The first of these, a follower for each held capacitor with the read 
 followers' outputs, reads 0.04 %, 0.22 % and -0.32 % at typical, slow_cold and fast_hot for 0.079 mW
 more at typical (scan, schematic, commit e27dc33); it is recorded in the history and not taken yet,
 because scan_lp, reject and the whole sign-off have not run on it.
+
+## The drawn wiring added 4 fF to capacitor A
+
+The first extraction of the drawn site put 4.2 fF of wiring on the node of capacitor A, where the
+schematic had estimated 0.3 fF, and the low cutoff read 315 Hz at typical and 331 Hz at slow_hot.
+Most of it is the Metal1 bars and PCell strips of the two switch rows (their fringe to the substrate
+and to the dummy gates beside them), and the rest is the strap, the Metal4 hop and the TopMetal1 lead
+to the plate. Capacitor A was then moved over its own switch rows, with the TopVia1 island right on
+the strap, which brought the wiring to 3.9 fF, and the MIM was shrunk from 1.98 um to 1.8 um a side
+to give the 1 fF back. The site now switches 19.9 fF at typical and reads 287.8 Hz to 314.3 Hz over
+the four corners (make site_cutoff, extracted).
+
+Note that `signoff run signoff/site.toml` reads 337 Hz to 373 Hz on the same layout. Magic's
+ext2spice gives the second terminal of each shorted dummy the whole Metal1 area of its net as
+diffusion, which adds about 3.6 fF on that node. The figures above leave those terminals to the
+model, as the schematic does. The row stays open with that reason, and make site_cutoff stands in.

@@ -3,11 +3,14 @@
 .subckt site ea eb col_a col_b dum sel pre lpb phi1 phi1b phi2 phi2b vref vdda vss
 
 * input device A
-* W/L 1.06/3 gives 22 uS at 2.5 uA (gm/Id 8.8), and 3.2 um2 a finger gives 0.7% sigma of the A-to-B gm ratio
-xma0 da0 ea sa0 vss sg13_lv_nmos w=1.06u l=3u
-xma1 da1 ea sa1 vss sg13_lv_nmos w=1.06u l=3u
-xma2 da2 ea sa2 vss sg13_lv_nmos w=1.06u l=3u
-xma3 da3 ea sa3 vss sg13_lv_nmos w=1.06u l=3u
+* W/L 4.24/3 gives 38 uS at 2.5 uA (gm/Id 15, near weak inversion). The channel's noise is mostly
+* column current noise referred to the gate through this gm, so the wide finger took it from 51 uV to
+* 33 uV at slow_hot, and 12.7 um2 a finger halves the gm mismatch of a 1.06 um finger. Four gates of
+* 1.06 um keep each finger within its 2.5 um slice of the site.
+xma0 da0 ea sa0 vss sg13_lv_nmos w=4.24u l=3u ng=4
+xma1 da1 ea sa1 vss sg13_lv_nmos w=4.24u l=3u ng=4
+xma2 da2 ea sa2 vss sg13_lv_nmos w=4.24u l=3u ng=4
+xma3 da3 ea sa3 vss sg13_lv_nmos w=4.24u l=3u ng=4
 
 * Every finger has a source switch, so the always-on finger 0 carries the same
 * degeneration as the others and gm falls exactly fourfold when lpb is low.
@@ -29,10 +32,10 @@ xpa2 da2 pre dum vss sg13_lv_nmos w=0.5u l=0.13u
 xpa3 da3 pre dum vss sg13_lv_nmos w=0.5u l=0.13u
 
 * input device B, same as A
-xmb0 db0 eb sb0 vss sg13_lv_nmos w=1.06u l=3u
-xmb1 db1 eb sb1 vss sg13_lv_nmos w=1.06u l=3u
-xmb2 db2 eb sb2 vss sg13_lv_nmos w=1.06u l=3u
-xmb3 db3 eb sb3 vss sg13_lv_nmos w=1.06u l=3u
+xmb0 db0 eb sb0 vss sg13_lv_nmos w=4.24u l=3u ng=4
+xmb1 db1 eb sb1 vss sg13_lv_nmos w=4.24u l=3u ng=4
+xmb2 db2 eb sb2 vss sg13_lv_nmos w=4.24u l=3u ng=4
+xmb3 db3 eb sb3 vss sg13_lv_nmos w=4.24u l=3u ng=4
 
 xlb0 sb0 vdda vss vss sg13_lv_nmos w=1u l=0.13u
 xlb1 sb1 lpb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -96,11 +96,17 @@ def gate_contact(x, y, side, jog_to=None):
     return centre
 
 
+# Each finger is four gates of 1.06 um, so everything right of the input devices moves over by
+# the three added gates.
+GATES, GATE_PITCH = 4, 3.38
+SHIFT = (GATES - 1) * GATE_PITCH
+
 # Column lines cross the cell from edge to edge on Metal3, local lines stop short of the edges
 COLUMN = {
-    "vss": 0.79, "lpb": 1.8, "vdda": 2.4, "col_a": 8.6, "col_b": 9.2, "dum": 12.8,
+    "vss": 0.79, "lpb": 1.8, "vdda": 2.4,
+    "col_a": 8.6 + SHIFT, "col_b": 9.2 + SHIFT, "dum": 12.8 + SHIFT,
 }
-EA_LINE, EB_LINE, SEL_LINE, PRE_LINE = 5.6, 6.9, 9.8, 12.2
+EA_LINE, EB_LINE, SEL_LINE, PRE_LINE = 5.6, 6.9, 9.8 + SHIFT, 12.2 + SHIFT
 
 # Input devices
 
@@ -108,7 +114,8 @@ EA_LINE, EB_LINE, SEL_LINE, PRE_LINE = 5.6, 6.9, 9.8, 12.2
 # the middle, so the low-power pair shares it too.
 SLICE = 2.5
 FINGERS = [("a", 1), ("b", 1), ("b", 2), ("a", 0), ("b", 0), ("a", 2), ("a", 3), ("b", 3)]
-SOURCE_X, INPUT_X, DRAIN_X = 3.0, 4.5, 10.3
+SOURCE_X, INPUT_X, DRAIN_X = 3.0, 4.5, 10.3 + SHIFT
+INPUT_END = INPUT_X + 0.34 + GATES * GATE_PITCH
 BOTTOM = 0.75
 
 # substrate tie under vss along the left edge
@@ -126,22 +133,33 @@ for index, (side, finger) in enumerate(FINGERS):
     box("Metal1", 0.9, y + 0.35, SOURCE_X + 0.23, y + 0.65)
     stack(COLUMN["vss"], y + 1.15, "Metal1", "Metal3")
 
-    # input device, gate contacted along its lower edge
-    nmos(1.06, INPUT_X, y, l=3.0)
+    # input device, every gate contacted along its lower edge and the gates joined on poly
+    nmos(GATES * 1.06, INPUT_X, y, l=3.0, fingers=GATES)
     box("Metal1", SOURCE_X + 0.58, y + 0.35, INPUT_X + 0.23, y + 0.65)
-    box("GatPoly", INPUT_X + 0.34, y - 0.38, INPUT_X + 3.34, y)
-    for x in (INPUT_X + 1.45, INPUT_X + 1.79):
-        box("Cont", x, y - 0.31, x + 0.16, y - 0.15)
-    box("Metal1", INPUT_X + 0.8, y - 0.375, INPUT_X + 2.88, y - 0.085)
+    box("GatPoly", INPUT_X + 0.34, y - 0.38, INPUT_END - 0.38, y - 0.18)
+    for gate in range(GATES):
+        left = INPUT_X + 0.34 + gate * GATE_PITCH
+        box("GatPoly", left, y - 0.38, left + 3.0, y)
+        for x in (left + 1.11, left + 1.45):
+            box("Cont", x, y - 0.31, x + 0.16, y - 0.15)
+        box("Metal1", left + 0.46, y - 0.375, left + 2.54, y - 0.085)
     line = EA_LINE if side == "a" else EB_LINE
     via1(line, y - 0.23)
     box("Metal2", line - 0.2, y - 0.43, line + 0.2, y - 0.03)
     via2(line, y - 0.23)
 
-    # sel and pre switches share the drain in the middle
+    # sources (outer and middle diffusions) on Metal2
+    for diffusion in range(0, GATES + 1, 2):
+        via1(INPUT_X + 0.15 + diffusion * GATE_PITCH, y + 0.5)
+    box("Metal2", INPUT_X + 0.005, y + 0.355, INPUT_END - 0.045, y + 0.645)
+
+    # sel and pre switches share the drain in the middle, which meets the input drains above the finger
     nmos(1.0, DRAIN_X, y, fingers=2)
-    box("Metal1", DRAIN_X + 0.58, y + 0.5, DRAIN_X + 0.74, y + 0.86)
-    box("Metal1", INPUT_X + 3.45, y + 0.7, DRAIN_X + 0.74, y + 0.86)
+    for diffusion in range(1, GATES, 2):
+        x = INPUT_X + 0.07 + diffusion * GATE_PITCH
+        box("Metal1", x, y + 1.06, x + 0.16, y + 1.3)
+    box("Metal1", DRAIN_X + 0.58, y + 0.5, DRAIN_X + 0.74, y + 1.3)
+    box("Metal1", INPUT_X + 0.07 + GATE_PITCH, y + 1.3, DRAIN_X + 0.74, y + 1.6)
     sel = gate_contact(DRAIN_X + 0.405, y, -1)
     pre = gate_contact(DRAIN_X + 0.915, y, -1)
     hwire("Metal2", SEL_LINE - 0.15, DRAIN_X + 0.55, sel)
@@ -167,7 +185,7 @@ for x in (SEL_LINE, PRE_LINE):
 # Each resistor is a row of NMOS and a row of PMOS, every switch between its two dummies:
 # gate-side dummy, phi1 switch, two dummies on the capacitor node, phi2 switch, vref-side dummy.
 # Neighbouring diffusions carry the same net, so one Metal1 bar a row joins them.
-SC_X = 13.8
+SC_X = 13.8 + SHIFT
 PITCH = 1.5
 NMOS_GATES = ["phi1b", "phi1", "phi1b", "phi2b", "phi2", "phi2b"]
 PMOS_GATES = ["phi1", "phi1b", "phi1", "phi2", "phi2b", "phi2"]
@@ -217,8 +235,8 @@ for x in (GATE_STRAP, CAP_STRAP):
     vwire("Metal3", x, 11.45 - 0.05, 15.9 + 0.05)
 
 # electrodes to their switches
-hwire("Metal2", EA_LINE - 0.15, GATE_STRAP, 11.6)
-via2(EA_LINE, 11.6)
+hwire("Metal2", EA_LINE - 0.15, GATE_STRAP, 11.75)
+via2(EA_LINE, 11.75)
 hwire("Metal2", EB_LINE - 0.15, GATE_STRAP + 0.15, 4.4)
 via2(EB_LINE, 4.4)
 via2(GATE_STRAP, 4.4)
@@ -237,8 +255,8 @@ stack(SC_X + 6.5, 18.69, "Metal1", "Metal4")
 # Both bottom plates are vss on Metal5. Each top plate leaves on TopMetal1 for a TopVia1 on a
 # Metal5 island. Capacitor A sits over its own switch rows with the island right on the
 # capacitor node's strap: every femtofarad of wiring there moves the low cutoff by 5%.
-CAP_A_X, CAP_A_Y, CAP_A_SIDE = 18.9, 12.6, 1.8
-CAP_B_X, CAP_B_Y = 24.3, 0.9
+CAP_A_X, CAP_A_Y, CAP_A_SIDE = 18.9 + SHIFT, 12.6, 1.8
+CAP_B_X, CAP_B_Y = 24.3 + SHIFT, 0.9
 device("cmim", {"w": f"{CAP_A_SIDE}u", "l": f"{CAP_A_SIDE}u"}, CAP_A_X, CAP_A_Y)
 device("cmim", {"w": "15.87u", "l": "15.87u"}, CAP_B_X, CAP_B_Y)
 box("Metal5", CAP_A_X + 0.1, CAP_A_Y + CAP_A_SIDE, CAP_A_X + 1.6, 19.2)
@@ -262,8 +280,8 @@ top_plate(CAP_STRAP, centre, CAP_A_X + CAP_A_SIDE - 0.27)
 via3(CAP_STRAP, centre)
 box("Metal4", CAP_STRAP - 0.2, centre - 0.2, CAP_STRAP + 0.2, centre + 0.2)
 
-top_plate(22.45, 5.5, CAP_B_X + 1.5)
-hwire("Metal4", CAP_STRAP - 0.15, 22.6, 5.5, 0.3)
+top_plate(22.45 + SHIFT, 5.5, CAP_B_X + 1.5)
+hwire("Metal4", CAP_STRAP - 0.15, 22.6 + SHIFT, 5.5, 0.3)
 via3(CAP_STRAP, 5.5)
 
 for name, x in COLUMN.items():
@@ -273,7 +291,7 @@ for name, x in COLUMN.items():
 
 for name, x in COLUMN.items():
     label(name, x, HEIGHT / 2)
-label("ea", EA_LINE, 11.6)
+label("ea", EA_LINE, 11.75)
 label("eb", EB_LINE, 4.4)
 label("sel", SEL_LINE, 10.0)
 label("pre", PRE_LINE, 10.0)

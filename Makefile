@@ -113,7 +113,7 @@ build/gds/%.gds: layout/%.py
 
 # The site's cutoffs on its extracted netlist at the four corners, with the second terminal of every
 # shorted dummy given the junction that the model computes, as in the schematic. Magic's ext2spice
-# gives that terminal its net's whole Metal1 area and perimeter as diffusion, about 3.6 fF too much
+# gives that terminal its net's whole Metal1 area and perimeter as diffusion, 3.6 fF to 4.1 fF too much
 # on the node that sets the low cutoff. Fails outside 255 Hz to 345 Hz.
 SITE_FC_MIN := 255
 SITE_FC_MAX := 345

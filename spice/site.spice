@@ -74,8 +74,8 @@ xdp2ac ca phi2 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ar vref phi2 vref vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * 1.8 um rather than 1.98 um, because the drawn switch rows and strap add about 3.9 fF
-* of wiring to ca. With it the site switches 20.0 fF at typical, 20.8 fF at slow_cold
-* and 19.2 fF at fast_hot after extraction.
+* of wiring to ca. With it the site switches 20.0 fF at typical, 20.9 fF at slow_cold
+* and 19.4 fF at fast_hot after extraction.
 xca ca vss cap_cmim w=1.8u l=1.8u
 
 * SC resistor B, 400 fF, switches as for A (Ron x C is 1.8 ns of a 25 ns phase at slow_cold)

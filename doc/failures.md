@@ -257,10 +257,17 @@ Most of it is the Metal1 bars and PCell strips of the two switch rows (their fri
 and to the dummy gates beside them), and the rest is the strap, the Metal4 hop and the TopMetal1 lead
 to the plate. Capacitor A was then moved over its own switch rows, with the TopVia1 island right on
 the strap, which brought the wiring to 3.9 fF, and the MIM was shrunk from 1.98 um to 1.8 um a side
-to give the 1 fF back. The site now switches 19.9 fF at typical and reads 287.8 Hz to 314.3 Hz over
+to give the 1 fF back. With the input fingers drawn as four gates of 1.06 um the site is 50.5 um
+wide, and it switches 20.0 fF at typical and reads 291.1 Hz (fast_hot) to 314.6 Hz (slow_hot) over
 the four corners (make site_cutoff, extracted).
 
-Note that `signoff run signoff/site.toml` reads 337 Hz to 373 Hz on the same layout. Magic's
-ext2spice gives the second terminal of each shorted dummy the whole Metal1 area of its net as
-diffusion, which adds about 3.6 fF on that node. The figures above leave those terminals to the
-model, as the schematic does. The row stays open with that reason, and make site_cutoff stands in.
+Note that `signoff run signoff/site.toml` reads 344.8 Hz to 375.7 Hz on the same layout. Magic
+writes a shorted dummy (drain equal to source) with its one diffusion node as two terminals, one
+with no length and no area, and ext2spice fills that terminal in with the whole Metal1 area
+and perimeter of the node the first time it meets the node. On the capacitor node this gives
+as=3.962p ps=36.2u to a 1.1 um NMOS dummy and adds 3.6 fF to 4.1 fF. The figures above leave those
+terminals to the model, as the schematic does. A lone dummy beside its switch extracts the same way
+whether its diffusions are joined on Metal1 or on Metal2 or one of them is shared with the switch
+(tests/cases/shorted_dummy.py, extracted with the Magic commands that signoff writes), so we found
+no drawing of the dummies that avoids it. The row stays open with that reason, and make site_cutoff
+stands in.

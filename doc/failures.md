@@ -248,3 +248,26 @@ remove it. The first of these, a follower for each held capacitor with the read 
 followers' outputs, reads 0.04 %, 0.22 % and -0.32 % at typical, slow_cold and fast_hot for 0.079 mW
 more at typical (scan, schematic, commit e27dc33); it is recorded in the history and not taken yet,
 because scan_lp, reject and the whole sign-off have not run on it.
+
+## The drawn wiring added 4 fF to capacitor A
+
+The first extraction of the drawn site put 4.2 fF of wiring on the node of capacitor A, where the
+schematic had estimated 0.3 fF, and the low cutoff read 315 Hz at typical and 331 Hz at slow_hot.
+Most of it is the Metal1 bars and PCell strips of the two switch rows (their fringe to the substrate
+and to the dummy gates beside them), and the rest is the strap, the Metal4 hop and the TopMetal1 lead
+to the plate. Capacitor A was then moved over its own switch rows, with the TopVia1 island right on
+the strap, which brought the wiring to 3.9 fF, and the MIM was shrunk from 1.98 um to 1.8 um a side
+to give the 1 fF back. With the input fingers drawn as four gates of 1.06 um the site is 50.5 um
+wide, and it switches 20.0 fF at typical and reads 291.1 Hz (fast_hot) to 314.6 Hz (slow_hot) over
+the four corners (make site_cutoff, extracted).
+
+Note that `signoff run signoff/site.toml` reads 344.8 Hz to 375.7 Hz on the same layout. Magic
+writes a shorted dummy (drain equal to source) with its one diffusion node as two terminals, one
+with no length and no area, and ext2spice fills that terminal in with the whole Metal1 area
+and perimeter of the node the first time it meets the node. On the capacitor node this gives
+as=3.962p ps=36.2u to a 1.1 um NMOS dummy and adds 3.6 fF to 4.1 fF. The figures above leave those
+terminals to the model, as the schematic does. A lone dummy beside its switch extracts the same way
+whether its diffusions are joined on Metal1 or on Metal2 or one of them is shared with the switch
+(tests/cases/shorted_dummy.py, extracted with the Magic commands that signoff writes), so we found
+no drawing of the dummies that avoids it. The row stays open with that reason, and make site_cutoff
+stands in.

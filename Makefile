@@ -109,7 +109,7 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t sg13g2 -r $< -rd output=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -n sg13g2 -r $< -rd output=$@
 
 unit: rtl
 	$(TCLSH) tests/run.tcl

@@ -167,7 +167,7 @@ ROWS = [
         (["xp1.0", "xp2.0", "xpt.0", "xpfs.0", "xpfs.1", "tap"], ["xp2.1", "xp1.1", "xpt.1", "xpfs.2", "xpfs.3", "tap"]),
         (["xpcm", "xid0p", "xid1p", "xid2p", "tap"], ["xpcr.0", "xpcr.1", "xid3p", "xid4p", "xidhp", "tap"]),
     ]),
-    ("down", "c", [("centre", "xccm"), (["xccsa", "xcla"], ["xccsb", "xclb"])]),
+    ("down", "c", [(["xccsa", "xcla"], ["xccsb", "xclb"]), (["xccm"], [])]),
 ]
 
 # layers
@@ -180,6 +180,10 @@ GAP = 1.2           # between devices in a row
 TRACK = 0.6         # Metal3 track pitch
 SPINE = 0.7         # Metal4 spine pitch
 VIA = 0.19
+
+# Nets in the common-mode loop take three times the track and spine pitch. Their wire capacitance at
+# the tighter pitch cost the loop about 12 degrees of margin in low-power mode at fast_hot.
+QUIET = {"out_a", "out_b", "vcs", "vbl", "vblp", "ncq", "nt", "nzc", "mina", "minb", "col_a", "col_b"}
 PAD = 0.31          # metal landing around a 0.19 um via
 ISLAND = 0.4        # a landing with nothing else on its layer, for the minimum area
 
@@ -450,8 +454,20 @@ for i in range(0, len(rows), 2):
     channel_nets.append(nets)
 spine_nets = sorted(n for n in set().union(*channel_nets) if sum(n in c for c in channel_nets) > 1)
 spine_nets = sorted(set(spine_nets) | set(PORTS))
-spine_half = len(spine_nets) * SPINE / 2 + 0.6
-spine_x = {n: -spine_half + 0.6 + SPINE * (i + 0.5) for i, n in enumerate(spine_nets)}
+
+
+def slots(nets, start, pitch):
+    place, edge = {}, start
+    for net in nets:
+        step = pitch * (3 if net in QUIET else 1)
+        place[net] = edge + step / 2
+        edge += step
+    return place, edge
+
+
+spine_x, spine_end = slots(spine_nets, 0.0, SPINE)
+spine_half = spine_end / 2 + 0.6
+spine_x = {n: x - spine_end / 2 for n, x in spine_x.items()}
 
 
 def place_row(direction, kind, items, y0):
@@ -519,8 +535,8 @@ for i in range(0, len(rows), 2):
     # channel
     nets = sorted(channel_nets[i // 2], key=lambda n: (n not in spine_x, n))
     channel_y = y + height + 1.5
-    track_y = {n: channel_y + TRACK * k for k, n in enumerate(nets)}
-    channel_top = channel_y + TRACK * len(nets) + 1.2
+    track_y, channel_end = slots(nets, channel_y, TRACK)
+    channel_top = channel_end + 1.2
     terms_down, reach, height = place_row(*upper, channel_top)
     half_width = max(half_width, reach)
     xs = {}

@@ -41,7 +41,7 @@ vsrc src 0 dc 0 ac 1
 .subckt lfs_vref vref ib vdda
 xpd ib ib vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 xpm vref ib vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=4
-xnr vref vref 0 0 sg13_lv_nmos w=1.06u l=3u ng=1 m=4
+xnr vref vref 0 0 sg13_lv_nmos w=4.24u l=3u ng=4 m=4
 xcr vref 0 cap_cmim w=30u l=30u
 .ends lfs_vref
 

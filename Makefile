@@ -42,19 +42,26 @@ PDK_ROOT ?= /opt/pdk
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+# corner settings and an ngspice start-up file for the make targets that run decks outside the
+# sign-off: $(call corner_dir,FOLDER) sets mos, rc, vdd and temp for $$corner and makes FOLDER/$$corner
+define corner_dir
+case $$corner in \
+	        typical) mos=tt; rc=typ; vdd=1.2; temp=27;; \
+	        slow_cold) mos=ss; rc=wcs; vdd=1.08; temp=0;; \
+	        slow_hot) mos=ss; rc=wcs; vdd=1.08; temp=70;; \
+	        fast_hot) mos=ff; rc=bcs; vdd=1.32; temp=70;; \
+	    esac; \
+	    dir=$(1)/$$corner; mkdir -p $$dir; \
+	    printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	        'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' > $$dir/.spiceinit
+endef
+
 RANGE_MIN_MV := 45
 REACH_MIN_MV := 300
 
 range:
 	status=0; for corner in slow_cold slow_hot fast_hot; do \
-	    case $$corner in \
-	        slow_cold) mos=ss; rc=wcs; vdd=1.08; temp=0;; \
-	        slow_hot) mos=ss; rc=wcs; vdd=1.08; temp=70;; \
-	        fast_hot) mos=ff; rc=bcs; vdd=1.32; temp=70;; \
-	    esac; \
-	    dir=build/range/$$corner; mkdir -p $$dir; \
-	    printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
-	        'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' > $$dir/.spiceinit; \
+	    $(call corner_dir,build/range); \
 	    { echo "* range_chain at $$corner"; \
 	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$mos"; \
 	      echo ".lib $(MODELS)/cornerRES.lib res_$$rc"; \
@@ -126,15 +133,7 @@ SITE_FC_MAX := 345
 site_cutoff: layout
 	signoff extract signoff/site.toml site
 	status=0; for corner in typical slow_cold slow_hot fast_hot; do \
-	    case $$corner in \
-	        typical) mos=tt; rc=typ; vdd=1.2; temp=27;; \
-	        slow_cold) mos=ss; rc=wcs; vdd=1.08; temp=0;; \
-	        slow_hot) mos=ss; rc=wcs; vdd=1.08; temp=70;; \
-	        fast_hot) mos=ff; rc=bcs; vdd=1.32; temp=70;; \
-	    esac; \
-	    dir=build/site_cutoff/$$corner; mkdir -p $$dir; \
-	    printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
-	        'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' > $$dir/.spiceinit; \
+	    $(call corner_dir,build/site_cutoff); \
 	    awk '/^X/ && $$2 == $$4 { sub(/ as=[^ ]* ps=[^ ]*/, " as=0 ps=0") } { print }' \
 	        build/extracted/site.spice > $$dir/site.spice; \
 	    { echo "* site cutoff at $$corner"; \
@@ -159,11 +158,16 @@ site_cutoff: layout
 unit: rtl
 	$(TCLSH) tests/run.tcl
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side: the drawn blocks' runs take the cores that
+# the channel's longest benches leave idle
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout
-	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	status=0; pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 test: rtl
 	status=0; $(MAKE) --no-print-directory unit || status=1; \

@@ -13,7 +13,7 @@ every 500 ns (or every 2 us in low-power mode).
 ```
  site n (x200)                     first_stage                        cbia            buffers and sampler
  ea --106p-- MA x4 fingers --sel-> col_a -> regulated node -> 1:4 -> out_a --+
-   SC 20 fF to vref          pre-> dum (clamped)                 30k||500f   +-> x10 -> cb_p/cb_n -> follower -> ping-pong 1.5 pF
+   SC 20 fF to vref          pre-> dum (clamped)                 30k||500f   +-> x6 --> cb_p/cb_n -> follower -> ping-pong 1.5 pF
  eb --106p-- MB x4 fingers --sel-> col_b -> regulated node -> 1:4 -> out_b --+                         -> follower -> outp/outn
    SC 400 fF to vref                 bleeds on a common-mode loop, 5-bit DAC
                                      comparator on out_a - out_b -> ctrl (SAR, 5-bit code per site)
@@ -22,11 +22,11 @@ every 500 ns (or every 2 us in low-power mode).
 
 | Block | File | What it does |
 |---|---|---|
-| site | `spice/site.spice` | two four-finger input devices with drain switches to the column or the dummy line, two SC resistors |
+| site | `spice/site.spice`, `layout/site.py` | two four-finger input devices with drain switches to the column or the dummy line, two SC resistors; drawn, 50.5 um by 20 um |
 | pixref | `spice/pixref.spice` | vref for the SC resistors, from a replica of the site fingers |
 | bias | `spice/bias.spice` | constant-gm core with start-up, PTAT reference for the DAC, mode-switched sinks |
-| first_stage | `spice/first_stage.spice` | regulated columns, 1:4 mirrors, bleeds on a common-mode loop, loads, trim DAC, dummy-line clamp |
-| cbia | `spice/cbia.spice` | current-balancing instrumentation amplifier of gain 10 |
+| first_stage | `spice/first_stage.spice`, `layout/first_stage.py` | regulated columns, 1:4 mirrors, bleeds on a common-mode loop, loads, trim DAC, dummy-line clamp; drawn, 155.9 um by 308.5 um |
+| cbia | `spice/cbia.spice` | current-balancing instrumentation amplifier of gain 6 |
 | buffer | `spice/buffer.spice` | Miller two-stage op-amp, wired as four unity followers |
 | sampler | `spice/sampler.spice` | two 1.5 pF capacitors per side, alternating track and hold |
 | comparator | `spice/comparator.spice` | preamplified StrongARM with an SR latch, for the offset search |
@@ -83,13 +83,21 @@ figures dropped). The project's own tests (76) pass on the last one, noise and l
 
 `make` builds the co-simulated logic from source and runs the scan bench at the typical corner,
 printing its figures. `make sim BENCH=cutoff CORNER=slow_cold` runs one bench at one corner.
-`make range` sweeps the chain from the first-stage outputs to the pins at slow_cold, slow_hot and
-fast_hot in both modes, outside the sign-off, and fails below +-45 mV.
+`make layout` draws the site and the first stage from their KLayout scripts into `build/gds/`, and
+`doc/layout_plot.py` draws the layout pictures from those files. `make range` sweeps the chain from
+the first-stage outputs to the pins and the front end's gate offset at slow_cold, slow_hot and
+fast_hot, outside the sign-off. `make site_cutoff` runs the drawn site's cutoff deck on its extracted
+netlist with the shorted dummies' junctions as the model computes them, which stands in for the
+cutoff rows while Magic's extraction misreports those junctions (`signoff/pending`).
 
 `make test` is the test command. It runs the project's own tests of its measurement code
-(`tests/run.tcl`) and then the whole sign-off, `signoff run signoff/limscan.toml`.
+(`tests/run.tcl`) and then the whole sign-off of every configuration: `signoff/limscan.toml` (the
+channel, with the site and the first stage simulated from their extracted layouts),
+`signoff/site.toml` and `signoff/first_stage.toml` (each drawn block on its own: DRC, LVS, extraction
+and one row).
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, tclsh with tcllib, the IHP SG13G2
-kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the
-locked limits of the specification. Only a run whose last line reads SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with Python, Magic and
+Netgen (which the sign-off runs for extraction and LVS), tclsh with tcllib, the IHP SG13G2 kit under
+`PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits of
+the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the list of open items, `signoff/pending`.

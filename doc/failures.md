@@ -271,3 +271,30 @@ whether its diffusions are joined on Metal1 or on Metal2 or one of them is share
 (tests/cases/shorted_dummy.py, extracted with the Magic commands that signoff writes), so we found
 no drawing of the dummies that avoids it. The row stays open with that reason, and make site_cutoff
 stands in.
+
+## Narrow site fingers let the column sources set the noise
+
+With fingers of 1.06 um by 3 um at 2.5 uA (gm/Id about 9) the channel read 51.3 uV at slow_hot
+(noise, schematic). The deck's device shares put 47 % of the noise power in the first stage (bleeds
+17 %, DAC cells 9 %, the mirror inputs and their resistors 7 %), 15 % in the CBIA and 22 % in the site
+fingers. Every one of those first-stage and CBIA sources reaches the input divided by the fingers' gm,
+so trimming the sources one by one bought a few microvolts each (noise attempts 2 to 4). The fingers
+are now 4.24 um wide at the same current, drawn as four gates of 1.06 um so that each still fits its
+slice of the site. That raises gm/Id to about 15 and gm 1.7 times, so the first-stage and CBIA
+shares fall by about 2.9 in power and the fingers' own thermal noise by 1.7. The gate reference's
+replica is widened alike, and its decoupling moved from NMOS to PMOS gate capacitance, because vref
+fell from about 0.43 V to 0.30 V and left an NMOS gate there near threshold. The CBIA's gain went
+from 10 to about 6 to keep the channel gain near 100 V/V. The noise reads 33.1 uV at slow_hot and
+27.2 uV at typical (noise, schematic), and the gain 93.1 V/V (slow_hot) to 105.2 V/V (typical)
+(scan, schematic). The pre-selection kick at the gates grew from 21.0 mV to 31.1 mV at typical and
+47.2 mV at fast_hot with the larger drain overlap.
+
+## The drawn common-mode loop lost 12 degrees to its wiring
+
+The first drawing of the first stage read 42.7 degrees for the common-mode loop in low-power mode at
+fast_hot (loops_first_stage, extracted), and 54.6 degrees with every extracted wire capacitance
+removed. The loop's nets (vbl, vcs and the sense resistors' taps) ran on the common routing pitch
+beside the output and column nets. They now get three times the track pitch, and the compensation
+capacitor sits beside path A, so the loop reads 45.9 degrees there, 52.0 at typical (loops_first_stage,
+extracted), at the cost of 36 % more block area. The outputs carry 57 fF and 53 fF of extracted wiring
+against the 20 fF that the schematic estimated.

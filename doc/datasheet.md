@@ -103,17 +103,17 @@ and about 9 % in low-power mode, where the load is 120 kOhm. The gate kick grows
 run outside the sign-off read 27.0 mV at 5 MOhm and 27.9 mV at 10 MOhm at typical (scan, schematic,
 commit 8740787).
 
-The first stage reaches 359.6 / 349.4 mV of out_a - out_b up / down with path A alone and
-353.8 / 354.6 mV split over both paths at slow_cold, and more at slow_hot and fast_hot, before its
-lower output comes within 30 mV of ground, at a slope of 10.1 V/V at slow_cold and 8.9 V/V at
-fast_hot (make range, front end with static logic, schematic, commit f7d54e7). The plot below is drawn
-by doc/range_first_plot.py from those runs.
+The first stage reaches 365.6 / 353.1 mV of out_a - out_b up / down with path A alone and
+352.4 / 353.6 mV split over both paths at slow_cold, and at least 462 mV at slow_hot and 489 mV at
+fast_hot, before its lower output comes within 30 mV of ground, at a slope of 16.9 V/V at slow_cold
+and 16.6 V/V at fast_hot (make range, front end with static logic, schematic, commit 40e3b5b). The
+plot below is drawn by doc/range_first_plot.py from those runs.
 
 ![First-stage transfer against gate offset at slow_cold and fast_hot](range_first.png)
 
-The chain from out_a - out_b to outp - outn carries +-49 mV at slow_cold, +-43 mV at slow_hot and
-+-54 mV at fast_hot in full rate, and +-49, +-47 and +-57 mV in low-power mode, within 1 % of its
-gain of about 10 (make range, schematic, commit 70b64c7).
+The chain from out_a - out_b to outp - outn carries +-78 mV at slow_cold, +-76 mV at slow_hot and
++-77 mV at fast_hot in full rate, and +-78, +-78 and +-74 mV in low-power mode, within 1 % of its gain
+of about 6 (make range, schematic, commit 40e3b5b).
 
 ## Layout
 

@@ -298,3 +298,20 @@ beside the output and column nets. They now get three times the track pitch, and
 capacitor sits beside path A, so the loop reads 45.9 degrees there, 52.0 at typical (loops_first_stage,
 extracted), at the cost of 36 % more block area. The outputs carry 57 fF and 53 fF of extracted wiring
 against the 20 fF that the schematic estimated.
+
+## The drawn site pumped charge into its electrodes
+
+With the site drawn and extracted, the channel's cutoff deck, which holds both electrodes at vref
++- 10 mV, read a pumped current of -6.4 nA into electrode A and -7.2 nA into electrode B at typical,
+against -0.04 nA and -0.01 nA on the schematic (cutoff, typical). Through the SC resistors that is an
+equilibrium gate offset of about -32 mV on path A and -1.8 mV on path B, and the first stage
+multiplies the difference by about 17. Resetting the shorted dummies' misreported junctions left
+-6.3 nA, so the cause lies in the drawn wiring: the capacitor node ca coupled 0.546 fF to phi1b but
+0.176 fF to phi1, and 0.431 fF to phi2 but 0.189 fF to phi2b. When a switch opens, the edges of a
+phase and its complement then no longer cancel on the isolated node, and a fraction of a femtocoulomb
+is carried from vref to the electrode every cycle. The benches start from the DC operating point, so
+in the channel the gates drifted apart by about 0.2 mV a microsecond during a run: every site's
+first-stage output moved by about 2 mV a frame after calibration, which read as -2 % to -7 %
+crosstalk, slowed the 1 % settling of the sampled output (286 ns at typical, 1693 ns in low-power mode
+at slow_cold) and left trim a residual of 29.9 mV at slow_cold (scan, scan_lp and trim, extracted site
+and first stage, run of commit 40e3b5b).

@@ -168,10 +168,10 @@ says open, the gap stands in ``signoff/pending``.
    * - L3
      - Noise read 50.5 uV at slow_hot against 45 uV.
      - high
-     - Open. The CBIA's input stage got more gm, which did not help (51.1 uV). The device shares put
-       the site fingers near half of the noise power and the first stage's column sources at most of
-       the rest. A rework with a mostly passive bleed, degenerated DAC cells, 60 kOhm loads and the
-       CBIA at gain 5 reached 45.3 uV at slow_hot and is not taken yet (doc/attempts.md).
+     - Every first-stage and CBIA source reaches the input divided by the site fingers' gm, so the
+       fingers are now four times as wide at the same current (gm 1.7 times), with the gate
+       reference's replica alike and the CBIA at gain 6. Noise reads 27.6 uV to 35.6 uV over the
+       corners (noise, extracted site and first stage, run of commit 40e3b5b; doc/attempts.md).
      - ``noise`` at every corner, printed only when ngspice's total agrees within 2 % with the
        bench's own band integral of the input-referred spectrum, which has tests of known spectra.
    * - L4
@@ -207,14 +207,15 @@ says open, the gap stands in ``signoff/pending``.
    * - L7
      - Gain fell 12 % from typical to fast_hot.
      - medium
-     - The CBIA reworked for range holds its gain within 2 % of 10, and the channel now reads
-       92 V/V at fast_hot and 105 V/V at slow_cold against 103 V/V at typical.
+     - The CBIA reworked for range holds its gain within 2 % of its value, and the wide site
+       fingers, near weak inversion, move less with the corner. On the schematic the channel reads
+       93.1 V/V (slow_hot) to 105.2 V/V (typical) (scan, schematic, commit 4f997fe).
      - ``scan`` gain at every corner.
    * - L8
      - vref carried 40 pF of MIM, about 26,600 um2.
      - low
-     - vref is decoupled by 6,000 um2 of NMOS gate capacitance, about 65 pF at typical, which holds
-       the switching ripple near the MIM's 2 mV peak to peak.
+     - vref is decoupled by 6,000 um2 of gate capacitance, a PMOS to vdda since vref fell to about
+       0.3 V with the wide fingers, which leaves an NMOS gate there near threshold.
      - ``scan`` prints ``vref_mv`` and the gate kicks at every corner.
    * - L9
      - A clean clone's CI took 56 minutes on 8 cores and 360 minutes of CPU.
@@ -231,8 +232,8 @@ says open, the gap stands in ``signoff/pending``.
      - high
      - The CBIA's output level has a reference that does not follow vdda. Its output sources have
        their own low-density gate and a triode-replica cascode bias, the steering switches are
-       wider, and the shunts run at 6 uA with half-size copies. Open: +-43 mV at slow_hot in full
-       rate.
+       wider, and the shunts run at 6 uA with half-size copies. At gain 6 the chain carries at
+       least +-74 mV (make range, schematic, commit 40e3b5b).
      - ``make range``: the chain's differential range at slow_cold, slow_hot and fast_hot in both
        modes.
    * - L11

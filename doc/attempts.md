@@ -35,3 +35,10 @@ stays in `signoff/pending` with its best figure until it is met.
 | 2 | ctrl's phase register reset inside reset, cases placed from per-path transfer fits, one retry | no figure: a_m300 saturates at -246 mV at slow_cold, and first placements miss by 5 mV to 60 mV at fast_hot; the cases that ran reached residuals of -13.6 mV to 20.9 mV | trim, slow_cold and fast_hot, schematic |
 | 3 | the channel's front end alone on a sine clock; each group of three cases placed by its own short runs with a secant search, then one full run with the same offsets; the first stage's common mode sensed by two resistors into one pair | met: 11.5 mV at typical and 10.7 mV at slow_cold with the new common-mode sense, 8.1 mV at slow_hot and 11.6 mV at fast_hot before it; every case within 5 mV of its target | trim, four corners, schematic |
 
+
+## CI time (45 minutes on 8 cores and 200 CPU-minutes for a clean clone's whole run)
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | trim on the channel's front end alone with a sine clock, per-group placement runs | 56 minutes, 346 CPU-minutes | clean-clone CI of commit 4618ecb, schematic |
+| 2 | scan_lp scans two sites instead of three (1746 s to 1441 s of CPU at typical); reject reads its tone after one period of settling with a 10 ns step (125 s to 84 s a run, the rejection within 0.1 dB); trim places each group to 4 mV instead of 2 mV, one short run fewer at typical | limscan alone 430 CPU-minutes and 82 minutes, because the extracted site and first stage (146 rhigh segments in place of 63 resistors, and their coupling capacitors) raised trim from about 29 to 42 to 46 CPU-minutes a corner | whole sign-off of signoff/limscan.toml at commit 40e3b5b, extracted site and first stage, beside other runs |

@@ -69,3 +69,20 @@ The noise miss at ff_low_hot_bcs, 45.7 uV, comes from the same low first-stage g
 at fast_hot (noise, fast_hot, schematic, same commit), the first stage's share grows from 616 uV² to
 738 uV² and the CBIA's from 155 uV² to 184 uV², because less gain ahead of them refers more of their
 noise to the input.
+
+## After the wide site fingers
+
+The site fingers were then widened fourfold and the CBIA's gain lowered to about 6 (commit 40e3b5b,
+with the site and the first stage simulated from their extracted layouts). The runs that had missed
+were repeated at the crossed corners, and scan at ss_low_cold_bcs with them.
+
+| Bench | Corner | Figure | Value | Limit | Status |
+|---|---|---|---|---|---|
+| scan | ss_low_cold_bcs | gain_vv / settle_ns | 86.7 V/V / 279 ns | 85 to 115 / at most 450 | met |
+| scan | ff_low_hot_bcs | gain_vv / settle_ns | 85.8 V/V / 199 ns | 85 to 115 / at most 450 | met |
+| scan | ss_high_cold_wcs | gain_vv / settle_ns | 110.7 V/V / 323 ns | 85 to 115 / at most 450 | met |
+| noise | ff_low_hot_bcs | vin_uvrms | 28.6 uV | at most 45 | met |
+
+Every row is met there, but the gain at the two low-supply crossings sits within 1 V/V to 2 V/V of
+85 V/V. These scan figures also carry the drawn site's charge pumping (doc/failures.md), which lowers
+the gain read across frames by a few percent. cutoff, loops, startup and reject were not repeated.

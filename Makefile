@@ -126,7 +126,8 @@ build/gds/%.gds: layout/%.py
 # The site's cutoffs on its extracted netlist at the four corners, with the second terminal of every
 # shorted dummy given the junction that the model computes, as in the schematic. Magic's ext2spice
 # gives that terminal its net's whole Metal1 area and perimeter as diffusion, 3.6 fF to 4.1 fF too much
-# on the node that sets the low cutoff. Fails outside 255 Hz to 345 Hz.
+# on the node that sets the low cutoff. Fails outside 255 Hz to 345 Hz, and prints the gate offsets
+# that the pumped charge sets on both paths.
 SITE_FC_MIN := 255
 SITE_FC_MAX := 345
 
@@ -147,10 +148,12 @@ site_cutoff: layout
 	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || status=1; \
 	    low=$$(sed -n 's/^fc_low_hz *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
 	    high=$$(sed -n 's/^fc_high_hz *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
+	    offset_a=$$(sed -n 's/^offset_a_mv *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
+	    offset_b=$$(sed -n 's/^offset_b_mv *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
 	    if grep -q 'Transient op started' $$dir/run.log || grep -qi '^error' $$dir/run.log || [ -z "$$low" ]; then \
 	        echo "site_cutoff $$corner: no figure, see $$dir/run.log"; status=1; \
 	    else \
-	        echo "site_cutoff $$corner: fc_low_hz $$low, fc_high_hz $$high"; \
+	        echo "site_cutoff $$corner: fc_low_hz $$low, fc_high_hz $$high, offset_a_mv $$offset_a, offset_b_mv $$offset_b"; \
 	        awk -v fc=$$low 'BEGIN { exit !(fc >= $(SITE_FC_MIN) && fc <= $(SITE_FC_MAX)) }' || status=1; \
 	    fi; \
 	done; exit $$status

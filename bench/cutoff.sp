@@ -67,4 +67,9 @@ cqbn qbn 0 1
 .meas tran fc_low_hz param='((qan1-qan0)-(qap1-qap0))/((tstop-tstart)*2*dv*6.2831853*ce)'
 .meas tran fc_high_hz param='((qbn1-qbn0)-(qbp1-qbp0))/((tstop-tstart)*2*dv*6.2831853*ce)'
 
+* Gate offset at which the pumped charge balances the resistor: the mean of the two runs' currents
+* times the path's R from above. The period and the window cancel, so only the charges remain.
+.meas tran offset_a_mv param='dv*((qap1-qap0)+(qan1-qan0))/((qan1-qan0)-(qap1-qap0))*1e3'
+.meas tran offset_b_mv param='dv*((qbp1-qbp0)+(qbn1-qbn0))/((qbn1-qbn0)-(qbp1-qbp0))*1e3'
+
 .end

@@ -189,10 +189,19 @@ SC_X = 13.8 + SHIFT
 PITCH = 1.5
 NMOS_GATES = ["phi1b", "phi1", "phi1b", "phi2b", "phi2", "phi2b"]
 PMOS_GATES = ["phi1", "phi1b", "phi1", "phi2", "phi2b", "phi2"]
-PHASE_X = {"phi1": SC_X + 2.1, "phi1b": SC_X + 2.7, "phi2": SC_X + 4.5, "phi2b": SC_X + 5.1}
+# Each capacitor node and gate must see a phase and its complement alike, or the edges left on the
+# isolated node carry charge to the electrode every cycle (about 30 mV of gate offset on path A).
+# So the phase columns run beyond vref, away from the straps, nested as phi1 phi2 phi2b phi1b between
+# vref and a vss shield, and the tracks are nested the same way.
+PHASE_X = {"phi1": SC_X + 8.06, "phi2": SC_X + 8.47, "phi2b": SC_X + 8.88, "phi1b": SC_X + 9.29}
+PHASE_SHIELD = SC_X + 9.75
 COLUMN.update(PHASE_X)
-COLUMN["vref"] = SC_X + 7.8
-GATE_STRAP, CAP_STRAP = SC_X + 1.27, SC_X + 3.5
+COLUMN["vref"] = SC_X + 7.6
+
+# The gate strap sits midway between the jogs of the two gate-side dummies. The capacitor strap is
+# 0.27 um right of the midpoint of the phi1 pair's capacitor-side dummies, which evens out the 0.012 fF more
+# of phi2 than of phi2b that the rows leave on ca.
+GATE_STRAP, CAP_STRAP = SC_X + 0.78, SC_X + 4.05
 
 
 def sc_row(transistor, offset, switch_w, dummy_w, bottom, top_edge, gate_side, gates, tracks, bar):
@@ -214,19 +223,21 @@ def sc_row(transistor, offset, switch_w, dummy_w, bottom, top_edge, gate_side, g
         box("Metal2", x - 0.2, bar - 0.05, x + 0.2, bar + 0.35)
 
 
+# bare Via2 on the 0.2 um columns, since a pad would crowd the next column
 def phase_tracks(levels):
     tracks = dict(zip(["phi1", "phi1b", "phi2", "phi2b"], levels))
     for phase, y in tracks.items():
-        hwire("Metal2", SC_X + 0.2, SC_X + 8.9, y)
-        via2(PHASE_X[phase], y)
+        hwire("Metal2", SC_X + 0.2, SC_X + 9.44, y)
+        box("Via2", PHASE_X[phase] - 0.095, y - 0.095, PHASE_X[phase] + 0.095, y + 0.095)
     return tracks
 
 
 # resistor B at the bottom, resistor A above it, the PMOS rows of both in one well
-tracks_b = phase_tracks([5.0, 5.5, 6.0, 6.5])
+# Nested tracks give each complementary pair jogs of equal length from the NMOS and the PMOS row.
+tracks_b = phase_tracks([5.0, 6.5, 5.5, 6.0])
 sc_row(nmos, 0.0, 3.5, 1.75, 0.6, 4.1, +1, NMOS_GATES, tracks_b, 3.0)
 sc_row(pmos, 0.75, 1.0, 0.5, 7.4, 8.4, -1, PMOS_GATES, tracks_b, 7.5)
-tracks_a = phase_tracks([12.8, 13.3, 13.8, 14.3])
+tracks_a = phase_tracks([12.75, 14.25, 13.25, 13.75])
 sc_row(pmos, 0.75, 1.0, 0.5, 10.85, 11.85, +1, PMOS_GATES, tracks_a, 11.45)
 sc_row(nmos, 0.0, 2.2, 1.1, 15.18, 17.38, -1, NMOS_GATES, tracks_a, 15.6)
 
@@ -235,11 +246,10 @@ for x in (GATE_STRAP, CAP_STRAP):
     vwire("Metal3", x, 11.45 - 0.05, 15.9 + 0.05)
 
 # electrodes to their switches
-hwire("Metal2", EA_LINE - 0.15, GATE_STRAP, 11.75)
-via2(EA_LINE, 11.75)
-hwire("Metal2", EB_LINE - 0.15, GATE_STRAP + 0.15, 4.4)
-via2(EB_LINE, 4.4)
-via2(GATE_STRAP, 4.4)
+for line, y in ((EA_LINE, 11.75), (EB_LINE, 4.4)):
+    hwire("Metal4", line - 0.15, GATE_STRAP + 0.15, y, 0.3)
+    via3(line, y)
+    via3(GATE_STRAP, y)
 
 # well and substrate ties
 box("NWell", SC_X + 0.2, 7.05, SC_X + 9.47, 12.25)
@@ -253,9 +263,9 @@ stack(SC_X + 6.5, 18.69, "Metal1", "Metal4")
 # Capacitors
 
 # Both bottom plates are vss on Metal5. Each top plate leaves on TopMetal1 for a TopVia1 on a
-# Metal5 island. Capacitor A sits over its own switch rows with the island right on the
+# Metal5 island. Capacitor A sits over its own switch rows with the island beside the
 # capacitor node's strap: every femtofarad of wiring there moves the low cutoff by 5%.
-CAP_A_X, CAP_A_Y, CAP_A_SIDE = 18.9 + SHIFT, 12.6, 1.8
+CAP_A_X, CAP_A_Y, CAP_A_SIDE = 18.9 + SHIFT, 12.6, 1.94
 CAP_B_X, CAP_B_Y = 24.3 + SHIFT, 0.9
 device("cmim", {"w": f"{CAP_A_SIDE}u", "l": f"{CAP_A_SIDE}u"}, CAP_A_X, CAP_A_Y)
 device("cmim", {"w": "15.87u", "l": "15.87u"}, CAP_B_X, CAP_B_Y)
@@ -275,17 +285,22 @@ def top_plate(island, centre, plate_right):
     via4(island, centre)
 
 
+# island A a little left of the strap, clear of the capacitor's own plate
 centre = CAP_A_Y + CAP_A_SIDE / 2
-top_plate(CAP_STRAP, centre, CAP_A_X + CAP_A_SIDE - 0.27)
+island = CAP_STRAP - 0.45
+top_plate(island, centre, CAP_A_X + CAP_A_SIDE - 0.27)
 via3(CAP_STRAP, centre)
-box("Metal4", CAP_STRAP - 0.2, centre - 0.2, CAP_STRAP + 0.2, centre + 0.2)
+box("Metal4", island - 0.2, centre - 0.2, CAP_STRAP + 0.2, centre + 0.2)
 
-top_plate(22.45 + SHIFT, 5.5, CAP_B_X + 1.5)
-hwire("Metal4", CAP_STRAP - 0.15, 22.6 + SHIFT, 5.5, 0.3)
-via3(CAP_STRAP, 5.5)
+# island B on the strap, level with the middle of its tracks
+top_plate(CAP_STRAP, 5.75, CAP_B_X + 1.5)
+via3(CAP_STRAP, 5.75)
+box("Metal4", CAP_STRAP - 0.2, 5.55, CAP_STRAP + 0.2, 5.95)
 
 for name, x in COLUMN.items():
-    vwire("Metal3", x, 0, HEIGHT, 0.5 if name == "vss" else 0.3)
+    vwire("Metal3", x, 0, HEIGHT, 0.5 if name == "vss" else 0.2 if name in PHASE_X else 0.3)
+vwire("Metal3", PHASE_SHIELD, 0, HEIGHT)
+via3(PHASE_SHIELD, 18.7)
 
 # Ports
 

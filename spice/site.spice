@@ -73,10 +73,10 @@ xdp1ac ca phi1 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ac ca phi2 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ar vref phi2 vref vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* 1.8 um rather than 1.98 um, because the drawn switch rows and strap add about 3.9 fF
-* of wiring to ca. With it the site switches 20.0 fF at typical, 20.9 fF at slow_cold
+* 1.94 um rather than 1.98 um, because the drawn switch rows and strap add about 3.5 fF
+* of wiring to ca. With it the site switches 20.1 fF at typical, 21.0 fF at slow_cold
 * and 19.4 fF at fast_hot after extraction.
-xca ca vss cap_cmim w=1.8u l=1.8u
+xca ca vss cap_cmim w=1.94u l=1.94u
 
 * SC resistor B, 400 fF, switches as for A (Ron x C is 1.8 ns of a 25 ns phase at slow_cold)
 xn1b eb phi1 cb vss sg13_lv_nmos w=3.5u l=0.13u

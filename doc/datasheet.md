@@ -142,12 +142,12 @@ the loop's margin in low-power mode at fast_hot.
 | scan | whole channel, three sites and 197 idle ones, ctrl co-simulated: calibration, then frames with steps of 2, -1 and +1 mV on the three sites' A electrodes; the clock is stopped in site 0's third slot so that its tracking capacitor settles fully | gain_vv (pins), settle_ns (tracking capacitor, from the select edge, 1 %), power_mw, kick_pre_mv, kick_sel_mv, out_a_mv, out_b_mv, xtalk_pct, code of each site |
 | scan_lp | whole channel with ctrl scanning two of its three sites (the third rests with the idle ones): full-rate calibration, lp raised inside the first trimmed frame, a dummy frame and recalibration in low-power mode; a 2 mV step on site 0 lands after its last decision, and the clock stops in its first trimmed slot, where the step settles and is then taken back | settle_ns, gain_vv (tracking capacitor), power_mw, switch_error_ns, vref_before_mv, vref_after_mv, out_a_mv, out_b_mv, codes at both rates |
 | reject | site 0 held selected by a stopped clock, a 1 MHz tone on electrode A alone and then common to both, each read over two periods after one of settling and normalised to the tone at gate A | rejection_db at seals of 1, 5 and 10 MOhm, and over 16 mismatch samples |
-| cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz |
+| cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods, and the gate offset at which the pumped charge balances it | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless; the figure is printed only when ngspice's total agrees within 2 % with the bench's own band integral of the spectrum | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
 | trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, each group of three cases by its own short runs to within 4 mV, then lets ctrl calibrate the group in one run and checks each landing within 5 mV | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
 | loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
-| cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.45 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz |
+| cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.45 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | loops (first-stage configuration) | the drawn first stage alone, extracted, with its bias currents from bench sources at the bias block's values, the column of the channel and the CBIA and comparator as loads; every column, dummy-line and common-mode loop in both modes | pm_min_deg and one margin a loop and mode |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the switched-capacitor

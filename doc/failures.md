@@ -298,3 +298,57 @@ beside the output and column nets. They now get three times the track pitch, and
 capacitor sits beside path A, so the loop reads 45.9 degrees there, 52.0 at typical (loops_first_stage,
 extracted), at the cost of 36 % more block area. The outputs carry 57 fF and 53 fF of extracted wiring
 against the 20 fF that the schematic estimated.
+
+## The drawn phase lines pumped charge into the electrodes
+
+The drawn site drew a DC current out of its electrodes when its SC resistors switched, while the
+schematic did not. The cutoff deck holds the electrodes 10 mV above and below vref and integrates
+their charge over ten periods, and the mean of the two currents is the pumped current. It read
+-6.4 nA on path A and -7.2 nA on path B at typical in the channel's deck on the extracted site,
+against -0.04 nA and -0.01 nA on the schematic. Through the 5 MOhm of path A that is a gate offset
+of about -30 mV, which the first stage multiplies by about 17. Both cutoff decks now print that
+offset as offset_a_mv and offset_b_mv, the mean current times the path's own resistance from the
+same run.
+
+The cause was the wiring between each SC capacitor node and the phase lines. The capacitor strap
+ran between the phi1b and phi2 columns on Metal3, over the jog of a phi1b dummy, and the Metal4 lead
+to capacitor B lay right over the phi1b track. So ca saw 0.546 fF of phi1b against 0.176 fF of phi1,
+and 0.431 fF of phi2 against 0.189 fF of phi2b, and cb much the same. When a switch opens, the edges
+of a phase and its complement no longer cancel on the isolated node, and a fraction of a
+femtocoulomb goes from vref to the electrode every cycle.
+
+The phase columns now run beyond vref, away from the straps, in the order phi1, phi2, phi2b, phi1b
+between vref and a vss shield, and the Metal2 tracks are nested in the same order. Each strap sits
+between the jogs of a complementary pair, capacitor B's TopVia1 island sits on its strap level with
+the middle of the tracks, and the electrode leads moved to Metal4. The capacitor node lost about
+0.5 fF of wiring, so capacitor A grew from 1.8 um to 1.94 um a side. The couplings in the extracted
+netlist, in fF:
+
+| Node | phi1 | phi1b | phi2 | phi2b | Before: phi1, phi1b, phi2, phi2b |
+|---|---|---|---|---|---|
+| ca | 0.169 | 0.166 | 0.120 | 0.108 | 0.176, 0.546, 0.431, 0.189 |
+| cb | 0.229 | 0.211 | 0.183 | 0.170 | 0.211, 0.573, 0.515, 0.268 |
+| ea | 0.140 | 0.108 | 0.024 | 0.024 | 0.561, 0.078, 0.021, 0.058 |
+| eb | 0.140 | 0.126 | 0.024 | 0.024 | 0.685, 0.102, 0.021, 0.055 |
+
+The phase lines also need equal loads in pairs. A drawing with the columns beyond vref but in plain
+order and without the shield left phi1 3.5 fF heavier than phi1b. It read under 1 mV in the site's
+deck but +2.7 mV to +3.8 mV on path A in the channel's deck, whose vref is lower. The nested order
+and the shield give 15.65 fF and 15.52 fF on phi1 and phi1b, and 17.77 fF and 17.79 fF on phi2 and
+phi2b. The offsets in mV, path A then path B, come from the site's sign-off run, from make
+site_cutoff and from the channel's cutoff bench through `signoff sim`:
+
+| Run | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| site cutoff, extracted, before | -30.2, -1.83 | -26.8, -1.50 | -26.4, -1.50 | -33.9, -2.24 |
+| site cutoff, extracted | -1.50, -0.17 | -1.00, -0.14 | -1.08, -0.15 | -0.75, -0.22 |
+| make site_cutoff, before | -35.8, -1.85 | -31.8, -1.52 | -31.4, -1.52 | -39.7, -2.27 |
+| make site_cutoff | -1.31, -0.17 | -1.36, -0.15 | -1.47, -0.15 | -1.98, -0.24 |
+| channel cutoff, extracted site, before | -26.8, -1.77 | -24.4, -1.49 | -23.8, -1.48 | -30.1, -2.09 |
+| channel cutoff, extracted site | -0.36, -0.13 | -2.18, -0.16 | -1.88, -0.16 | +2.22, -0.07 |
+
+The site's deck holds vref at 0.45 V, the channel's deck takes it from pixref at 0.32 V to 0.34 V.
+What is left on path A does not come from one coupling. With every extracted capacitance removed
+the stand-in reads -0.40 mV at typical, near the schematic's -0.36 mV. In an earlier step 0.020 fF
+of unequal coupling on ca gave 1.2 mV, so the 0.009 fF left now is worth about 0.5 mV. The channel's
+deck reads -2.2 mV at slow_cold and +2.2 mV at fast_hot, just beyond the 2 mV aimed at.

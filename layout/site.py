@@ -189,18 +189,18 @@ SC_X = 13.8 + SHIFT
 PITCH = 1.5
 NMOS_GATES = ["phi1b", "phi1", "phi1b", "phi2b", "phi2", "phi2b"]
 PMOS_GATES = ["phi1", "phi1b", "phi1", "phi2", "phi2b", "phi2"]
-# Each capacitor node and gate must see a phase and its complement alike, or the edges left on the
-# isolated node carry charge to the electrode every cycle (about 30 mV of gate offset on path A).
-# So the phase columns run beyond vref, away from the straps, nested as phi1 phi2 phi2b phi1b between
-# vref and a vss shield, and the tracks are nested the same way.
+# Each capacitor node and gate must see a phase and its complement alike, or the edges left on
+# the isolated node carry charge to the electrode every cycle (about 30 mV of gate offset on
+# path A). So the phase columns run beyond vref, away from the straps, nested as phi1 phi2 phi2b
+# phi1b between vref and a vss shield, and the tracks are nested the same way.
 PHASE_X = {"phi1": SC_X + 8.06, "phi2": SC_X + 8.47, "phi2b": SC_X + 8.88, "phi1b": SC_X + 9.29}
 PHASE_SHIELD = SC_X + 9.75
 COLUMN.update(PHASE_X)
 COLUMN["vref"] = SC_X + 7.6
 
-# The gate strap sits midway between the jogs of the two gate-side dummies. The capacitor strap is
-# 0.27 um right of the midpoint of the phi1 pair's capacitor-side dummies, which evens out the 0.012 fF more
-# of phi2 than of phi2b that the rows leave on ca.
+# The gate strap sits midway between the jogs of the two gate-side dummies. The capacitor strap
+# sits 0.27 um right of the midpoint of the phi1 pair's capacitor-side dummies, which evens out
+# the 0.012 fF more of phi2 than of phi2b that the rows leave on ca.
 GATE_STRAP, CAP_STRAP = SC_X + 0.78, SC_X + 4.05
 
 

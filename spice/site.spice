@@ -52,8 +52,8 @@ xpb2 db2 pre dum vss sg13_lv_nmos w=0.5u l=0.13u
 xpb3 db3 pre dum vss sg13_lv_nmos w=0.5u l=0.13u
 
 * SC resistor A, 20 fF with switch and wire parasitics
-* At vref (0.42 V to 0.49 V) the PMOS is nearly off, so the NMOS sets Ron.
-* 2.2 um gives 3.8 kOhm at slow_cold (vref 0.42 V), and a narrower switch
+* At vref (0.32 V to 0.35 V) the PMOS is off, so the NMOS sets Ron.
+* 2.2 um gave 3.8 kOhm at slow_cold with vref at 0.42 V, less at the lower vref now, and a narrower switch
 * leaves room for the drawn capacitor beside the dummy junctions.
 xn1a ea phi1 ca vss sg13_lv_nmos w=2.2u l=0.13u
 xp1a ea phi1b ca vdda sg13_lv_pmos w=1u l=0.13u
@@ -73,10 +73,10 @@ xdp1ac ca phi1 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ac ca phi2 ca vdda sg13_lv_pmos w=0.5u l=0.13u
 xdp2ar vref phi2 vref vdda sg13_lv_pmos w=0.5u l=0.13u
 
-* 1.8 um rather than 1.98 um, because the drawn switch rows and strap add about 3.9 fF
-* of wiring to ca. With it the site switches 20.0 fF at typical, 20.9 fF at slow_cold
+* 1.94 um rather than 1.98 um, because the drawn switch rows and strap add about 3.5 fF
+* of wiring to ca. With it the site switches 20.1 fF at typical, 21.0 fF at slow_cold
 * and 19.4 fF at fast_hot after extraction.
-xca ca vss cap_cmim w=1.8u l=1.8u
+xca ca vss cap_cmim w=1.94u l=1.94u
 
 * SC resistor B, 400 fF, switches as for A (Ron x C is 1.8 ns of a 25 ns phase at slow_cold)
 xn1b eb phi1 cb vss sg13_lv_nmos w=3.5u l=0.13u

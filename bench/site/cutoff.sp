@@ -4,9 +4,9 @@ Limscan site cutoff: the drawn site's switched-capacitor resistors with their ow
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* vref as pixref delivers it: 0.45 V, mid-way in its corner range, behind the replica's
+* vref as pixref delivers it: 0.33 V, mid-way in its corner range, behind the replica's
 * 1/gm and its 65 pF of gate decoupling
-vref_src vref_in 0 0.45
+vref_src vref_in 0 0.33
 rref vref_in vref 15k
 cref vref 0 65p
 
@@ -67,5 +67,10 @@ cqbn qbn 0 1
 .meas tran csw_b_ff param='((qbn1-qbn0)-(qbp1-qbp0))/(10*2*dv)*1e15'
 .meas tran fc_low_hz param='((qan1-qan0)-(qap1-qap0))/((tstop-tstart)*2*dv*6.2831853*ce)'
 .meas tran fc_high_hz param='((qbn1-qbn0)-(qbp1-qbp0))/((tstop-tstart)*2*dv*6.2831853*ce)'
+
+* Gate offset at which the pumped charge balances the resistor: the mean of the two runs' currents
+* times the path's R from above. The period and the window cancel, so only the charges remain.
+.meas tran offset_a_mv param='dv*((qap1-qap0)+(qan1-qan0))/((qan1-qan0)-(qap1-qap0))*1e3'
+.meas tran offset_b_mv param='dv*((qbp1-qbp0)+(qbn1-qbn0))/((qbn1-qbn0)-(qbp1-qbp0))*1e3'
 
 .end

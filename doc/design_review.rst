@@ -198,11 +198,12 @@ says open, the gap stands in ``signoff/pending``.
    * - L6
      - xtalk_pct read 1.4 % at every corner, above the 1 % accuracy of one sample.
      - medium
-     - Open. Site 0's step now lands in site 2's slot, outside the samples that it is read against,
-       and the figure stays at 1.42 % (scan, typical, schematic). Paired runs with and without the
-       step put the path in the readout: the output follower's input node shares the previous
-       pixel's held value with the next held capacitor at each swap (doc/failures.md). A follower for
-       each held capacitor removes it (commit e27dc33, not taken yet).
+     - Open. Site 0's step now lands in site 2's slot, outside the samples that it is read against.
+       Paired runs with and without the step put the path in the readout: the output follower's input
+       node shares the previous pixel's held value with the next held capacitor at each swap
+       (doc/failures.md). A follower for each held capacitor removes it (commit e27dc33, not taken
+       yet). With the drawn site and first stage the figure reads 0.80 % to 2.40 % (scan, extracted
+       site and first stage, clean-clone run of commit f1237fb).
      - ``scan`` prints ``xtalk_pct``.
    * - L7
      - Gain fell 12 % from typical to fast_hot.
@@ -224,8 +225,10 @@ says open, the gap stands in ``signoff/pending``.
        site 0 from its first slot. The co-simulated decks clock ctrl from a sine and buffer its
        outputs, which together cut the time points by about a third. The operating point skips the
        steps that fail. trim runs the channel's front end alone on a sine clock, about 25
-       CPU-minutes a corner. Open: the clean-clone run of commit 4618ecb took 56 minutes on 8 cores
-       and 346 minutes of CPU; scan_lp still needs about 30 CPU-minutes a corner.
+       CPU-minutes a corner. scan_lp scans two sites, reject settles one period with a 10 ns step,
+       trim places to 4 mV. Open: with the drawn blocks extracted, the clean-clone run of commit
+       f1237fb took 89 minutes on 8 cores and 463 minutes of CPU; trim alone takes 40 to 42
+       CPU-minutes a corner.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.

@@ -39,27 +39,30 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The table below is the specification table of the sign-off run of commit 4618ecb (`bash .ci/run` in a
-clean clone), at the corners typical, slow_cold, slow_hot and fast_hot, on schematic netlists with
-estimated wire loads; no block is drawn yet. Rows that are not met, and parts not built yet, stand in
-`signoff/pending` with their reasons. Every whole-channel deck found its working point by Newton at
-every corner. The datasheet gives each figure at each corner, power included.
+The tables below are the specification tables of the sign-off runs of commit f1237fb (`bash .ci/run`
+in a clean clone), at the corners typical, slow_cold, slow_hot and fast_hot. The site and the first
+stage are simulated from their extracted layouts (capacitance only); every other block is a schematic
+with estimated wire loads. The sign-off command labels such mixed figures "on the schematic". Rows that
+are not met, and parts not built yet, stand in `signoff/pending` with their reasons. The datasheet
+gives each figure at each corner, power included.
+
+The channel, `signoff/limscan.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 101.06 | V/V | typical | 101.06 | 101.06 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 89.134 | V/V | fast_hot | 89.134 | 103.24 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 248.56 | ns | slow_cold | 145.4 | 248.56 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 958.67 | ns | slow_cold | 420 | 958.67 | met on the schematic |
-| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 70.204 | dB | fast_hot rseal=10000000.0 | 70.204 | 102.55 | met on the schematic |
-| The same rejection over fixed-seed mismatch samples | at least 20 | 39.57 | dB | typical sample 16 | 39.57 | 62.051 | met on the schematic |
-| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 287.34 | Hz | fast_hot | 287.34 | 312.01 | met on the schematic |
-| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6574.3 | Hz | slow_cold | 5444.8 | 6574.3 | met on the schematic |
-| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 51.266 | uV | slow_hot | 42.624 | 51.266 | missed on the schematic |
-| Analog power at full rate | at most 0.6 | 0.26736 | mW | typical | 0.26736 | 0.26736 | met on the schematic |
-| Analog power in low-power mode | at most 0.2 | 0.099351 | mW | typical | 0.099351 | 0.099351 | met on the schematic |
-| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 | 13.92 | mV | slow_hot | 8.5146 | 13.92 | met on the schematic |
-| Smallest phase margin of every feedback loop in the channel | at least 45 | 51.252 | deg | fast_hot | 51.252 | 55.165 | met on the schematic |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 104.16 | V/V | typical | 104.16 | 104.16 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 94.73 | V/V | slow_hot | 94.73 | 104.16 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 448.38 | ns | slow_hot | 292.79 | 448.38 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 1493.3 | ns | fast_hot | 966.54 | 1493.3 | met on the schematic |
+| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 48.229 | dB | slow_hot rseal=1000000.0 | 48.229 | 72.951 | met on the schematic |
+| The same rejection over fixed-seed mismatch samples | at least 20 | 46.449 | dB | typical sample 11 | 46.449 | 62.499 | met on the schematic |
+| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 383.97 | Hz | slow_hot | 344.28 | 383.97 | missed on the schematic |
+| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6701.5 | Hz | slow_hot | 5546.3 | 6701.5 | met on the schematic |
+| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 35.579 | uV | slow_hot | 27.614 | 35.579 | met on the schematic |
+| Analog power at full rate | at most 0.6 | 0.27381 | mW | typical | 0.27381 | 0.27381 | met on the schematic |
+| Analog power in low-power mode | at most 0.2 | 0.10023 | mW | typical | 0.10023 | 0.10023 | met on the schematic |
+| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
+| Smallest phase margin of every feedback loop in the channel | at least 45 | 49.005 | deg | fast_hot | 49.005 | 55.165 | met on the schematic |
 | Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
 | Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
 | Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
@@ -69,15 +72,23 @@ every corner. The datasheet gives each figure at each corner, power included.
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-That run took 56 minutes on 8 cores and 346 minutes of CPU, and ended `60 passed, 0 failed` with
-SIGNOFF OPEN. It misses the aim of 45 minutes and 200 CPU-minutes (listed as ci_time in
-`signoff/pending`): scan_lp needs about 30 CPU-minutes a corner for its low-power calibration frames,
-trim 24 to 28 for its placement and calibration runs, and reject about 2 for each of its 28 runs.
-The commits after 4618ecb add documents, the first stage's DC-sweep deck under `make range` with its
-tests, history records of two reworks that are not taken, and a clean-up of the benches (a shared
-static-logic include, trim's retry limited to decks with gate initial conditions, two unread loop
-figures dropped). The project's own tests (76) pass on the last one, noise and loops at typical and
-`make range` give the same figures as before the clean-up, and the whole sign-off was not run again.
+The drawn site on its own, `signoff/site.toml` (extracted):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Signal path high-pass cutoff of the drawn site, 300 Hz within 15%, from the switched-capacitor equivalent resistance with switch and wiring parasitics | at least 255, at most 345 | 382.99 | Hz | slow_hot | 343.92 | 382.99 | missed |
+
+The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 46.201 | deg | fast_hot | 46.201 | 58.891 | met |
+
+That run took 89 minutes on 8 cores and 463 minutes of CPU, and ended `78 passed, 1 failed`: the channel's sign-off ended SIGNOFF FAIL, because trim could not
+place every case at typical and slow_cold and gave no figure there (doc/failures.md). That row now
+stands in `signoff/pending`; the commits after f1237fb add it and the documents, and the whole
+sign-off was not run again. The run misses the aim of 45 minutes and 200 CPU-minutes (ci_time in
+`signoff/pending`); on 2 cores it would not land within 120 minutes.
 
 ## Commands
 

@@ -70,38 +70,36 @@ settled to the new mode before the first decision.
 
 Every figure is judged by the sign-off command against the specification's limits, over the corners
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot (ss, 1.08 V, 70 C) and fast_hot
-(ff, 1.32 V, 70 C). All figures below come from schematic netlists with estimated wire loads; no block
-is drawn yet.
+(ff, 1.32 V, 70 C). The figures below come from the site and the first stage extracted from their
+layouts (capacitance only) and every other block as a schematic with estimated wire loads.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 101.1 | 103.2 | 92.2 | 89.1 | scan |
-| 1 % settling of the sampled output (ns) | 192 | 249 | 211 | 145 | scan |
-| Analog power, full rate (mW) | 0.267 | 0.133 | 0.215 | 0.631 | scan |
-| Crosstalk into the next site's sample (%) | 1.26 | 1.36 | 1.39 | 0.92 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 21.0 / 0.13 | 13.8 / 0.03 | 20.4 / 0.07 | 34.0 / 1.74 | scan |
-| Quiescent out_a / out_b (mV) | 233.1 / 233.1 | 209.8 / 209.8 | 266.2 / 266.2 | 276.2 / 276.7 | scan |
-| vref (mV) | 428.6 | 423.6 | 457.5 | 490.9 | scan |
-| Low-power 1 % settling (ns) | 649 | 959 | 799 | 420 | scan_lp |
-| Low-power gain (V/V) | 97.7 | 99.3 | 88.4 | 87.9 | scan_lp |
-| Analog power, low-power mode (mW) | 0.099 | 0.049 | 0.079 | 0.234 | scan_lp |
-| vref before / after the mode change (mV) | 428.6 / 428.3 | 423.6 / 423.5 | 457.5 / 457.4 | 490.9 / 490.4 | scan_lp |
-| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 97.8 / 95.0 / 89.7 | 98.3 / 100.4 / 99.7 | 100.2 / 102.6 / 102.1 | 85.7 / 76.7 / 70.2 | reject |
-| The same, worst of 16 mismatch samples (dB) | 39.6 | | | | reject |
-| 300 Hz / 6 kHz cutoffs (Hz) | 297 / 6011 | 312 / 6574 | 307 / 6573 | 287 / 5445 | cutoff |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | 42.6 | 45.2 | 51.3 | 44.2 | noise |
-| Smallest phase margin, full rate / low power (deg) | 61.2 / 53.2 | 61.9 / 55.2 | 62.3 / 54.6 | 60.2 / 51.3 | loops |
+| Channel gain, 2 mV step, at the pins (V/V) | 104.2 | 102.1 | 94.7 | 99.2 | scan |
+| 1 % settling of the sampled output (ns) | 293 | 333 | 448 | 348 | scan |
+| Analog power, full rate (mW) | 0.274 | 0.136 | 0.221 | 0.652 | scan |
+| Crosstalk into the next site's sample (%) | 2.17 | 0.80 | 1.89 | 2.40 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 31.0 / -0.3 | 23.7 / -0.3 | 30.8 / -0.6 | 46.1 / -0.3 | scan |
+| Quiescent out_a / out_b (mV) | 234.5 / 232.5 | 202.3 / 201.8 | 256.6 / 257.0 | 280.6 / 278.2 | scan |
+| vref (mV) | 316.7 | 339.1 | 331.7 | 322.8 | scan |
+| Low-power 1 % settling (ns) | 1178 | 1213 | 967 | 1493 | scan_lp |
+| Low-power gain (V/V) | 102.4 | 99.6 | 90.8 | 98.4 | scan_lp |
+| Analog power, low-power mode (mW) | 0.100 | 0.049 | 0.079 | 0.238 | scan_lp |
+| vref before / after the mode change (mV) | 316.8 / 316.6 | 338.9 / 338.8 | 331.8 / 331.9 | 322.7 / 322.8 | scan_lp |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 53.5 / 70.1 / 73.0 | 48.3 / 65.3 / 68.9 | 48.2 / 62.8 / 66.1 | 55.0 / 66.4 / 65.3 | reject |
+| The same, worst of 16 mismatch samples (dB) | 46.4 | | | | reject |
+| 300 Hz / 6 kHz cutoffs (Hz) | 359 / 6119 | 383 / 6697 | 384 / 6701 | 344 / 5546 | cutoff |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | 28.5 | 32.2 | 35.6 | 27.6 | noise |
+| Smallest phase margin (deg) | 53.2 | 55.2 | 54.6 | 49.0 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Trim residual, eight cases of -300 to +300 mV before trim (mV) | -6.8 to +9.9 | -5.9 to +10.0 | -5.6 to +13.9 | -8.4 to +8.5 | trim |
-| Gate drift during a trim run (mV) | 1.29 | 1.26 | 1.07 | 1.57 | trim |
+| Trim residual, worst of eight cases (mV) | no figure | no figure | 9.6 | 10.5 | trim |
+| Gate drift during a trim run (mV) |  |  | 1.41 | 1.27 | trim |
 
-Figures from the clean-clone sign-off run of commit 4618ecb, read from each run's log. The smallest
-low-power margins belong to the sampling buffer. Noise misses 45 uV at slow_hot and slow_cold (see
-`signoff/pending`). The full-rate power at fast_hot, 0.631 mW, is above 0.6 mW; the specification
-binds power at typical only. The common-mode sense resistors cost the gain about 2.4 % at full rate
-and about 9 % in low-power mode, where the load is 120 kOhm. The gate kick grows with the seal: a
-run outside the sign-off read 27.0 mV at 5 MOhm and 27.9 mV at 10 MOhm at typical (scan, schematic,
-commit 8740787).
+Figures from the clean-clone sign-off run of commit f1237fb, read from each run's log. The
+full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical only. The
+channel's cutoff deck reads the low cutoff high because Magic's extraction misreports the shorted
+dummies' junctions on the SC capacitor node (`signoff/pending`); `make site_cutoff`, which leaves those
+junctions to the model, reads 287.6 Hz to 317.8 Hz on the drawn site.
 
 The first stage reaches 365.6 / 353.1 mV of out_a - out_b up / down with path A alone and
 352.4 / 353.6 mV split over both paths at slow_cold, and at least 462 mV at slow_hot and 489 mV at

@@ -359,3 +359,15 @@ about 2 mV a frame after calibration, which read as -2 % to -7 % crosstalk, slow
 of the sampled output (286 ns at typical, 1693 ns in low-power mode at slow_cold) and left trim a
 residual of 29.9 mV at slow_cold (scan, scan_lp and trim, extracted site and first stage, whole
 sign-off run of commit 40e3b5b).
+
+## Trim lost its placement at slow_cold
+
+In the clean-clone run of commit f1237fb (extracted site with the balanced phase wiring), trim's
+placement runs could not bring every case within 5 mV of its target in six short runs at typical
+(split +300 mV stopped at 273.3 mV) and at slow_cold (three cases), so the bench gave no figure at
+those corners. Its transfer runs
+read 16.3 V/V from gate A but -8.6 V/V from gate B, with a curvature of -611 per volt on path B and a
+baseline of 37.6 mV, and the secant steps swung between +224 mV and +1 mV. The same corner placed
+every case in the run of commit 40e3b5b, whose path B read -8.2 V/V with a curvature of -440 per volt
+and a 10.0 mV baseline. Path B's curvature at slow_cold, which the placement cannot follow, is not
+traced yet, and the row stands in `signoff/pending`. slow_hot read 9.6 mV.

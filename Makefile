@@ -156,7 +156,8 @@ site_cutoff: layout
 	        echo "site_cutoff $$corner: fc_low_hz $$low, fc_high_hz $$high, offset_a_mv $$offset_a, offset_b_mv $$offset_b"; \
 	        awk -v fc=$$low 'BEGIN { exit !(fc >= $(SITE_FC_MIN) && fc <= $(SITE_FC_MAX)) }' || status=1; \
 	    fi; \
-	done; exit $$status
+	done; \
+	if [ $$status -eq 0 ]; then echo "site_cutoff PASS"; else echo "site_cutoff FAIL"; fi; exit $$status
 
 unit: rtl
 	$(TCLSH) tests/run.tcl
@@ -172,9 +173,13 @@ signoff: rtl layout
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
-test: rtl
+# The drawn site's cutoff stand-in runs beside the sign-off, on a core that the sign-off leaves idle
+# at its start.
+test: rtl layout
 	status=0; $(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; exit $$status
+	$(MAKE) --no-print-directory site_cutoff > build/site_cutoff.log 2>&1 & cutoff=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$cutoff || status=1; cat build/site_cutoff.log; exit $$status
 
 clean:
 	rm -rf build

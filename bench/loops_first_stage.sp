@@ -128,16 +128,14 @@ xod od_col_a od_col_b od_dum od_out_a od_out_b lpb vdda vddd lfs_chain full={ful
 cod_ng xod.xfs.ngd 0 1
 fod 0 od_dum vcd_sense 1
 etd t_dum 0 od_dum src 1
-* common mode, driven on both outputs at once
+* common mode, at its sense node
 xcc cc_col_a cc_col_b cc_dum cc_out_a cc_out_b lpb vdda vddd lfs_chain full={full}
 vcc_sense src cc_drive 0
-ccc_a cc_drive cc_out_a 1
-ccc_b cc_drive cc_out_b 1
+ccc cc_drive xcc.xfs.vcs 1
 xoc oc_col_a oc_col_b oc_dum oc_out_a oc_out_b lpb vdda vddd lfs_chain full={full}
 coc_vbl xoc.xfs.vbl 0 1
-foc_a 0 oc_out_a vcc_sense 0.5
-foc_b 0 oc_out_b vcc_sense 0.5
-etc t_cm 0 oc_out_b src 1
+foc 0 xoc.xfs.vcs vcc_sense 1
+etc t_cm 0 xoc.xfs.vcs src 1
 .ends lfs_loops
 
 xfull t_col_a t_col_b t_dum t_cm src vddd vdda vddd lfs_loops full=1

@@ -50,13 +50,12 @@ clfs_ca_col lp_fs_ca_drive lp_fs_ca_cola 1
 
 xlfs_cd lp_fs_cd_cola lp_fs_cd_colb lp_fs_cd_dum lp_fs_cd_outa lp_fs_cd_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 vlfs_cd_sense lp_fs_src lp_fs_cd_drive 0
-clfs_cd_outa lp_fs_cd_drive lp_fs_cd_outa 1
-clfs_cd_outb lp_fs_cd_drive lp_fs_cd_outb 1
+clfs_cd_vcs lp_fs_cd_drive xlfs_cd.xfs.vcs 1
 
 * open copies: the gate of the path A cascode and the bleed gates are held at AC ground for the
 * column loop, the bleed gates alone for the common-mode loop
-* The common-mode sense resistors tie out_a to out_b, so a column injection in the same copy would
-* reach the common-mode reading; each loop has its own open copy.
+* The common-mode loop is read at its sense node vcs, which a column injection in the same copy would
+* reach; each loop has its own open copy.
 xlfs_co lp_fs_co_cola lp_fs_co_colb lp_fs_co_dum lp_fs_co_outa lp_fs_co_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 clfs_co_ng xlfs_co.xfs.nga 0 1
 clfs_co_vbl xlfs_co.xfs.vbl 0 1
@@ -64,12 +63,11 @@ flfs_co_col 0 lp_fs_co_cola vlfs_ca_sense 1
 
 xlfs_cm lp_fs_cm_cola lp_fs_cm_colb lp_fs_cm_dum lp_fs_cm_outa lp_fs_cm_outb lp_fs_vddd lp_fs_vdda lp_fs_vddd lp_fs_chain
 clfs_cm_vbl xlfs_cm.xfs.vbl 0 1
-flfs_cm_outa 0 lp_fs_cm_outa vlfs_cd_sense 0.5
-flfs_cm_outb 0 lp_fs_cm_outb vlfs_cd_sense 0.5
+flfs_cm_vcs 0 xlfs_cm.xfs.vcs vlfs_cd_sense 1
 
 * each open node now sits at Y_closed/Y_open = 1 + T
 elfs_tcol lp_fs_tcol 0 lp_fs_co_cola lp_fs_src 1
-elfs_tcm lp_fs_tcm 0 lp_fs_cm_outb lp_fs_src 1
+elfs_tcm lp_fs_tcm 0 xlfs_cm.xfs.vcs lp_fs_src 1
 
 * the same four chains in low-power mode
 xlfs_lca lp_fs_lca_cola lp_fs_lca_colb lp_fs_lca_dum lp_fs_lca_outa lp_fs_lca_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
@@ -78,8 +76,7 @@ clfs_lca_col lp_fs_lca_drive lp_fs_lca_cola 1
 
 xlfs_lcd lp_fs_lcd_cola lp_fs_lcd_colb lp_fs_lcd_dum lp_fs_lcd_outa lp_fs_lcd_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
 vlfs_lcd_sense lp_fs_src lp_fs_lcd_drive 0
-clfs_lcd_outa lp_fs_lcd_drive lp_fs_lcd_outa 1
-clfs_lcd_outb lp_fs_lcd_drive lp_fs_lcd_outb 1
+clfs_lcd_vcs lp_fs_lcd_drive xlfs_lcd.xfs.vcs 1
 
 xlfs_lco lp_fs_lco_cola lp_fs_lco_colb lp_fs_lco_dum lp_fs_lco_outa lp_fs_lco_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
 clfs_lco_ng xlfs_lco.xfs.nga 0 1
@@ -88,11 +85,10 @@ flfs_lco_col 0 lp_fs_lco_cola vlfs_lca_sense 1
 
 xlfs_lcm lp_fs_lcm_cola lp_fs_lcm_colb lp_fs_lcm_dum lp_fs_lcm_outa lp_fs_lcm_outb 0 lp_fs_vdda lp_fs_vddd lp_fs_chain
 clfs_lcm_vbl xlfs_lcm.xfs.vbl 0 1
-flfs_lcm_outa 0 lp_fs_lcm_outa vlfs_lcd_sense 0.5
-flfs_lcm_outb 0 lp_fs_lcm_outb vlfs_lcd_sense 0.5
+flfs_lcm_vcs 0 xlfs_lcm.xfs.vcs vlfs_lcd_sense 1
 
 elfs_ltcol lp_fs_ltcol 0 lp_fs_lco_cola lp_fs_src 1
-elfs_ltcm lp_fs_ltcm 0 lp_fs_lcm_outb lp_fs_src 1
+elfs_ltcm lp_fs_ltcm 0 xlfs_lcm.xfs.vcs lp_fs_src 1
 
 * Four chains solve together; they start from the working state, since at slow_cold gmin and
 * source stepping fail with more copies and ngspice's transient fallback cannot charge 1 F.

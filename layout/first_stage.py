@@ -18,6 +18,7 @@ SIZES = {
     "park_n": (0.3, 0.13),
     "park_p": (0.6, 0.13),
     "park_pass": (0.5, 0.13),
+    "degen_switch": (2.0, 0.13),
     "cm_mirror": (2.0, 4.0),
     "cm_tail": (2.0, 2.0),
     "cm_pair": (2.0, 1.0),
@@ -30,17 +31,16 @@ SIZES = {
     "inverter_p": (0.6, 0.13),
     "column_r": (0.5, 78.0),
     "mirror_r": (1.0, 32.0),
-    "bleed_r": (1.0, 80.0),
+    "bleed_r": (1.0, 40.0),
     "load_r": (1.0, 81.0),
-    "sense_r": (0.5, 405.0),
-    "zero_r": (1.0, 24.0),
+    "zero_r": (1.0, 12.0),
+    "degen_r": (1.0, 96.0),
     "load_c": (18.2, 18.2),
-    "sense_c": (8.0, 8.0),
-    "miller_c": (32.0, 32.0),
+    "miller_c": (36.0, 36.0),
 }
 
 # resistors are drawn as an even number of series segments, so both ends come out on one side
-SEGMENTS = {"column_r": 4, "mirror_r": 2, "bleed_r": 4, "load_r": 4, "sense_r": 20, "zero_r": 2}
+SEGMENTS = {"column_r": 4, "mirror_r": 2, "bleed_r": 4, "load_r": 4, "zero_r": 2, "degen_r": 6}
 
 # devices: kind, size, nets (MOS drain gate source, resistor and capacitor plus minus)
 DEVICES = {}
@@ -70,15 +70,24 @@ for path in "ab":
         mos("p", "xpo%s%d" % (path, k), "mirror", out, mir, "nso%s%d" % (path, k))
         res("xrdo%s%d" % (path, k), "mirror_r", "vdda", "nso%s%d" % (path, k))
     for k in range(4):
-        mos("p", "xpb%s%d" % (path, k), "bleed", col, "vbl" if k == 0 else "vblp", "nsb%s%d" % (path, k))
+        mos("p", "xpb%s%d" % (path, k), "bleed", mir, "vbl" if k == 0 else "vblp", "nsb%s%d" % (path, k))
         res("xrb%s%d" % (path, k), "bleed_r", "vdda", "nsb%s%d" % (path, k))
     res("xrl%s0" % path, "load_r", out, "vss")
     for k in range(1, 4):
         res("xrl%s%d" % (path, k), "load_r", out, "nl%s%d" % (path, k))
         mos("n", "xsl%s%d" % (path, k), "load_switch", "nl%s%d" % (path, k), "lpb", "vss")
     cap("xcl" + path, "load_c", out, "vss")
-    res("xrcs" + path, "sense_r", out, "vcs")
-    cap("xccs" + path, "sense_c", out, "vcs")
+    mos("p", "xpr" + path, "mirror", "vcs", mir, "nsr" + path)
+    res("xrdr" + path, "mirror_r", "vdda", "nsr" + path)
+
+# common-mode sense legs, four load segments each, three of them opened by lpb
+for k in range(4):
+    res("xrs%da" % k, "load_r", "vcs", "nrs%d" % k)
+    res("xrs%db" % k, "load_r", "nrs%d" % k, "nrt%d" % k)
+    res("xrs%dc" % k, "load_r", "nrt%d" % k, "nru%d" % k)
+    res("xrs%dd" % k, "load_r", "nru%d" % k, "vss" if k == 0 else "nss%d" % k)
+    if k:
+        mos("n", "xss%d" % k, "load_switch", "nss%d" % k, "lpb", "vss")
 
 mos("n", "xilpn", "park_n", "lp", "lpb", "vss")
 mos("p", "xilpp", "park_p", "lp", "lpb", "vdda")
@@ -93,12 +102,18 @@ mos("n", "xmcd", "clamp", "vdda", "ngd", "dum")
 mos("p", "xpcm", "cm_mirror", "ib_cm", "ib_cm", "vdda")
 mos("p", "xpcr", "cm_mirror", "vcmr", "ib_cm", "vdda", m=2)
 res("xrcr1", "load_r", "vcmr", "ncr")
-res("xrcr2", "load_r", "ncr", "vss")
+res("xrcr2", "load_r", "ncr", "ncr2")
+res("xrcr3", "load_r", "ncr2", "ncr3")
+res("xrcr4", "load_r", "ncr3", "vss")
 
 mos("p", "xpfs", "cm_tail", "ib_fs", "ib_fs", "vdda", m=4)
-mos("p", "xpt", "cm_tail", "nt", "ib_fs", "vdda", m=2)
-mos("p", "xp1", "cm_pair", "vbl", "vcs", "nt", m=2)
-mos("p", "xp2", "cm_pair", "ncq", "vcmr", "nt", m=2)
+mos("p", "xpt", "cm_tail", "nt", "ib_fs", "vdda", m=8)
+for side in "12":
+    res("xrs" + side, "mirror_r", "nt", "nd" + side)
+    res("xrl" + side, "degen_r", "nd" + side, "ns" + side)
+    mos("p", "xsd" + side, "degen_switch", "nd" + side, "lp", "ns" + side)
+mos("p", "xp1", "cm_pair", "vbl", "vcs", "ns1", m=2)
+mos("p", "xp2", "cm_pair", "ncq", "vcmr", "ns2", m=2)
 mos("n", "xnq", "cm_load", "ncq", "ncq", "vss")
 mos("n", "xnp", "cm_load", "vbl", "ncq", "vss")
 cap("xccm", "miller_c", "nzc", "vbl")
@@ -141,18 +156,18 @@ ROWS = [
         (["tap", "xsah", "xsa0", "xsa1", "xsa2", "xsa3", "xsa4"],
          ["tap", "xsbh", "xsb0", "xsb1", "xsb2", "xsb3", "xsb4"]),
         (["tap", "xmca", "xma", "tap"], ["tap", "xmcb", "xmb", "tap"]),
-        (["xsla1", "xsla2", "xsla3", "tap"], ["xslb1", "xslb2", "xslb3", "tap"]),
+        (["xsla1", "xsla2", "xsla3", "xss1", "tap"], ["xslb1", "xslb2", "xslb3", "xss2", "xss3", "tap"]),
     ]),
     ("down", "r", [
-        (["xrla1", "xrlb1", "xrlb0", "xrla0", "xrcr1"], ["xrla2", "xrlb2", "xrlb3", "xrla3", "xrcr2"]),
+        (["xrla1", "xrlb1", "xrlb0", "xrla0", "xrcr1"], ["xrla2", "xrlb2", "xrlb3", "xrla3", "xrcr2", "xrcr3", "xrcr4"]),
         (["xrxa"], ["xrxb"]),
         (["xrxd"], []),
     ]),
     ("up", "p", [
-        (["xpia", "xpoa2", "xpob2", "xpob1", "xpoa1", "tap"], ["xpib", "xpoa3", "xpob3", "xpob4", "xpoa4", "tap"]),
+        (["xpia", "xpoa2", "xpob2", "xpob1", "xpoa1", "xpra", "tap"], ["xpib", "xpoa3", "xpob3", "xpob4", "xpoa4", "xprb", "tap"]),
     ]),
     ("down", "r", [
-        (["xrdia", "xrdoa2", "xrdob2", "xrdob1", "xrdoa1"], ["xrdib", "xrdoa3", "xrdob3", "xrdob4", "xrdoa4"]),
+        (["xrdia", "xrdoa2", "xrdob2", "xrdob1", "xrdoa1", "xrdra"], ["xrdib", "xrdoa3", "xrdob3", "xrdob4", "xrdoa4", "xrdrb"]),
     ]),
     ("up", "p", [
         (["xtbp", "xilpp"], ["xpkb"]),
@@ -162,12 +177,15 @@ ROWS = [
         (["xrba0", "xrba1", "xrba2", "xrba3"], ["xrbb0", "xrbb1", "xrbb2", "xrbb3"]),
     ]),
     ("up", "p", [("centre", "dac")]),
-    ("down", "r", [(["xrcsa"], ["xrcsb"]), (["xrzc"], [])]),
+    ("down", "r", [(["xrs0a", "xrs0b", "xrs0c", "xrs0d", "xrs1a", "xrs1b", "xrs1c", "xrs1d", "xrs1", "xrl1"],
+                    ["xrs2a", "xrs2b", "xrs2c", "xrs2d", "xrs3a", "xrs3b", "xrs3c", "xrs3d", "xrs2", "xrl2"]),
+                   (["xrzc"], [])]),
     ("up", "p", [
-        (["xp1.0", "xp2.0", "xpt.0", "xpfs.0", "xpfs.1", "tap"], ["xp2.1", "xp1.1", "xpt.1", "xpfs.2", "xpfs.3", "tap"]),
-        (["xpcm", "xid0p", "xid1p", "xid2p", "tap"], ["xpcr.0", "xpcr.1", "xid3p", "xid4p", "xidhp", "tap"]),
+        (["xp1.0", "xp2.0", "tap", "xpt.0", "xpt.2", "xpt.4", "xpt.6", "xpfs.0", "xpfs.1", "tap"],
+         ["xp2.1", "xp1.1", "tap", "xpt.1", "xpt.3", "xpt.5", "xpt.7", "xpfs.2", "xpfs.3", "tap"]),
+        (["xsd1", "xpcm", "xid0p", "xid1p", "xid2p", "tap"], ["xsd2", "xpcr.0", "xpcr.1", "xid3p", "xid4p", "xidhp", "tap"]),
     ]),
-    ("down", "c", [(["xccsa", "xcla"], ["xccsb", "xclb"]), (["xccm"], [])]),
+    ("down", "c", [(["xcla"], ["xclb"]), (["xccm"], [])]),
 ]
 
 # layers
@@ -183,7 +201,7 @@ VIA = 0.19
 
 # Nets in the common-mode loop take three times the track and spine pitch. Their wire capacitance at
 # the tighter pitch cost the loop about 12 degrees of margin in low-power mode at fast_hot.
-QUIET = {"out_a", "out_b", "vcs", "vbl", "vblp", "ncq", "nt", "nzc", "mina", "minb", "col_a", "col_b"}
+QUIET = {"out_a", "out_b", "vcs", "vbl", "vblp", "ncq", "nt", "ns1", "ns2", "nd1", "nd2", "nzc", "mina", "minb", "col_a", "col_b"}
 PAD = 0.31          # metal landing around a 0.19 um via
 ISLAND = 0.4        # a landing with nothing else on its layer, for the minimum area
 

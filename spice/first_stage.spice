@@ -24,17 +24,22 @@ xpoa4 out_a mina nsoa4 vdda sg13_lv_pmos w=8u l=1u ng=1
 xrdoa4 vdda nsoa4 vss rhigh w=1u l=32u b=0
 
 * path A bleed
-* Four equal segments, together 15 uA in saturation at fast_hot with 0.3 V on the resistors. lpb
+* Four equal segments, together 15 uA in saturation at fast_hot with 0.17 V on the resistors. lpb
 * parks three, so the last one runs the low-power current at the full-rate density and vbl stays
 * within the common-mode amplifier's range in both modes.
-xpba0 col_a vbl nsba0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba0 vdda nsba0 vss rhigh w=1u l=80u b=0
-xpba1 col_a vblp nsba1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba1 vdda nsba1 vss rhigh w=1u l=80u b=0
-xpba2 col_a vblp nsba2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba2 vdda nsba2 vss rhigh w=1u l=80u b=0
-xpba3 col_a vblp nsba3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrba3 vdda nsba3 vss rhigh w=1u l=80u b=0
+* The bleed feeds the mirror input, not the column. A site that draws less than the bleed then
+* empties the mirror and pushes the bleed out of saturation, while the cascode keeps the column
+* regulated; fed into the column, the surplus charged 3 pF of column wire by 0.1 V, and that took
+* most of a slot to discharge. The bleed's drain now sits at the mirror's gate, up to 0.87 V at
+* fast_hot, so its resistors drop half what they did.
+xpba0 mina vbl nsba0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba0 vdda nsba0 vss rhigh w=1u l=40u b=0
+xpba1 mina vblp nsba1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba1 vdda nsba1 vss rhigh w=1u l=40u b=0
+xpba2 mina vblp nsba2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba2 vdda nsba2 vss rhigh w=1u l=40u b=0
+xpba3 mina vblp nsba3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrba3 vdda nsba3 vss rhigh w=1u l=40u b=0
 
 * path A load
 * Four 120 kOhm segments in parallel, three of them opened by lpb.
@@ -65,14 +70,14 @@ xpob4 out_b minb nsob4 vdda sg13_lv_pmos w=8u l=1u ng=1
 xrdob4 vdda nsob4 vss rhigh w=1u l=32u b=0
 
 * path B bleed
-xpbb0 col_b vbl nsbb0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb0 vdda nsbb0 vss rhigh w=1u l=80u b=0
-xpbb1 col_b vblp nsbb1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb1 vdda nsbb1 vss rhigh w=1u l=80u b=0
-xpbb2 col_b vblp nsbb2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb2 vdda nsbb2 vss rhigh w=1u l=80u b=0
-xpbb3 col_b vblp nsbb3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
-xrbb3 vdda nsbb3 vss rhigh w=1u l=80u b=0
+xpbb0 minb vbl nsbb0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb0 vdda nsbb0 vss rhigh w=1u l=40u b=0
+xpbb1 minb vblp nsbb1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb1 vdda nsbb1 vss rhigh w=1u l=40u b=0
+xpbb2 minb vblp nsbb2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb2 vdda nsbb2 vss rhigh w=1u l=40u b=0
+xpbb3 minb vblp nsbb3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xrbb3 vdda nsbb3 vss rhigh w=1u l=40u b=0
 
 * parked bleed gates
 * One gate line serves the switched segments of both paths, so they stay matched. The switches carry
@@ -101,32 +106,62 @@ xrxd vdda ngd vss rhigh w=0.5u l=78u b=0
 xmcd vdda ngd dum vss sg13_lv_nmos w=16u l=0.5u ng=1
 
 * common-mode reference
-* PTAT current into two load segments in series, so the level tracks the loads
+* PTAT current into four load segments in series, so the level tracks the sense legs
 xpcm ib_cm ib_cm vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 xpcr vcmr ib_cm vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=2
 xrcr1 vcmr ncr vss rhigh w=1u l=81u b=0
-xrcr2 ncr vss vss rhigh w=1u l=81u b=0
+xrcr2 ncr ncr2 vss rhigh w=1u l=81u b=0
+xrcr3 ncr2 ncr3 vss rhigh w=1u l=81u b=0
+xrcr4 ncr3 vss vss rhigh w=1u l=81u b=0
 
 * common-mode sense
-* Two equal resistors average the outputs, so the loop reads their common mode over the whole swing
-* of an untrimmed offset; two half pairs on the outputs clipped at +-70 mV and pinned vbl under
-* 0.41 V at slow_cold. Each resistor costs the differential gain 2.4 %, and its bypass keeps the
-* average flat past the loop's crossover.
-xrcsa out_a vcs vss rhigh w=0.5u l=405u b=0
-xrcsb out_b vcs vss rhigh w=0.5u l=405u b=0
-xccsa out_a vcs cap_cmim w=8u l=8u
-xccsb out_b vcs cap_cmim w=8u l=8u
+* A copy of each mirror's input device feeds vcs, so the loop reads the mean column current ahead
+* of the 15 ns output pole and follows a one-sided neighbour within the slot. Each leg is four load
+* segments, twice the outputs' common mode, which keeps the amplifier's input high enough for vbl to
+* reach 0.75 V and turn the bleed nearly off at slow_cold. lpb opens three legs as it does the loads.
+xpra vcs mina nsra vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdra vdda nsra vss rhigh w=1u l=32u b=0
+xprb vcs minb nsrb vdda sg13_lv_pmos w=8u l=1u ng=1
+xrdrb vdda nsrb vss rhigh w=1u l=32u b=0
+xrs0a vcs nrs0 vss rhigh w=1u l=81u b=0
+xrs0b nrs0 nrt0 vss rhigh w=1u l=81u b=0
+xrs0c nrt0 nru0 vss rhigh w=1u l=81u b=0
+xrs0d nru0 vss vss rhigh w=1u l=81u b=0
+xrs1a vcs nrs1 vss rhigh w=1u l=81u b=0
+xrs1b nrs1 nrt1 vss rhigh w=1u l=81u b=0
+xrs1c nrt1 nru1 vss rhigh w=1u l=81u b=0
+xrs1d nru1 nss1 vss rhigh w=1u l=81u b=0
+xrs2a vcs nrs2 vss rhigh w=1u l=81u b=0
+xrs2b nrs2 nrt2 vss rhigh w=1u l=81u b=0
+xrs2c nrt2 nru2 vss rhigh w=1u l=81u b=0
+xrs2d nru2 nss2 vss rhigh w=1u l=81u b=0
+xrs3a vcs nrs3 vss rhigh w=1u l=81u b=0
+xrs3b nrs3 nrt3 vss rhigh w=1u l=81u b=0
+xrs3c nrt3 nru3 vss rhigh w=1u l=81u b=0
+xrs3d nru3 nss3 vss rhigh w=1u l=81u b=0
+xss1 nss1 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xss2 nss2 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xss3 nss3 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * common-mode amplifier
 xpfs ib_fs ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=4
-xpt nt ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=2
-xp1 vbl vcs nt vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
-xp2 ncq vcmr nt vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
+* Tail at twice ib_fs for slew, each side degenerated so the loop's crossover stays where it was.
+* In low-power mode the degeneration grows fourfold with the tail's quartered current, so the
+* crossover falls by four as the mirror poles do; a fixed resistor halved it only.
+xpt nt ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=8
+xp1 vbl vcs ns1 vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
+xrs1 nt nd1 vss rhigh w=1u l=32u b=0
+xrl1 nd1 ns1 vss rhigh w=1u l=96u b=0
+xsd1 nd1 lp ns1 vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xp2 ncq vcmr ns2 vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
+xrs2 nt nd2 vss rhigh w=1u l=32u b=0
+xrl2 nd2 ns2 vss rhigh w=1u l=96u b=0
+xsd2 nd2 lp ns2 vdda sg13_lv_pmos w=2u l=0.13u ng=1
 xnq ncq ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
 xnp vbl ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
-* dominant pole of the common-mode loop, with a zero near 3 MHz against the output and mirror poles
-xccm nzc vbl cap_cmim w=32u l=32u
-xrzc vdda nzc vss rhigh w=1u l=24u b=0
+* dominant pole of the common-mode loop, with a zero near 5 MHz against the mirror poles
+xccm nzc vbl cap_cmim w=36u l=36u
+xrzc vdda nzc vss rhigh w=1u l=12u b=0
 
 * trim DAC reference
 * Unit 93 nA from the PTAT sink; long devices keep the unit in strong inversion for noise.

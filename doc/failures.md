@@ -371,3 +371,40 @@ baseline of 37.6 mV, and the secant steps swung between +224 mV and +1 mV. The s
 every case in the run of commit 40e3b5b, whose path B read -8.2 V/V with a curvature of -440 per volt
 and a 10.0 mV baseline. Path B's curvature at slow_cold, which the placement cannot follow, is not
 traced yet, and the row stands in `signoff/pending`. slow_hot read 9.6 mV.
+
+## The common-mode loop could not follow a one-sided neighbour
+
+A one-sided offset moves the mean of the two column currents by half of it, and only the
+common-mode loop can take that up, because the DAC steers current between the paths. At slow_cold a
+site with about -17 mV on gate B, read after a site with +17 mV on gate B, held both first-stage
+outputs near ground from 200 ns to the end of its slot and read -0.8 mV where about +330 mV was due
+(the trim bench's front-end run, extracted blocks; with the schematic first stage -0.7 mV). Three
+things added up. The loop's amplifier ran on 0.6 uA into 1.5 pF, so vbl slewed at about 0.36 V/us
+where it had to move by 0.2 V to 0.3 V. The loop read the outputs' mean behind the 15 ns output pole,
+which held its crossover down. And with a mirror empty, the surplus bleed charged about 3 pF of
+column wire by up to 0.17 V, which then drained through the small difference between the site's
+current and what was left of the bleed.
+
+Faster amplifiers alone (four and eight times the tail, degenerated, half the capacitor) moved the
+reading to between 0.2 V and 0.33 V but left path B's mirror empty for most of the slot. The loop
+now reads copies of the two mirror input devices into four-segment load legs, so vcs sits at twice
+the outputs' mean, ahead of the output pole, and high enough that vbl can rise to about 0.75 V and
+turn the bleed nearly off at slow_cold. Its amplifier runs on twice ib_fs with each side degenerated
+by an rhigh that grows fourfold in low-power mode, so the crossover falls with the mirror poles. The
+zero resistor was halved, because above the old zero the amplifier's gain stayed flat at the
+resistor and set the crossover near 7 MHz. The bleeds now feed the mirror inputs instead of the
+columns. A site that draws less than the bleed then empties its mirror and pushes the bleed out of
+saturation, but the cascode keeps the column regulated, and the mirror restarts as soon as the
+loop has moved. Their resistors drop half of what they did, since their drains now sit at the mirror
+gate, up to 0.87 V at fast_hot. The output sense resistors are gone, which gives back the 2.4 %
+(full rate) and 9 % (low power) of gain that they cost.
+
+In the same front-end run the columns now stay within 10 mV of their level through the change of
+site, and the site after the +17 mV neighbour has recovered about 350 ns after its select at
+slow_cold. It settles near +0.21 V rather than +0.33 V, because the bench holds its gate offsets
+with a DC current into each gate: on path B that current and the SC resistor's 10 MHz charge packets
+pull the pair's common mode, which floats on about 0.7 pF, some 18 mV below vref during the slot, and
+the site's devices compress there. A mismatch offset in a real site draws no gate current. The loop
+margins on the schematic are 75 degrees (full rate) and 58 degrees (low power) at slow_cold and 79
+and 92 degrees at fast_hot (loops), and the noise at slow_hot is 36.6 uV (noise). The drawn first
+stage grew from 48,092 um2 to 74,172 um2, mostly in the row of sense-leg resistors.

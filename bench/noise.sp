@@ -64,6 +64,9 @@ if abs(band_ratio - 1) le noise_tolerance
   let vin_uvrms = noise_total*1e6
   echo vin_uvrms = $&vin_uvrms
 end
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

@@ -64,6 +64,9 @@ let rejection_db = db(gain_alone/gain_common)
 echo gain_alone_vv = $&gain_alone
 echo gain_common_vv = $&gain_common
 echo rejection_db = $&rejection_db
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

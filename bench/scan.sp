@@ -45,6 +45,9 @@ xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 .control
 run
 .include measure/scan.ctl
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

@@ -51,6 +51,9 @@ end
 echo "core_end_ua = $&core_end_ua"
 echo "ptat_end_ua = $&ptat_end_ua"
 echo "start_us = $&start_us"
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

@@ -1,19 +1,12 @@
 * loops_first_stage: phase margin of every loop of the first stage, with the channel's column and output loads
 
-.include include/margin.inc
 .include ../spice/site.spice
 .include ../spice/cbia.spice
 .include ../spice/comparator.spice
 
-* Skip gmin stepping, as the channel's loops deck does: source stepping converges on these copies.
-.options gminsteps=0
-
-* every crossover lies between 100 kHz and 100 MHz
-.ac dec 20 1k 1g
-
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vsrc src 0 dc 0 ac 1
+* Skip gmin stepping, as the channel's loops deck does, and the plain Newton attempt, which spends
+* its 100 iterations and fails on this chain in either mode: source stepping finds the point.
+.options gminsteps=0 noopiter
 
 * Bias currents
 * The values are the bias block's sink currents at the operating point of the channel's front end
@@ -80,100 +73,179 @@ xw_cb_p cb_p 0 cparasitic c=15f
 xw_cb_n cb_n 0 cparasitic c=15f
 .ends lfs_load
 
-* one first stage with its loads and bias sources, code 16 with dh low; full = 1 at full rate
-.subckt lfs_chain col_a col_b dum out_a out_b lpb vdda vddd full=1
-bfs ib_fs 0 i = v(vdda) / {vdd} * (temper < 35 ? {full ? (fast ? 5.391e-6 : (slow ? 1.284e-6 : 2.389e-6)) : (fast ? 1.358e-6 : (slow ? 0.326e-6 : 0.604e-6))}
-+ : {full ? (fast ? 5.391e-6 : (slow ? 2.218e-6 : 2.389e-6)) : (fast ? 1.358e-6 : (slow ? 0.562e-6 : 0.604e-6))})
-bdac ib_dac 0 i = v(vdda) / {vdd} * (temper < 35 ? {full ? (fast ? 837e-9 : (slow ? 321e-9 : 482e-9)) : (fast ? 211e-9 : (slow ? 80.7e-9 : 121e-9))}
-+ : {full ? (fast ? 837e-9 : (slow ? 474e-9 : 482e-9)) : (fast ? 211e-9 : (slow ? 119e-9 : 121e-9))})
+* one first stage with its loads and bias sources, code 16 with dh low; lpb high for full rate
+* The mode is read from lpb, so one chain serves both modes: each source takes its full-rate value
+* while lpb is above half of vddd.
+.subckt lfs_chain col_a col_b dum out_a out_b lpb vdda vddd
+bfs ib_fs 0 i = v(vdda) / {vdd} * (v(lpb) > 0.5 * v(vddd)
++ ? (temper < 35 ? {fast ? 5.391e-6 : (slow ? 1.284e-6 : 2.389e-6)} : {fast ? 5.391e-6 : (slow ? 2.218e-6 : 2.389e-6)})
++ : (temper < 35 ? {fast ? 1.358e-6 : (slow ? 0.326e-6 : 0.604e-6)} : {fast ? 1.358e-6 : (slow ? 0.562e-6 : 0.604e-6)}))
+bdac ib_dac 0 i = v(vdda) / {vdd} * (v(lpb) > 0.5 * v(vddd)
++ ? (temper < 35 ? {fast ? 837e-9 : (slow ? 321e-9 : 482e-9)} : {fast ? 837e-9 : (slow ? 474e-9 : 482e-9)})
++ : (temper < 35 ? {fast ? 211e-9 : (slow ? 80.7e-9 : 121e-9)} : {fast ? 211e-9 : (slow ? 119e-9 : 121e-9)}))
 bcm ib_cm 0 i = v(vdda) / {vdd} * (temper < 35 ? {(fast ? 854e-9 : (slow ? 331e-9 : 494e-9))} : {(fast ? 854e-9 : (slow ? 488e-9 : 494e-9))})
 bpix ib_pix 0 i = v(vdda) / {vdd} * (temper < 35 ? {(fast ? 5.335e-6 : (slow ? 1.337e-6 : 2.440e-6))} : {(fast ? 5.335e-6 : (slow ? 2.202e-6 : 2.440e-6))})
-bcbia ib_cbia 0 i = v(vdda) / {vdd} * (temper < 35 ? {full ? (fast ? 10.64e-6 : (slow ? 2.597e-6 : 4.792e-6)) : (fast ? 2.728e-6 : (slow ? 0.666e-6 : 1.227e-6))}
-+ : {full ? (fast ? 10.64e-6 : (slow ? 4.386e-6 : 4.792e-6)) : (fast ? 2.728e-6 : (slow ? 1.129e-6 : 1.227e-6))})
+bcbia ib_cbia 0 i = v(vdda) / {vdd} * (v(lpb) > 0.5 * v(vddd)
++ ? (temper < 35 ? {fast ? 10.64e-6 : (slow ? 2.597e-6 : 4.792e-6)} : {fast ? 10.64e-6 : (slow ? 4.386e-6 : 4.792e-6)})
++ : (temper < 35 ? {fast ? 2.728e-6 : (slow ? 0.666e-6 : 1.227e-6)} : {fast ? 2.728e-6 : (slow ? 1.129e-6 : 1.227e-6)}))
 xref vref ib_pix vdda lfs_vref
 xcolumn col_a col_b dum lpb vref vdda vddd lfs_column
 xfs col_a col_b dum out_a out_b 0 0 0 0 vddd 0 lpb ib_fs ib_dac ib_cm vdda 0 first_stage
 xload out_a out_b lpb ib_cbia vdda lfs_load
 .ends lfs_chain
 
-* Loop gains by Blackman's relation, as in the channel's loops deck: a closed copy is driven from
-* src through 1 F at a node of the loop and its current is sensed, and that current is injected
-* into the same node of an open copy, whose controlled gate is held at AC ground, so the open node
-* reads 1 + T. The column loops hold the bleed gates too, and the dummy-line clamp holds ngd.
-* Each loop has its own pair of copies, in each mode.
-.subckt lfs_loops t_col_a t_col_b t_dum t_cm src lpb vdda vddd full=1
-* path A column
-xca ca_col_a ca_col_b ca_dum ca_out_a ca_out_b lpb vdda vddd lfs_chain full={full}
-vca_sense src ca_drive 0
-cca ca_drive ca_col_a 1
-xoa oa_col_a oa_col_b oa_dum oa_out_a oa_out_b lpb vdda vddd lfs_chain full={full}
-coa_ng xoa.xfs.nga 0 1
-coa_vbl xoa.xfs.vbl 0 1
-foa 0 oa_col_a vca_sense 1
-eta t_col_a 0 oa_col_a src 1
-* path B column
-xcb cb_col_a cb_col_b cb_dum cb_out_a cb_out_b lpb vdda vddd lfs_chain full={full}
-vcb_sense src cb_drive 0
-ccb cb_drive cb_col_b 1
-xob ob_col_a ob_col_b ob_dum ob_out_a ob_out_b lpb vdda vddd lfs_chain full={full}
-cob_ng xob.xfs.ngb 0 1
-cob_vbl xob.xfs.vbl 0 1
-fob 0 ob_col_b vcb_sense 1
-etb t_col_b 0 ob_col_b src 1
-* dummy line
-xcd cd_col_a cd_col_b cd_dum cd_out_a cd_out_b lpb vdda vddd lfs_chain full={full}
-vcd_sense src cd_drive 0
-ccd cd_drive cd_dum 1
-xod od_col_a od_col_b od_dum od_out_a od_out_b lpb vdda vddd lfs_chain full={full}
-cod_ng xod.xfs.ngd 0 1
-fod 0 od_dum vcd_sense 1
-etd t_dum 0 od_dum src 1
-* common mode, driven on both outputs at once
-xcc cc_col_a cc_col_b cc_dum cc_out_a cc_out_b lpb vdda vddd lfs_chain full={full}
-vcc_sense src cc_drive 0
-ccc_a cc_drive cc_out_a 1
-ccc_b cc_drive cc_out_b 1
-xoc oc_col_a oc_col_b oc_dum oc_out_a oc_out_b lpb vdda vddd lfs_chain full={full}
-coc_vbl xoc.xfs.vbl 0 1
-foc_a 0 oc_out_a vcc_sense 0.5
-foc_b 0 oc_out_b vcc_sense 0.5
-etc t_cm 0 oc_out_b src 1
-.ends lfs_loops
+* Loop gains by Blackman's relation, Y_closed = Y_open (1 + T) at a node of the loop, as in the
+* channel's loops deck: the closed chain is driven from 1 V through 1 F at the node and its current is
+* sensed; the open chain holds the loop's controlled gates at AC ground through 1 F (nga and the
+* bleed gates vbl for column A, ngb and vbl for column B, ngd for the dummy-line clamp, vbl for the
+* common mode, which is driven on both outputs at once and read on out_b) and takes that current at
+* the node, which then reads 1 + T.
+* Rather than a closed and an open copy of the chain for every loop and mode (16 copies, each solving
+* the same operating point), one chain is measured through S-parameter ports, which give the
+* impedance matrix Z between the ports' nodes; the two copies' readings follow from it. With a
+* driven node n, held gates h, zp the impedance of a port's 1 uF and dz = 1/(j w 1 F) - zp:
+*   closed current   I = 1 / (Z_nn + dz)
+*   open node        V = I (Z_nn - zp - Z_nh (Z_hh + dz)^-1 Z_hn)
+* and for the common mode, o = out_a, out_b and v = vbl:
+*   closed current   I = sum of the entries of (Z_oo + dz)^-1
+*   open out_b       V = I/2 (Z'_ba + Z'_bb), Z' = Z_oo - zp - Z_ov (Z_vv + dz)^-1 Z_vo
+* The ports reach their nodes through 1 uF, not 1 F: a 1 F capacitor's admittance, 6e9 S at 1 GHz,
+* beside node conductances of microsiemens left the impedances up to 0.5 % off near the top of the
+* sweep, where with 1 uF they agree with ngspice's ac analysis of the same chain within 3e-5; dz
+* gives the readings the 1 F elements of the copies. The ports' 10 kOhm reference impedance drops out
+* of Z.
+* ngspice's S-to-Z conversion grows steeply with the number of ports: a frequency point takes under
+* a millisecond at five ports, 40 ms at seven. So five ports serve four runs, the columns and then
+* the common mode with the dummy line, in each mode; each run solves the chain's operating point
+* anew, by source stepping as before.
 
-xfull t_col_a t_col_b t_dum t_cm src vddd vdda vddd lfs_loops full=1
-xlow t_col_a_lp t_col_b_lp t_dum_lp t_cm_lp src 0 vdda vddd lfs_loops full=0
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlpb lpb 0 {vddd}
+xc col_a col_b dum out_a out_b lpb vdda vddd lfs_chain
 
-* ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.
-.save v(t_col_a) v(t_col_b) v(t_dum) v(t_cm) v(t_col_a_lp) v(t_col_b_lp) v(t_dum_lp) v(t_cm_lp)
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 10k
+vp2 p2 0 dc 0 ac 1 portnum 2 z0 10k
+vp3 p3 0 dc 0 ac 1 portnum 3 z0 10k
+vp4 p4 0 dc 0 ac 1 portnum 4 z0 10k
+vp5 p5 0 dc 0 ac 1 portnum 5 z0 10k
+* columns: col_a nga vbl col_b ngb on ports 1 to 5
+cp1a p1 col_a 1u
+cp2a p2 xc.xfs.nga 1u
+cp3 p3 xc.xfs.vbl 1u
+cp4b p4 col_b 1u
+cp5b p5 xc.xfs.ngb 1u
+* common mode and dummy line: out_a out_b vbl dum ngd
+cp1o p1 out_a 0
+cp2o p2 out_b 0
+cp4d p4 dum 0
+cp5d p5 xc.xfs.ngd 0
 
-* every loop gain is positive at low frequency
-.meas ac ugf_col_a_hz when vdb(t_col_a)=0
-.meas ac rad_col_a find vp(t_col_a) when vdb(t_col_a)=0
-.meas ac pm_col_a_deg param='margin_deg(rad_col_a)'
-.meas ac ugf_col_b_hz when vdb(t_col_b)=0
-.meas ac rad_col_b find vp(t_col_b) when vdb(t_col_b)=0
-.meas ac pm_col_b_deg param='margin_deg(rad_col_b)'
-.meas ac ugf_dum_hz when vdb(t_dum)=0
-.meas ac rad_dum find vp(t_dum) when vdb(t_dum)=0
-.meas ac pm_dum_deg param='margin_deg(rad_dum)'
-.meas ac ugf_cm_hz when vdb(t_cm)=0
-.meas ac rad_cm find vp(t_cm) when vdb(t_cm)=0
-.meas ac pm_cm_deg param='margin_deg(rad_cm)'
-.meas ac ugf_col_a_lp_hz when vdb(t_col_a_lp)=0
-.meas ac rad_col_a_lp find vp(t_col_a_lp) when vdb(t_col_a_lp)=0
-.meas ac pm_col_a_lp_deg param='margin_deg(rad_col_a_lp)'
-.meas ac ugf_col_b_lp_hz when vdb(t_col_b_lp)=0
-.meas ac rad_col_b_lp find vp(t_col_b_lp) when vdb(t_col_b_lp)=0
-.meas ac pm_col_b_lp_deg param='margin_deg(rad_col_b_lp)'
-.meas ac ugf_dum_lp_hz when vdb(t_dum_lp)=0
-.meas ac rad_dum_lp find vp(t_dum_lp) when vdb(t_dum_lp)=0
-.meas ac pm_dum_lp_deg param='margin_deg(rad_dum_lp)'
-.meas ac ugf_cm_lp_hz when vdb(t_cm_lp)=0
-.meas ac rad_cm_lp find vp(t_cm_lp) when vdb(t_cm_lp)=0
-.meas ac pm_cm_lp_deg param='margin_deg(rad_cm_lp)'
+* every crossover lies between 100 kHz and 100 MHz
+.sp dec 20 1k 1g
 
-.meas ac pm_full_deg param='min(min(pm_col_a_deg, pm_col_b_deg), min(pm_dum_deg, pm_cm_deg))'
-.meas ac pm_lp_deg param='min(min(pm_col_a_lp_deg, pm_col_b_lp_deg), min(pm_dum_lp_deg, pm_cm_lp_deg))'
-.meas ac pm_min_deg param='min(pm_full_deg, pm_lp_deg)'
+.control
+* the margin of a loop gain from its phase at the crossover, as margin_deg in include/margin.inc
+define margin_deg(rad) 180 + rad*180/pi - 360*(rad gt 0)
+define vmin(a, b) (a + b - abs(a - b))/2
+
+* sp1: full rate, columns
+run
+* sp2: full rate, common mode and dummy line
+alter cp1a 0
+alter cp2a 0
+alter cp4b 0
+alter cp5b 0
+alter cp1o 1e-6
+alter cp2o 1e-6
+alter cp4d 1e-6
+alter cp5d 1e-6
+sp dec 20 1k 1g
+* sp3: low power, common mode and dummy line
+alter vlpb 0
+sp dec 20 1k 1g
+* sp4: low power, columns
+alter cp1o 0
+alter cp2o 0
+alter cp4d 0
+alter cp5d 0
+alter cp1a 1e-6
+alter cp2a 1e-6
+alter cp4b 1e-6
+alter cp5b 1e-6
+sp dec 20 1k 1g
+
+* Every loop gain is positive at low frequency. ngspice's measure has no sp type, but ac reads the
+* same vectors.
+setplot sp1
+let zp = 1/j(2*pi*frequency*1e-6)
+let dz = 1/j(2*pi*frequency) - zp
+let h = (Z_2_2 + dz)*(Z_3_3 + dz) - Z_2_3*Z_3_2
+let x = (Z_1_2*((Z_3_3 + dz)*Z_2_1 - Z_2_3*Z_3_1) + Z_1_3*((Z_2_2 + dz)*Z_3_1 - Z_3_2*Z_2_1))/h
+let t_col_a = (Z_1_1 - zp - x)/(Z_1_1 + dz) - 1
+let h = (Z_5_5 + dz)*(Z_3_3 + dz) - Z_5_3*Z_3_5
+let x = (Z_4_5*((Z_3_3 + dz)*Z_5_4 - Z_5_3*Z_3_4) + Z_4_3*((Z_5_5 + dz)*Z_3_4 - Z_3_5*Z_5_4))/h
+let t_col_b = (Z_4_4 - zp - x)/(Z_4_4 + dz) - 1
+meas ac ugf_col_a_hz when vdb(t_col_a)=0
+meas ac rad_col_a find vp(t_col_a) when vdb(t_col_a)=0
+let pm_col_a_deg = margin_deg(rad_col_a)
+print pm_col_a_deg
+meas ac ugf_col_b_hz when vdb(t_col_b)=0
+meas ac rad_col_b find vp(t_col_b) when vdb(t_col_b)=0
+let pm_col_b_deg = margin_deg(rad_col_b)
+print pm_col_b_deg
+setplot sp2
+let zp = 1/j(2*pi*frequency*1e-6)
+let dz = 1/j(2*pi*frequency) - zp
+let t_dum = (Z_4_4 - zp - Z_4_5*Z_5_4/(Z_5_5 + dz))/(Z_4_4 + dz) - 1
+meas ac ugf_dum_hz when vdb(t_dum)=0
+meas ac rad_dum find vp(t_dum) when vdb(t_dum)=0
+let pm_dum_deg = margin_deg(rad_dum)
+print pm_dum_deg
+let i_cm = ((Z_1_1 + dz) + (Z_2_2 + dz) - Z_1_2 - Z_2_1)/((Z_1_1 + dz)*(Z_2_2 + dz) - Z_1_2*Z_2_1)
+let t_cm = i_cm*(Z_2_1 - Z_2_3*Z_3_1/(Z_3_3 + dz) + Z_2_2 - zp - Z_2_3*Z_3_2/(Z_3_3 + dz))/2 - 1
+meas ac ugf_cm_hz when vdb(t_cm)=0
+meas ac rad_cm find vp(t_cm) when vdb(t_cm)=0
+let pm_cm_deg = margin_deg(rad_cm)
+print pm_cm_deg
+setplot sp4
+let zp = 1/j(2*pi*frequency*1e-6)
+let dz = 1/j(2*pi*frequency) - zp
+let h = (Z_2_2 + dz)*(Z_3_3 + dz) - Z_2_3*Z_3_2
+let x = (Z_1_2*((Z_3_3 + dz)*Z_2_1 - Z_2_3*Z_3_1) + Z_1_3*((Z_2_2 + dz)*Z_3_1 - Z_3_2*Z_2_1))/h
+let t_col_a_lp = (Z_1_1 - zp - x)/(Z_1_1 + dz) - 1
+let h = (Z_5_5 + dz)*(Z_3_3 + dz) - Z_5_3*Z_3_5
+let x = (Z_4_5*((Z_3_3 + dz)*Z_5_4 - Z_5_3*Z_3_4) + Z_4_3*((Z_5_5 + dz)*Z_3_4 - Z_3_5*Z_5_4))/h
+let t_col_b_lp = (Z_4_4 - zp - x)/(Z_4_4 + dz) - 1
+meas ac ugf_col_a_lp_hz when vdb(t_col_a_lp)=0
+meas ac rad_col_a_lp find vp(t_col_a_lp) when vdb(t_col_a_lp)=0
+let pm_col_a_lp_deg = margin_deg(rad_col_a_lp)
+print pm_col_a_lp_deg
+meas ac ugf_col_b_lp_hz when vdb(t_col_b_lp)=0
+meas ac rad_col_b_lp find vp(t_col_b_lp) when vdb(t_col_b_lp)=0
+let pm_col_b_lp_deg = margin_deg(rad_col_b_lp)
+print pm_col_b_lp_deg
+setplot sp3
+let zp = 1/j(2*pi*frequency*1e-6)
+let dz = 1/j(2*pi*frequency) - zp
+let t_dum_lp = (Z_4_4 - zp - Z_4_5*Z_5_4/(Z_5_5 + dz))/(Z_4_4 + dz) - 1
+meas ac ugf_dum_lp_hz when vdb(t_dum_lp)=0
+meas ac rad_dum_lp find vp(t_dum_lp) when vdb(t_dum_lp)=0
+let pm_dum_lp_deg = margin_deg(rad_dum_lp)
+print pm_dum_lp_deg
+let i_cm = ((Z_1_1 + dz) + (Z_2_2 + dz) - Z_1_2 - Z_2_1)/((Z_1_1 + dz)*(Z_2_2 + dz) - Z_1_2*Z_2_1)
+let t_cm_lp = i_cm*(Z_2_1 - Z_2_3*Z_3_1/(Z_3_3 + dz) + Z_2_2 - zp - Z_2_3*Z_3_2/(Z_3_3 + dz))/2 - 1
+meas ac ugf_cm_lp_hz when vdb(t_cm_lp)=0
+meas ac rad_cm_lp find vp(t_cm_lp) when vdb(t_cm_lp)=0
+let pm_cm_lp_deg = margin_deg(rad_cm_lp)
+print pm_cm_lp_deg
+
+let pm_full_deg = vmin(vmin(sp1.pm_col_a_deg, sp1.pm_col_b_deg), vmin(sp2.pm_dum_deg, sp2.pm_cm_deg))
+let pm_lp_deg = vmin(vmin(sp4.pm_col_a_lp_deg, sp4.pm_col_b_lp_deg), vmin(sp3.pm_dum_lp_deg, sp3.pm_cm_lp_deg))
+let pm_min_deg = vmin(pm_full_deg, pm_lp_deg)
+print pm_full_deg
+print pm_lp_deg
+print pm_min_deg
+.endc
 
 .end

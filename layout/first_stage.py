@@ -34,13 +34,13 @@ SIZES = {
     "bleed_r": (1.0, 40.0),
     "load_r": (1.0, 81.0),
     "zero_r": (1.0, 12.0),
-    "degen_r": (1.0, 96.0),
+    "degen_r": (1.0, 160.0),
     "load_c": (18.2, 18.2),
     "miller_c": (36.0, 36.0),
 }
 
 # resistors are drawn as an even number of series segments, so both ends come out on one side
-SEGMENTS = {"column_r": 4, "mirror_r": 2, "bleed_r": 4, "load_r": 4, "zero_r": 2, "degen_r": 6}
+SEGMENTS = {"column_r": 4, "mirror_r": 2, "bleed_r": 4, "load_r": 4, "zero_r": 2, "degen_r": 10}
 
 # devices: kind, size, nets (MOS drain gate source, resistor and capacitor plus minus)
 DEVICES = {}

@@ -146,16 +146,17 @@ xss3 nss3 lpb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * common-mode amplifier
 xpfs ib_fs ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=4
 * Tail at twice ib_fs for slew, each side degenerated so the loop's crossover stays where it was.
-* In low-power mode the degeneration grows fourfold with the tail's quartered current, so the
-* crossover falls by four as the mirror poles do; a fixed resistor halved it only.
+* In low-power mode the degeneration grows sixfold with the tail's quartered current, so the
+* crossover falls with the mirror poles, whose drawn wiring costs them more at the low currents; a
+* fixed resistor halved it only.
 xpt nt ib_fs vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=8
 xp1 vbl vcs ns1 vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
 xrs1 nt nd1 vss rhigh w=1u l=32u b=0
-xrl1 nd1 ns1 vss rhigh w=1u l=96u b=0
+xrl1 nd1 ns1 vss rhigh w=1u l=160u b=0
 xsd1 nd1 lp ns1 vdda sg13_lv_pmos w=2u l=0.13u ng=1
 xp2 ncq vcmr ns2 vdda sg13_lv_pmos w=2u l=1u ng=1 m=2
 xrs2 nt nd2 vss rhigh w=1u l=32u b=0
-xrl2 nd2 ns2 vss rhigh w=1u l=96u b=0
+xrl2 nd2 ns2 vss rhigh w=1u l=160u b=0
 xsd2 nd2 lp ns2 vdda sg13_lv_pmos w=2u l=0.13u ng=1
 xnq ncq ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
 xnp vbl ncq vss vss sg13_lv_nmos w=4u l=2u ng=1

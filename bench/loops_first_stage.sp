@@ -10,13 +10,14 @@
 
 * Bias currents
 * The values are the bias block's sink currents at the operating point of the channel's front end
-* (bias, pixref, a selected and a pre-selected site, first stage at code 16) at each corner:
+* (bias, pixref, a selected and a pre-selected site, first stage at code 16) at each corner, ib_dac
+* scaled by 8.5/8 for the DAC reference's wider devices:
 *
 *   current        typical   slow_cold  slow_hot  fast_hot
 *   ib_fs full     2.389u    1.284u     2.218u    5.391u
 *   ib_fs lp       0.604u    0.326u     0.562u    1.358u
-*   ib_dac full    482n      321n       474n      837n
-*   ib_dac lp      121n      80.7n      119n      211n
+*   ib_dac full    512n      341n       504n      889n
+*   ib_dac lp      129n      85.7n      126n      224n
 *   ib_cm          494n      331n       488n      854n
 *   ib_pix         2.440u    1.337u     2.202u    5.335u
 *   ib_cbia full   4.792u    2.597u     4.386u    10.64u
@@ -81,8 +82,8 @@ bfs ib_fs 0 i = v(vdda) / {vdd} * (v(lpb) > 0.5 * v(vddd)
 + ? (temper < 35 ? {fast ? 5.391e-6 : (slow ? 1.284e-6 : 2.389e-6)} : {fast ? 5.391e-6 : (slow ? 2.218e-6 : 2.389e-6)})
 + : (temper < 35 ? {fast ? 1.358e-6 : (slow ? 0.326e-6 : 0.604e-6)} : {fast ? 1.358e-6 : (slow ? 0.562e-6 : 0.604e-6)}))
 bdac ib_dac 0 i = v(vdda) / {vdd} * (v(lpb) > 0.5 * v(vddd)
-+ ? (temper < 35 ? {fast ? 837e-9 : (slow ? 321e-9 : 482e-9)} : {fast ? 837e-9 : (slow ? 474e-9 : 482e-9)})
-+ : (temper < 35 ? {fast ? 211e-9 : (slow ? 80.7e-9 : 121e-9)} : {fast ? 211e-9 : (slow ? 119e-9 : 121e-9)}))
++ ? (temper < 35 ? {fast ? 889e-9 : (slow ? 341e-9 : 512e-9)} : {fast ? 889e-9 : (slow ? 504e-9 : 512e-9)})
++ : (temper < 35 ? {fast ? 224e-9 : (slow ? 85.7e-9 : 129e-9)} : {fast ? 224e-9 : (slow ? 126e-9 : 129e-9)}))
 bcm ib_cm 0 i = v(vdda) / {vdd} * (temper < 35 ? {(fast ? 854e-9 : (slow ? 331e-9 : 494e-9))} : {(fast ? 854e-9 : (slow ? 488e-9 : 494e-9))})
 bpix ib_pix 0 i = v(vdda) / {vdd} * (temper < 35 ? {(fast ? 5.335e-6 : (slow ? 1.337e-6 : 2.440e-6))} : {(fast ? 5.335e-6 : (slow ? 2.202e-6 : 2.440e-6))})
 bcbia ib_cbia 0 i = v(vdda) / {vdd} * (v(lpb) > 0.5 * v(vddd)

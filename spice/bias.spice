@@ -109,9 +109,12 @@ xnfs12 nfs1s2 vgm nfs1s3 vss sg13_lv_nmos w=1.06u l=3u ng=1 m=3
 xnfs13 nfs1s3 vgm vss vss sg13_lv_nmos w=1.06u l=3u ng=1 m=3
 xsfs ib_fs lpb nfs vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-xnd0 nd0 vpt vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1
+* DAC reference
+* 8.5 um against the core's 8 um, so the DAC's 15 steps above code 16 reach 320 mV at slow_cold,
+* past the 315 mV of the largest offset before trim
+xnd0 nd0 vpt vss vss sg13_lv_nmos w=8.5u l=2u ng=1 m=1
 xcd0 ib_dac vcas nd0 vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-xnd1 nd1 vpt vss vss sg13_lv_nmos w=8u l=2u ng=1 m=3
+xnd1 nd1 vpt vss vss sg13_lv_nmos w=8.5u l=2u ng=1 m=3
 xcd1 ndac vcas nd1 vss sg13_lv_nmos w=2u l=1u ng=1 m=3
 xsd ib_dac lpb ndac vss sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -72,23 +72,6 @@ hlp_amp_i1 lp_amp_i1 0 vlp_amp_ia 1
 vlp_amp_one lp_amp_one 0 dc 0 ac 1
 elp_amp_t lp_amp_t 0 lp_amp_i1 lp_amp_one 1
 
-* ngspice saves no node for a .meas on vdb() or vp(), so the measured nodes are saved by name.
-.save v(lp_amp_out) v(lp_amp_inn) v(lp_amp_t)
-
-* v(lp_amp_inn) is the 1 V source, so the buffer loop gain is -v(lp_amp_out), whose phase in
-* degrees at the crossover is the margin (vp() is in radians)
-.meas ac gbw_buf_hz when vdb(lp_amp_out)=0
-.meas ac lp_amp_buf_rad find vp(lp_amp_out) when vdb(lp_amp_out)=0
-.meas ac gbw_buf_mhz param='gbw_buf_hz/1e6'
-.meas ac pm_buf_deg param='lp_amp_buf_rad*180/3.14159265'
-
-* CBIA margin from the loop phase at the crossover, which vp() gives in radians
-.meas ac lp_amp_cb_t0 find vdb(lp_amp_t) at=10k
-.meas ac lp_amp_cb_p0 find vp(lp_amp_t) at=10k
-.meas ac lp_amp_cb_hz when vdb(lp_amp_t)=0
-.meas ac lp_amp_cb_rad find vp(lp_amp_t) when vdb(lp_amp_t)=0
-.meas ac ugf_cbia_mhz param='lp_amp_cb_hz/1e6'
-.meas ac pm_cbia_deg param='margin_deg(lp_amp_cb_rad)'
 
 * the same loops in low-power mode
 xllamp_bias lp_lamp_ibcb lp_lamp_ibbp lp_lamp_ibbn lp_lamp_ibbuf 0 lp_amp_vdda lp_amp_bias
@@ -138,16 +121,4 @@ hlp_lamp_i1 lp_lamp_i1 0 vlp_lamp_ia 1
 vlp_lamp_one lp_lamp_one 0 dc 0 ac 1
 elp_lamp_t lp_lamp_t 0 lp_lamp_i1 lp_lamp_one 1
 
-.save v(lp_lamp_out) v(lp_lamp_inn) v(lp_lamp_t)
 
-.meas ac gbw_buf_lp_hz when vdb(lp_lamp_out)=0
-.meas ac lp_lamp_buf_rad find vp(lp_lamp_out) when vdb(lp_lamp_out)=0
-.meas ac gbw_buf_lp_mhz param='gbw_buf_lp_hz/1e6'
-.meas ac pm_buf_lp_deg param='lp_lamp_buf_rad*180/3.14159265'
-
-.meas ac lp_lamp_cb_t0 find vdb(lp_lamp_t) at=10k
-.meas ac lp_lamp_cb_p0 find vp(lp_lamp_t) at=10k
-.meas ac lp_lamp_cb_hz when vdb(lp_lamp_t)=0
-.meas ac lp_lamp_cb_rad find vp(lp_lamp_t) when vdb(lp_lamp_t)=0
-.meas ac ugf_cbia_lp_mhz param='lp_lamp_cb_hz/1e6'
-.meas ac pm_cbia_lp_deg param='margin_deg(lp_lamp_cb_rad)'

@@ -144,7 +144,7 @@ cp5d p5 xc.xfs.ngd 0
 .sp dec 20 1k 1g
 
 .control
-* the margin of a loop gain from its phase at the crossover, as margin_deg in include/margin.inc
+* the margin of a loop gain from its phase at the crossover
 define margin_deg(rad) 180 + rad*180/pi - 360*(rad gt 0)
 define vmin(a, b) (a + b - abs(a - b))/2
 

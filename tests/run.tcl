@@ -86,8 +86,7 @@ expect_error tone_no_signal {deck tone_no_signal}
 # (-7.03 degrees) and short of it behind 3 (41.69 degrees); with no crossover there is no margin
 expect_deck margin_known {pm_deg -7.03 0.1 ugf_hz 1.908e6 2e4}
 expect_deck margin_stable {pm_deg 41.69 0.1}
-# the first stage's loops deck takes its margin in a control block, by a formula of its own
-expect_deck margin_control {pm_ten_deg -7.03 0.1 pm_three_deg 41.69 0.1}
+# both loops decks take their margins by the tested formula
 proc define_line {path} {
     set handle [open $path]
     set text [read $handle]
@@ -97,9 +96,11 @@ proc define_line {path} {
     }
     return $line
 }
-set formula [define_line [file join $root bench loops_first_stage.sp]]
-report margin_control_formula [expr {$formula ne "" && $formula eq [define_line margin_control.sp]}] \
-    "the loops deck's formula '$formula' differs from the tested one"
+foreach deck {loops_first_stage.sp loops.sp} {
+    set formula [define_line [file join $root bench $deck]]
+    report margin_formula.$deck [expr {$formula ne "" && $formula eq [define_line margin_known.sp]}] \
+        "the formula '$formula' of $deck differs from the tested one"
+}
 if {[catch {deck margin_no_crossover} found]} {
     report margin_no_crossover 1 ""
 } else {

@@ -1,5 +1,4 @@
 * three equal poles at 1 MHz behind a gain of 10, whose phase margin is known in closed form
-.include ../../bench/include/margin.inc
 vs in 0 dc 0 ac 1
 e1 a 0 in 0 10
 r1 a b 1k
@@ -10,9 +9,13 @@ c2 c 0 159.155p
 e3 c2 0 c 0 1
 r3 c2 d 1k
 c3 d 0 159.155p
-.save v(d)
 .ac dec 50 1k 100meg
-.meas ac ugf_hz when vdb(d)=0
-.meas ac phase_rad find vp(d) when vdb(d)=0
-.meas ac pm_deg param='margin_deg(phase_rad)'
+.control
+define margin_deg(rad) 180 + rad*180/pi - 360*(rad gt 0)
+run
+meas ac ugf_hz when vdb(d)=0
+meas ac phase_rad find vp(d) when vdb(d)=0
+let pm_deg = margin_deg(phase_rad)
+print pm_deg
+.endc
 .end

@@ -139,6 +139,53 @@ report secant_flat [near [measure::secant_step 0.0 0.0 1.0 0.01 0.26] 2.0 1e-12]
 report secant_same_input [near [measure::secant_step 1.0 0.2 1.0 0.3 0.5] 1.2 1e-12] [measure::secant_step 1.0 0.2 1.0 0.3 0.5]
 expect_error secant_garbled {measure::secant_step 1.0 x 2.0 1.0 2.0}
 
+# trim probe: slope and centre from +-3 mV on one site, both signs of slope, garbled input
+lassign [measure::probe_fit 0.003 0.0825 -0.0195] probe_slope probe_centre
+report probe_fit_known [expr {[near $probe_slope 17.0 1e-9] && [near $probe_centre 0.0315 1e-12]}] "$probe_slope $probe_centre"
+lassign [measure::probe_fit 0.003 -0.0195 0.0825] probe_slope probe_centre
+report probe_fit_falling [expr {[near $probe_slope -17.0 1e-9] && [near $probe_centre 0.0315 1e-12]}] "$probe_slope $probe_centre"
+expect_error probe_fit_zero {measure::probe_fit 0 0.05 -0.05}
+expect_error probe_fit_garbled {measure::probe_fit 0.003 0.05 {}}
+
+# trim correction: a landing 5 % short on a transfer that bends, on a line, of both signs, then
+# landings that no fit describes
+set scale [measure::rescale 0.300 0.285 0.300]
+report rescale_compressed [near [expr {0.300 * $scale - 0.015 * $scale * $scale}] 0.300 1e-12] $scale
+report rescale_compressed_size [expr {$scale > 1.05 && $scale < 1.06}] $scale
+report rescale_negative [near [measure::rescale -0.300 -0.285 -0.300] $scale 1e-12] [measure::rescale -0.300 -0.285 -0.300]
+report rescale_line [near [measure::rescale 0.300 0.300 0.310] [expr {0.310 / 0.300}] 1e-12] [measure::rescale 0.300 0.300 0.310]
+report rescale_overshoot [near [measure::rescale 0.280 0.320 0.307] 0.963743 1e-6] [measure::rescale 0.280 0.320 0.307]
+report rescale_chord [near [measure::rescale 0.300 0.200 0.300] 1.5 1e-12] [measure::rescale 0.300 0.200 0.300]
+expect_error rescale_collapsed {measure::rescale -0.300 -0.001 -0.300}
+expect_error rescale_wrong_sign {measure::rescale 0.300 -0.290 0.300}
+expect_error rescale_garbled {measure::rescale 0.300 nan 0.300}
+
+# trim placement of the second group from the first: an odd transfer keeps the ratio, one with an
+# even term mirrors it, in both orders of landing against prediction; a collapsed landing fails
+report mirrored_odd [near [measure::mirrored_slope 17.0 0.300 0.282 1] 15.98 1e-9] [measure::mirrored_slope 17.0 0.300 0.282 1]
+report mirrored_even_short [near [measure::mirrored_slope 17.0 0.300 0.282 0] 18.02 1e-9] [measure::mirrored_slope 17.0 0.300 0.282 0]
+report mirrored_even_long [near [measure::mirrored_slope 17.0 -0.300 -0.318 0] 15.98 1e-9] [measure::mirrored_slope 17.0 -0.300 -0.318 0]
+expect_error mirrored_collapsed {measure::mirrored_slope 17.0 -0.300 -0.001 0}
+expect_error mirrored_garbled {measure::mirrored_slope 17.0 0.300 {} 1}
+
+# trim landing window, both sides, both edges, and a garbled sign or window
+report landed_inside [measure::landed 0.307 1 0.300 0.315] ""
+report landed_short [expr {![measure::landed 0.2995 1 0.300 0.315]}] ""
+report landed_long [expr {![measure::landed 0.3155 1 0.300 0.315]}] ""
+report landed_negative [measure::landed -0.300 -1 0.300 0.315] ""
+report landed_wrong_side [expr {![measure::landed 0.307 -1 0.300 0.315]}] ""
+report landed_negative_long [expr {![measure::landed -0.316 -1 0.300 0.315]}] ""
+expect_error landed_sign {measure::landed 0.307 0 0.300 0.315}
+expect_error landed_empty {measure::landed 0.307 1 0.315 0.300}
+expect_error landed_garbled {measure::landed {} 1 0.300 0.315}
+
+# children's CPU time from a process status: a command with a space and a parenthesis in its name,
+# then a status cut short
+set stat "4242 (tcl sh)) S 1 4242 4242 0 -1 4194304 900 1200 0 0 15 4 31250 1250 20 0 1 0 100 1000 200"
+report children_cpu_known [near [measure::children_cpu $stat 100] 325.0 1e-9] [measure::children_cpu $stat 100]
+expect_error children_cpu_short {measure::children_cpu "4242 (tclsh) S 1 4242 4242 0 -1" 100}
+expect_error children_cpu_no_rate {measure::children_cpu $stat 0}
+
 # SC resistance of a cutoff
 report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]
 expect_error sc_resistance_garbled {measure::sc_resistance -300.0 106e-12}

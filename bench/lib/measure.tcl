@@ -73,6 +73,85 @@ proc measure::inverse_quadratic {change slope curvature} {
     return [expr {2.0 * $change / ($slope + $root)}]
 }
 
+# Slope and centre of a transfer from its values at +probe and -probe on one site. The centre stands
+# for the site's offset with its gate untouched.
+proc measure::probe_fit {probe plus minus} {
+    foreach value [list $probe $plus $minus] {
+        if {![string is double -strict $value]} {
+            error "probe_fit: '$value' is not a number"
+        }
+    }
+    if {$probe <= 0} {
+        error "probe must be positive"
+    }
+    return [list [expr {($plus - $minus) / (2.0 * $probe)}] [expr {($plus + $minus) / 2.0}]]
+}
+
+# Factor on a placement's gate offsets that moves its site by wanted, after the placement moved it by
+# landed where the fitted slopes predicted predicted (all from the site's baseline). The transfer in
+# the factor k is taken as predicted k + (landed - predicted) k^2, which has the fits' slope at zero
+# and passes through the landing; past its turning point the chord through the landing stands in.
+# A landing of the wrong sign, or off by more than a factor of 2, is no transfer that the fits
+# describe, and is an error.
+proc measure::rescale {predicted landed wanted} {
+    foreach value [list $predicted $landed $wanted] {
+        if {![string is double -strict $value]} {
+            error "rescale: '$value' is not a number"
+        }
+    }
+    if {$predicted == 0} {
+        error "rescale: no change was predicted"
+    }
+    set ratio [expr {double($landed) / $predicted}]
+    if {$ratio < 0.5 || $ratio > 2.0} {
+        error "rescale: the placement moved its site by $landed where $predicted was predicted"
+    }
+    if {[catch {measure::inverse_quadratic $wanted $predicted [expr {$landed - $predicted}]} scale]} {
+        set scale [expr {double($wanted) / $landed}]
+    }
+    return $scale
+}
+
+# Slope to place a case from, given a case of the other sign at the same site and on the same gates,
+# which moved its site by landed where slope predicted predicted. A transfer that is odd about zero
+# compresses both signs alike. One with an even term, as a one-sided gate offset gives through the
+# common mode, compresses one sign by as much as it stretches the other.
+proc measure::mirrored_slope {slope predicted landed odd} {
+    foreach value [list $slope $predicted $landed] {
+        if {![string is double -strict $value]} {
+            error "mirrored_slope: '$value' is not a number"
+        }
+    }
+    if {$predicted == 0} {
+        error "mirrored_slope: no change was predicted"
+    }
+    set ratio [expr {double($landed) / $predicted}]
+    if {$ratio < 0.5 || $ratio > 1.5} {
+        error "mirrored_slope: the other case moved its site by $landed where $predicted was predicted"
+    }
+    if {$odd} {
+        return [expr {$slope * $ratio}]
+    }
+    return [expr {$slope * (2.0 - $ratio)}]
+}
+
+# 1 when value lies on the side of sign (1 or -1) and its size is from low to high, else 0
+proc measure::landed {value sign low high} {
+    foreach number [list $value $low $high] {
+        if {![string is double -strict $number]} {
+            error "landed: '$number' is not a number"
+        }
+    }
+    if {$sign != 1 && $sign != -1} {
+        error "landed: sign must be 1 or -1, not $sign"
+    }
+    if {$low > $high} {
+        error "landed: window from $low to $high is empty"
+    }
+    set size [expr {$sign * $value}]
+    return [expr {$size >= $low && $size <= $high}]
+}
+
 # Next input of a search for target on a rising transfer, by the secant through (x1, y1) and
 # (x2, y2). The secant's slope is held between 0.25 and 2, so a flat or noisy pair cannot throw the
 # next input far; two equal inputs give slope 1.
@@ -96,6 +175,22 @@ proc measure::sc_resistance {cutoff_hz electrode_f} {
         error "cutoff and electrode capacitance must be positive"
     }
     return [expr {1.0 / (2.0 * acos(-1) * $cutoff_hz * $electrode_f)}]
+}
+
+# CPU seconds of a process's waited-for children, from the text of its /proc/PID/stat and the
+# kernel's clock ticks a second. ngspice's own analysis time is wall time, which a busy machine
+# stretches.
+proc measure::children_cpu {stat ticks} {
+    set close [string last ")" $stat]
+    if {$close < 0 || ![string is integer -strict $ticks] || $ticks <= 0} {
+        error "children_cpu: no process status or no clock rate"
+    }
+    set fields [string range $stat [expr {$close + 2}] end]
+    lassign [lrange $fields 13 14] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "children_cpu: no children's times in the process status"
+    }
+    return [expr {double($user + $system) / $ticks}]
 }
 
 # Run one ngspice deck in batch mode; an error line or a non-zero exit is a failure.

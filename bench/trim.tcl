@@ -213,9 +213,9 @@ proc placed_interface {offsets} {
 # A short run ends with the last read window of frame 0, a full run with that of the trimmed frame.
 # A full run given the signs of its cases checks them at the end of frame 0 and stops there when one
 # has not landed, so a missed placement costs a frame rather than a run.
-# Returns per site a dict with the offset before trim, its gate difference and the common mode's
-# lowest point in the slot, and for a full run that went on also the residual, the common mode after
-# trim and the trimmed gate difference.
+# Returns per site a dict with the offset before trim, its gate difference, the common mode in the
+# read window and its lowest point in the slot, and for a full run that went on also the residual,
+# the common mode after trim and the trimmed gate difference.
 proc channel_run {tag offsets full {signs {}}} {
     global root work env slot cells pretrim_frame trimmed_frame window_length
     global resistances landing_low landing_high runs
@@ -240,6 +240,7 @@ proc channel_run {tag offsets full {signs {}}} {
         set start [expr {(3 * $pretrim_frame + $site) * $slot}]
         append measures "meas tran pretrim$site avg diff from=$from to=$to\n"
         append measures "meas tran gates_before$site avg gates$site from=$from to=$to\n"
+        append measures "meas tran common_before$site avg common from=$from to=$to\n"
         append measures "meas tran common_low$site min common from=$start to=$to\n"
     }
     set last_frame [expr {$full ? $trimmed_frame : $pretrim_frame}]
@@ -298,9 +299,9 @@ proc channel_run {tag offsets full {signs {}}} {
 
     set result {}
     foreach site {0 1 2} {
-        lassign [measure::require $found [list pretrim$site gates_before$site common_low$site] "run $tag"] \
-            pretrim before low
-        set figures [dict create pretrim $pretrim gates_before $before common_low $low]
+        lassign [measure::require $found [list pretrim$site gates_before$site common_before$site \
+            common_low$site] "run $tag"] pretrim before common low
+        set figures [dict create pretrim $pretrim gates_before $before common_before $common common_low $low]
         if {$full && ![dict exists $found stopped_after_frame0]} {
             lassign [measure::require $found [list residual$site common_after$site gates_after$site] "run $tag"] \
                 residual common after
@@ -375,11 +376,11 @@ if {min([dict get $slopes split], $slope_a, $slope_b) < 5} {
 # Each group's first run places its cases from the fits and stops after frame 0 unless all of them
 # land. The second run scales each case's gate offsets by what its first landing showed and goes
 # through whatever it reads, so its figures are printed before the bench fails on a miss.
-# The fits from a small probe missed the first group by 4 % to 10 % at typical, more than the landing
-# window allows, so the second group is placed from the landing of the first group's case on the
-# same site and gates. Split cases bend alike for both signs, and one-sided ones, whose common mode
-# moves, bend the other way for the other sign. At typical that put the second group within 1.3 % of
-# its aim.
+# The fits from a small probe missed the first group by up to 10 %, more than the landing window
+# allows, so the second group is placed from the landing of the first group's case on the same site
+# and gates, where that one landed. Split cases bend alike for both signs, and one-sided ones, whose
+# common mode moves, bend the other way for the other sign. At typical and fast_hot that put the
+# second group within 1.3 % of its aim.
 set results {}
 set failures {}
 set landings {}
@@ -423,8 +424,9 @@ foreach group $groups number {1 2} {
     foreach site {0 1 2} name $names sign $signs pattern $patterns difference $differences \
         figures $measured baseline $baselines {
         dict set results $name $figures
-        dict set landings $site [list $pattern $difference [expr {[dict get $figures pretrim] - $baseline}]]
-        if {![measure::landed [dict get $figures pretrim] $sign $landing_low $landing_high]} {
+        if {[measure::landed [dict get $figures pretrim] $sign $landing_low $landing_high]} {
+            dict set landings $site [list $pattern $difference [expr {[dict get $figures pretrim] - $baseline}]]
+        } else {
             lappend failures "$name landed at [format %.1f [expr {[dict get $figures pretrim] * 1e3}]] mV before trim"
         }
     }
@@ -440,6 +442,7 @@ foreach group $groups {
         puts "pretrim_mv_$name = [expr {[dict get $figures pretrim] * 1e3}]"
         puts "residual_mv_$name = [expr {[dict get $figures residual] * 1e3}]"
         puts "cm_after_mv_$name = [expr {[dict get $figures common_after] * 1e3}]"
+        puts "cm_before_mv_$name = [expr {[dict get $figures common_before] * 1e3}]"
         puts "cm_low_mv_$name = [expr {[dict get $figures common_low] * 1e3}]"
         lappend residuals [dict get $figures residual]
         lappend drifts [expr {[dict get $figures gates_after] - [dict get $figures gates_before]}]

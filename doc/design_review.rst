@@ -251,3 +251,75 @@ says open, the gap stands in ``signoff/pending``.
      - medium
      - After a change of lp, ctrl runs one dummy frame that decides nothing before calibrating.
      - ctrl. The scan_lp case with site 0 near -0.7 of a step is not built yet.
+
+Review of the drawn-core landings
+---------------------------------
+
+A review of the landings that drew the site and the first stage (commit 56c628f) ran a clean
+clone's CI, read the extracted site against the kit's Magic extraction rules, and rebuilt trim's
+transfer runs at slow_cold on the extracted blocks, once more with the schematic first stage. Its
+findings are D1 to D8. D4 to D7 concern the held sample's memory of the previous pixel, settling on
+sites whose codes differ, the drawn first stage's one-sided couplings and the departures from the
+specification's gain split; they are not taken up yet, and the rows they touch stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A clean clone's ``.ci/run`` of commit 56c628f took 47 minutes on 8 cores and 277 minutes of
+       CPU, most of it trim, scan_lp, scan, reject and the drawn first stage's loops deck. A 2-core
+       machine would need about 140 minutes against the landing limit of 120, before the model,
+       the logic bench and the flow exist.
+     - high
+     - Both loops decks measure each loop on one chain through S-parameter ports instead of a
+       closed and an open copy of it (the drawn first stage's deck fell from 200 s to 565 s a corner
+       to 16 s to 36 s, the channel's from about 250 s to 30 s at fast_hot), and every plain deck
+       prints its own CPU time. D1_FIX_MORE
+     - The README's CPU table by bench from the clean-clone run; ``ci_time`` in
+       ``signoff/pending`` while the budget is missed.
+   * - D2
+     - trim's transfer probe put +-20 mV on a gate, which asks for about +-330 mV at the first-stage
+       output, and fitted path B across a collapse of the first stage (-0.95 mV read where about
+       +330 mV was due), so its placement runs could not land cases at typical and slow_cold.
+     - high
+     - Each path is probed with 3 mV at its own site next to untouched neighbours, which also
+       gives the baselines. Six cases (+-300 mV split, on path A alone and on path B alone) run in
+       two groups of three with signs alternating along the slots, each path-B case between two of
+       the other sign. Each group is placed from the fits and checked at the end of frame 0 of its
+       full run; a group that misses is placed again once from what it read. A case must land
+       between 300 mV and 315 mV. Offsets are stepped in at 40 ns through a source in series with
+       each electrode and held by a current into the gate. The DAC reference runs 8.5/8 of the
+       PTAT core, so the DAC reaches 336 mV above code 16 at slow_cold, and trim prints the DAC's
+       step and reach at each corner.
+     - ``trim`` at every corner: ``pretrim_mv`` and ``residual_mv`` of every case,
+       ``dac_step_mv`` and ``dac_range_mv``.
+   * - D3
+     - The first stage's common-mode loop could not follow the step in mean column current from a
+       site with a one-sided path-B offset to one of the other sign: both outputs sat near ground
+       for the rest of the slot at slow_cold, on the schematic first stage too.
+     - high
+     - The loop reads copies of the mirror input devices, ahead of the output pole. Its amplifier
+       has twice the tail current, with degeneration that grows sixfold in low-power mode, and its
+       sense level sits high enough for vbl to turn the bleed nearly off. The bleeds feed the
+       mirror inputs instead of the columns, so a surplus bleed empties a mirror but never lifts
+       the column. doc/failures.md has the runs.
+     - ``trim``'s one-sided path-B cases between neighbours of the other sign at every corner;
+       ``loops`` and the drawn first stage's ``loops`` for the margins.
+   * - D8
+     - Both 'tool:' rows of the cutoff were true but did not name the kit's part, and the stand-in,
+       ``make site_cutoff``, was not run by CI.
+     - low
+     - The rows say that the kit's Magic extraction rules leave the ndiff and pdiff resist classes
+       commented out, so ext2spice fills a shorted dummy's zero-length terminal from its node's
+       first class with area (as=3.962p ps=36.2u on capacitor A's node). The same artefact adds
+       about 5 fF to capacitor B's node (about 1 % of its cutoff), 11 fF to each gate and 4 fF to
+       vref, so it matters on capacitor A alone.
+     - ``make test`` runs ``make site_cutoff`` beside the sign-off at the four corners and fails
+       outside 255 Hz to 345 Hz; ``.ci/run`` counts it as one check.

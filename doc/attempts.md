@@ -34,6 +34,7 @@ stays in `signoff/pending` with its best figure until it is met.
 | 1 | first trim bench, offsets placed from slope runs in three rounds | no figure: the -300 mV cases compressed to -287 mV and -259 mV at typical | trim, typical, schematic |
 | 2 | ctrl's phase register reset inside reset, cases placed from per-path transfer fits, one retry | no figure: a_m300 saturates at -246 mV at slow_cold, and first placements miss by 5 mV to 60 mV at fast_hot; the cases that ran reached residuals of -13.6 mV to 20.9 mV | trim, slow_cold and fast_hot, schematic |
 | 3 | the channel's front end alone on a sine clock; each group of three cases placed by its own short runs with a secant search, then one full run with the same offsets; the first stage's common mode sensed by two resistors into one pair | met: 11.5 mV at typical and 10.7 mV at slow_cold with the new common-mode sense, 8.1 mV at slow_hot and 11.6 mV at fast_hot before it; every case within 5 mV of its target | trim, four corners, schematic |
+| 4 | After the drawn blocks the bench lost its placement at typical and slow_cold (doc/failures.md). Each path is now probed with 3 mV at its own site, six cases of 300 mV to 315 mV (split, path A alone, path B alone) run in two groups with alternating signs, each placed from the fits with at most one correction, offsets stepped in at 40 ns; the first stage's common-mode loop rebuilt so it follows a one-sided neighbour; the DAC reference 8.5/8 of the PTAT core | typical 10.6 mV, every case 304.6 mV to 307.7 mV, 25.0 CPU-minutes (before the DAC reference changed, commit 2e7a5d3); slow_cold 32.5 mV (case b_p300, path B weak, between neighbours of the other sign; b_m300 19.6 mV, the rest within 7.1 mV), every case 301.8 mV to 308.1 mV, 19.7 CPU-minutes (commit 410047d) | trim, typical and slow_cold, extracted site and first stage, with the bench of commit 68cd298 |
 
 
 ## CI time (45 minutes on 8 cores and 200 CPU-minutes for a clean clone's whole run)

@@ -1,7 +1,7 @@
 # Crossed corners
 
 The four sign-off corners move process, supply, temperature and the passives together. The
-specification's ranges also allow them to cross, so each block's shortest bench was run once at three
+specification's ranges also allow them to cross, so each block's shortest bench is run once at three
 crossed corners, outside the sign-off.
 
 | Corner | MOS | Supply (vdda, vddd) | Temperature | rhigh, MIM, HBT |
@@ -14,75 +14,99 @@ The corners are added by `bench/crossed/limscan_crossed.toml`, which includes th
 configuration unchanged and adds three corners to it. It stays outside `signoff/` because CI runs every
 configuration there whole. One run is
 
-    make rtl
-    signoff sim bench/crossed/limscan_crossed.toml cutoff --corner ff_low_hot_bcs --out build/signoff/dev_cutoff_ff_low_hot_bcs
+    make rtl layout
+    signoff sim bench/crossed/limscan_crossed.toml cutoff --corner ff_low_hot_bcs --out build/crossed/cutoff_ff_low_hot_bcs
 
 and reject takes `--at rseal=1e6 --samples 0` as well, so that it runs one seal and no mismatch
-samples. Every run below found its operating point by Newton, most of them after source stepping.
+samples. Each parallel run needs its own `--out` folder.
 
 ## Results
 
-All figures come from schematic netlists with estimated wire loads, on the circuits of commit daedc43,
-before the first stage's common-mode sense changed; that change costs the differential gain about
-2.4 %.
-Each row names its bench and corner.
+Every run below was made on commit 66bebe0, after the first stage's common-mode loop was rebuilt and
+the site's phase wiring was balanced. The configuration simulates the drawn site and first stage from
+their extracted layouts (capacitance only) and every other block as a schematic with estimated wire
+loads. The netlist column says which drawn blocks each bench contains. startup simulates the bias
+block alone, so its netlist is all schematic.
 
-| Bench | Corner | Figure | Value | Limit | Status |
+Every run found its operating point by Newton, most of them after source stepping, and no log shows a
+transient operating point. scan took about 13 to 15 CPU-minutes a corner, loops 3 to 4.5 minutes,
+reject about 2 minutes, cutoff and noise about a minute each, and startup a few seconds.
+
+| Bench | Corner | Netlist | Figures | Limit | Status |
 |---|---|---|---|---|---|
-| startup | ss_low_cold_bcs | start_us | 8.87 us | at most 20 | met |
-| startup | ff_low_hot_bcs | start_us | 9.10 us | at most 20 | met |
-| startup | ss_high_cold_wcs | start_us | 8.76 us | at most 20 | met |
-| cutoff | ss_low_cold_bcs | fc_low_hz / fc_high_hz | 281.9 / 5426 Hz | 255 to 345 / 5100 to 6900 | met |
-| cutoff | ff_low_hot_bcs | fc_low_hz / fc_high_hz | 286.8 / 5440 Hz | 255 to 345 / 5100 to 6900 | met |
-| cutoff | ss_high_cold_wcs | fc_low_hz / fc_high_hz | 304.2 / 6579 Hz | 255 to 345 / 5100 to 6900 | met |
-| loops | ss_low_cold_bcs | pm_min_deg | 52.6 deg | at least 45 | met |
-| loops | ff_low_hot_bcs | pm_min_deg | 52.0 deg | at least 45 | met |
-| loops | ss_high_cold_wcs | pm_min_deg | 54.8 deg | at least 45 | met |
-| noise | ss_low_cold_bcs | vin_uvrms | 40.3 uV | at most 45 | met |
-| noise | ff_low_hot_bcs | vin_uvrms | 45.7 uV | at most 45 | missed |
-| noise | ss_high_cold_wcs | vin_uvrms | 42.5 uV | at most 45 | met |
-| reject, 1 MOhm seal | ss_low_cold_bcs | rejection_db | 101.9 dB | at least 20 | met |
-| reject, 1 MOhm seal | ff_low_hot_bcs | rejection_db | 95.8 dB | at least 20 | met |
-| reject, 1 MOhm seal | ss_high_cold_wcs | rejection_db | 99.4 dB | at least 20 | met |
-| scan | ss_low_cold_bcs | gain_vv / settle_ns | 92.2 V/V / 151 ns | 85 to 115 / at most 450 | met |
-| scan | ff_low_hot_bcs | gain_vv / settle_ns | 81.9 V/V / 146 ns | 85 to 115 / at most 450 | gain missed |
-| scan | ss_high_cold_wcs | gain_vv / settle_ns | 116.4 V/V / 229 ns | 85 to 115 / at most 450 | gain missed |
+| startup | ss_low_cold_bcs | schematic (bias) | start_us 8.87 us | at most 20 | met |
+| startup | ff_low_hot_bcs | schematic (bias) | start_us 9.10 us | at most 20 | met |
+| startup | ss_high_cold_wcs | schematic (bias) | start_us 8.76 us | at most 20 | met |
+| cutoff | ss_low_cold_bcs | extracted site | fc_low_hz / fc_high_hz 365.2 / 5562 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
+| cutoff | ff_low_hot_bcs | extracted site | fc_low_hz / fc_high_hz 345.6 / 5547 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
+| cutoff | ss_high_cold_wcs | extracted site | fc_low_hz / fc_high_hz 375.5 / 6693 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
+| loops | ss_low_cold_bcs | extracted site and first stage | pm_min_deg 42.9 deg (common-mode loop, low power) | at least 45 | missed |
+| loops | ff_low_hot_bcs | extracted site and first stage | pm_min_deg 52.0 deg (buffer, low power) | at least 45 | met |
+| loops | ss_high_cold_wcs | extracted site and first stage | pm_min_deg 43.4 deg (common-mode loop, low power) | at least 45 | missed |
+| noise | ss_low_cold_bcs | extracted site and first stage | vin_uvrms 27.7 uV | at most 45 | met |
+| noise | ff_low_hot_bcs | extracted site and first stage | vin_uvrms 30.0 uV | at most 45 | met |
+| noise | ss_high_cold_wcs | extracted site and first stage | vin_uvrms 30.2 uV | at most 45 | met |
+| reject, 1 MOhm seal | ss_low_cold_bcs | extracted site and first stage | rejection_db 52.2 dB | at least 20 | met |
+| reject, 1 MOhm seal | ff_low_hot_bcs | extracted site and first stage | rejection_db 52.2 dB | at least 20 | met |
+| reject, 1 MOhm seal | ss_high_cold_wcs | extracted site and first stage | rejection_db 53.6 dB | at least 20 | met |
+| scan | ss_low_cold_bcs | extracted site and first stage | gain_vv / settle_ns 93.9 V/V / 233 ns | 85 to 115 / at most 450 | met |
+| scan | ff_low_hot_bcs | extracted site and first stage | gain_vv / settle_ns 76.4 V/V / 301 ns | 85 to 115 / at most 450 | gain missed |
+| scan | ss_high_cold_wcs | extracted site and first stage | gain_vv / settle_ns 116.2 V/V / 247 ns | 85 to 115 / at most 450 | gain missed |
+| trim | all three | | to be added after the rebuilt trim bench has run | at most 20 mV | not run |
 
-The channel gain misses at both crossed supplies, 81.9 V/V at ff_low_hot_bcs and 116.4 V/V at
-ss_high_cold_wcs. It moves with both the supply and the passives. Against the sign-off run of commit
-2a048a6 (scan, schematic, circuits unchanged since), it falls from 91.7 V/V at fast_hot to 81.9 V/V when only the supply drops
-to 1.08 V, and rises from 105.4 V/V at slow_cold to 116.4 V/V when only the supply rises to 1.32 V.
-With slow_cold's transistors, supply and temperature, bcs passives in place of wcs take it from
-105.4 V/V to 92.2 V/V. The locked corners pair the low supply with wcs passives and the high supply
-with bcs ones, so the two moves offset there and add at the crossed corners.
+**Trim rows to be added here.** The trim bench is being rebuilt and will be run at these three
+corners later. Its rows take the place of the trim line above, and no trim figure exists at these
+corners until then.
 
-A scratch copy of the ff_low_hot_bcs scan deck that also measures each stage puts the loss in the
-first stage. A 1.985 mV step at gate A gives 16.35 mV at out_a - out_b, a gain of 8.24 against
-about 10.6 for 88 uS × 4 × 30 kOhm, while the CBIA gives 9.96 and the sampler with its followers
-1.01. So gm times R_out tracks neither the supply nor the sheet resistance closely. The bias core's
-output current in the startup bench rises by 16 % from slow_cold to ss_high_cold_wcs (1.34 uA to
-1.55 uA) and by 13 % from ff_low_hot_bcs to fast_hot (4.72 uA to 5.33 uA), which is the likely cause
-of the supply term. The likely cause of the passive term is that the site fingers' gm follows the
-core's 1/R only in part. No circuit was changed.
+## What missed
 
-The noise miss at ff_low_hot_bcs, 45.7 uV, comes from the same low first-stage gain. Against 44.1 uV
-at fast_hot (noise, fast_hot, schematic, same commit), the first stage's share grows from 616 uV² to
-738 uV² and the CBIA's from 155 uV² to 184 uV², because less gain ahead of them refers more of their
-noise to the input.
+**Channel gain.** scan reads 76.4 V/V at ff_low_hot_bcs and 116.2 V/V at ss_high_cold_wcs. The same
+runs print quiescent first-stage outputs (out_a_mv / out_b_mv) of 275.6 / 274.8 mV and 200.9 / 198.3
+mV, every site calibrated to code 16 (midscale), and settling well inside its limit, so neither output
+is near a rail and no trim offset is involved. The misses follow the pattern found on commit daedc43
+(below). The gain is low at the low supply with bcs passives and high at the high supply with wcs
+passives, where the locked corners pair each supply with the other set of passives. The spread has
+grown since the run of commit 40e3b5b, which read 85.8 V/V and 110.7 V/V at these two corners, while
+ss_low_cold_bcs has risen from 86.7 V/V to 93.9 V/V. The balanced phase wiring and the rebuilt
+common-mode loop lie between those runs. scan prints no figure for each stage, so these runs do not
+show which stage lost the gain at ff_low_hot_bcs, and that is not traced yet. At ff_low_hot_bcs the
+analog power reads 0.484 mW, which the specification binds at typical only.
 
-## After the wide site fingers
+**Loop margin.** At both cold slow corners the smallest margin is the common-mode loop's in
+low-power mode. It reads 42.9 degrees at a crossover of 1.21 MHz at ss_low_cold_bcs and 43.4 degrees
+at 0.79 MHz at ss_high_cold_wcs. At ff_low_hot_bcs the same loop reads 72.6 degrees at 0.56 MHz. In
+full-rate mode it reads 59.1, 65.7 and 59.3 degrees at the three corners. The two corners that miss
+differ in supply and in passives but share slow transistors at 0 C, which slow_cold has too. We
+therefore expect slow_cold on the extracted first stage to read close to these figures. The schematic
+read 58 degrees there (loops, slow_cold, schematic, in Design failures, "The common-mode loop could
+not follow a one-sided neighbour"). loops has not been run at slow_cold on the extracted first stage
+of this commit.
 
-The site fingers were then widened fourfold and the CBIA's gain lowered to about 6 (commit 40e3b5b,
-with the site and the first stage simulated from their extracted layouts). The runs that had missed
-were repeated at the crossed corners, and scan at ss_low_cold_bcs with them.
+**Low cutoff.** The channel's cutoff deck reads 345.6 Hz to 375.5 Hz. It simulates the drawn site
+from Magic's extraction, which gives the shorted dummy on capacitor A's node that node's Metal1 area
+as junction, about 4 fF on a switched capacitance that reads 23.0 fF to 25.0 fF here (csw_a_ff). The
+sign-off corners read high for the same reason, as the open item on cutoff_low records. The stand-in
+deck that leaves those junctions to the device model (`make site_cutoff`) runs only the four sign-off
+corners and was not run at these corners. These runs therefore do not judge the low cutoff. The gate
+offsets from the pumped charge read -2.2, -0.1 and -1.3 mV on path A and -0.2 mV or less on path B.
 
-| Bench | Corner | Figure | Value | Limit | Status |
-|---|---|---|---|---|---|
-| scan | ss_low_cold_bcs | gain_vv / settle_ns | 86.7 V/V / 279 ns | 85 to 115 / at most 450 | met |
-| scan | ff_low_hot_bcs | gain_vv / settle_ns | 85.8 V/V / 199 ns | 85 to 115 / at most 450 | met |
-| scan | ss_high_cold_wcs | gain_vv / settle_ns | 110.7 V/V / 323 ns | 85 to 115 / at most 450 | met |
-| noise | ff_low_hot_bcs | vin_uvrms | 28.6 uV | at most 45 | met |
+## What was not run
 
-Every row is met there, but the gain at the two low-supply crossings sits within 1 V/V to 2 V/V of
-85 V/V. These scan figures also carry the drawn site's charge pumping (doc/failures.md), which lowers
-the gain read across frames by a few percent. cutoff, loops, startup and reject were not repeated.
+- trim, which is being rebuilt (see the placeholder above).
+- scan_lp.
+- reject at the 5 MOhm and 10 MOhm seals, and its 16 mismatch samples.
+- The site's cutoff stand-in with the shorted dummies' junctions as the model computes them.
+- The sign-off corners themselves on this commit.
+
+## Earlier runs
+
+On the circuits of commit daedc43 (schematic netlists), the channel gain missed at both crossed
+supplies, 81.9 V/V at ff_low_hot_bcs and 116.4 V/V at ss_high_cold_wcs, and noise missed at
+ff_low_hot_bcs with 45.7 uV because of the same low first-stage gain. The gain rose with the supply,
+which we put down to the bias core's current, and fell with bcs passives, since the site fingers' gm
+follows the core's 1/R only in part. The locked corners pair the low supply with wcs passives and
+the high supply with bcs ones, so the two moves offset there and add at the crossed corners. After the
+site fingers were widened fourfold and the CBIA's gain lowered to about 6 (commit 40e3b5b, extracted
+site and first stage), the runs that had missed were repeated and all met. scan read 86.7, 85.8 and
+110.7 V/V and noise read 28.6 uV at ff_low_hot_bcs, but cutoff, loops, startup and reject were not
+repeated then.

@@ -54,6 +54,9 @@ let pm_full_deg = vmin(vmin(sp1.pm_col_deg, sp1.pm_cm_deg), vmin(ac1.pm_buf_deg,
 let pm_lp_deg = vmin(vmin(sp2.pm_col_lp_deg, sp2.pm_cm_lp_deg), vmin(ac1.pm_buf_lp_deg, ac1.pm_cbia_lp_deg))
 let pm_min_deg = vmin(pm_full_deg, pm_lp_deg)
 print pm_full_deg pm_lp_deg pm_min_deg
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

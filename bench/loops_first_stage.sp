@@ -243,6 +243,9 @@ let pm_min_deg = vmin(pm_full_deg, pm_lp_deg)
 print pm_full_deg
 print pm_lp_deg
 print pm_min_deg
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

@@ -25,7 +25,7 @@ every 500 ns (or every 2 us in low-power mode).
 | site | `spice/site.spice`, `layout/site.py` | two four-finger input devices with drain switches to the column or the dummy line, two SC resistors; drawn, 50.5 um by 20 um |
 | pixref | `spice/pixref.spice` | vref for the SC resistors, from a replica of the site fingers |
 | bias | `spice/bias.spice` | constant-gm core with start-up, PTAT reference for the DAC, mode-switched sinks |
-| first_stage | `spice/first_stage.spice`, `layout/first_stage.py` | regulated columns, 1:4 mirrors, bleeds on a common-mode loop, loads, trim DAC, dummy-line clamp; drawn, 155.9 um by 308.5 um |
+| first_stage | `spice/first_stage.spice`, `layout/first_stage.py` | regulated columns, 1:4 mirrors, bleeds into the mirror inputs on a common-mode loop that reads copies of the mirror inputs, loads, trim DAC, dummy-line clamp; drawn, 240.3 um by 330.7 um |
 | cbia | `spice/cbia.spice` | current-balancing instrumentation amplifier of gain 6 |
 | buffer | `spice/buffer.spice` | Miller two-stage op-amp, wired as four unity followers |
 | sampler | `spice/sampler.spice` | two 1.5 pF capacitors per side, alternating track and hold |
@@ -99,13 +99,14 @@ printing its figures. `make sim BENCH=cutoff CORNER=slow_cold` runs one bench at
 the first-stage outputs to the pins and the front end's gate offset at slow_cold, slow_hot and
 fast_hot, outside the sign-off. `make site_cutoff` runs the drawn site's cutoff deck on its extracted
 netlist with the shorted dummies' junctions as the model computes them, which stands in for the
-cutoff rows while Magic's extraction misreports those junctions (`signoff/pending`).
+cutoff rows while Magic's extraction misreports those junctions (`signoff/pending`); the test command
+runs it beside the sign-off and fails outside 255 Hz to 345 Hz.
 
 `make test` is the test command. It runs the project's own tests of its measurement code
-(`tests/run.tcl`) and then the whole sign-off of every configuration: `signoff/limscan.toml` (the
+(`tests/run.tcl`), then the whole sign-off of every configuration: `signoff/limscan.toml` (the
 channel, with the site and the first stage simulated from their extracted layouts),
 `signoff/site.toml` and `signoff/first_stage.toml` (each drawn block on its own: DRC, LVS, extraction
-and one row).
+and one row), with `make site_cutoff` beside them.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with Python, Magic and
 Netgen (which the sign-off runs for extraction and LVS), tclsh with tcllib, the IHP SG13G2 kit under

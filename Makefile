@@ -6,7 +6,7 @@ CORNER ?= typical
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
 
-.PHONY: all rtl layout site_cutoff scan sim test unit signoff range clean
+.PHONY: all rtl layout site_cutoff site_extract site_cutoff_runs scan sim test unit signoff range clean
 
 all: scan
 
@@ -131,8 +131,12 @@ build/gds/%.gds: layout/%.py
 SITE_FC_MIN := 255
 SITE_FC_MAX := 345
 
-site_cutoff: layout
+site_cutoff: site_extract site_cutoff_runs
+
+site_extract: layout
 	signoff extract signoff/site.toml site
+
+site_cutoff_runs:
 	status=0; for corner in typical slow_cold slow_hot fast_hot; do \
 	    $(call corner_dir,build/site_cutoff); \
 	    awk '/^X/ && $$2 == $$4 { sub(/ as=[^ ]* ps=[^ ]*/, " as=0 ps=0") } { print }' \
@@ -174,10 +178,11 @@ signoff: rtl layout
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 # The drawn site's cutoff stand-in runs beside the sign-off, on a core that the sign-off leaves idle
-# at its start.
+# at its start; its extraction comes first, so that it does not meet the site's own sign-off.
 test: rtl layout
 	status=0; $(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory site_cutoff > build/site_cutoff.log 2>&1 & cutoff=$$!; \
+	$(MAKE) --no-print-directory site_extract || status=1; \
+	$(MAKE) --no-print-directory site_cutoff_runs > build/site_cutoff.log 2>&1 & cutoff=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$cutoff || status=1; cat build/site_cutoff.log; exit $$status
 

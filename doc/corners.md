@@ -23,7 +23,9 @@ samples. Each parallel run needs its own `--out` folder.
 ## Results
 
 Every run below was made on commit 66bebe0, after the first stage's common-mode loop was rebuilt and
-the site's phase wiring was balanced. The configuration simulates the drawn site and first stage from
+the site's phase wiring was balanced, except where a row names commit 85c1ecb. That commit raised
+the common-mode amplifier's low-power degeneration from four to six times its full-rate value and
+the trim DAC's reference current by 8.5/8; loops and trim ran on it. The configuration simulates the drawn site and first stage from
 their extracted layouts (capacitance only) and every other block as a schematic with estimated wire
 loads. The netlist column says which drawn blocks each bench contains. startup simulates the bias
 block alone, so its netlist is all schematic.
@@ -41,8 +43,10 @@ reject about 2 minutes, cutoff and noise about a minute each, and startup a few 
 | cutoff | ff_low_hot_bcs | extracted site | fc_low_hz / fc_high_hz 345.6 / 5547 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
 | cutoff | ss_high_cold_wcs | extracted site | fc_low_hz / fc_high_hz 375.5 / 6693 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
 | loops | ss_low_cold_bcs | extracted site and first stage | pm_min_deg 42.9 deg (common-mode loop, low power) | at least 45 | missed |
+| loops, commit 85c1ecb | ss_low_cold_bcs | extracted site and first stage | pm_min_deg 50.2 deg (common-mode loop, low power) | at least 45 | met |
 | loops | ff_low_hot_bcs | extracted site and first stage | pm_min_deg 52.0 deg (buffer, low power) | at least 45 | met |
 | loops | ss_high_cold_wcs | extracted site and first stage | pm_min_deg 43.4 deg (common-mode loop, low power) | at least 45 | missed |
+| loops, commit 85c1ecb | ss_high_cold_wcs | extracted site and first stage | pm_min_deg 49.3 deg (common-mode loop, low power) | at least 45 | met |
 | noise | ss_low_cold_bcs | extracted site and first stage | vin_uvrms 27.7 uV | at most 45 | met |
 | noise | ff_low_hot_bcs | extracted site and first stage | vin_uvrms 30.0 uV | at most 45 | met |
 | noise | ss_high_cold_wcs | extracted site and first stage | vin_uvrms 30.2 uV | at most 45 | met |
@@ -52,11 +56,9 @@ reject about 2 minutes, cutoff and noise about a minute each, and startup a few 
 | scan | ss_low_cold_bcs | extracted site and first stage | gain_vv / settle_ns 93.9 V/V / 233 ns | 85 to 115 / at most 450 | met |
 | scan | ff_low_hot_bcs | extracted site and first stage | gain_vv / settle_ns 76.4 V/V / 301 ns | 85 to 115 / at most 450 | gain missed |
 | scan | ss_high_cold_wcs | extracted site and first stage | gain_vv / settle_ns 116.2 V/V / 247 ns | 85 to 115 / at most 450 | gain missed |
-| trim | all three | | to be added after the rebuilt trim bench has run | at most 20 mV | not run |
-
-**Trim rows to be added here.** The trim bench is being rebuilt and will be run at these three
-corners later. Its rows take the place of the trim line above, and no trim figure exists at these
-corners until then.
+| trim, commit 85c1ecb | ss_low_cold_bcs | extracted site and first stage | residual_mv 10.1 mV, every case 305.6 mV to 313.3 mV | at most 20 mV | met |
+| trim, commit 85c1ecb | ff_low_hot_bcs | extracted site and first stage | no figure: b_p300 landed at 348.3 mV and a_m300 at -339.5 mV before trim, past 315 mV; the residuals read -44.5 mV (b_m300) and 62.2 mV (a_p300) | at most 20 mV | missed |
+| trim, commit 85c1ecb | ss_high_cold_wcs | extracted site and first stage | residual_mv 11.4 mV, every case 304.0 mV to 308.5 mV | at most 20 mV | met |
 
 ## What missed
 
@@ -72,15 +74,23 @@ common-mode loop lie between those runs. scan prints no figure for each stage, s
 show which stage lost the gain at ff_low_hot_bcs, and that is not traced yet. At ff_low_hot_bcs the
 analog power reads 0.484 mW, which the specification binds at typical only.
 
-**Loop margin.** At both cold slow corners the smallest margin is the common-mode loop's in
-low-power mode. It reads 42.9 degrees at a crossover of 1.21 MHz at ss_low_cold_bcs and 43.4 degrees
+**Loop margin.** On commit 66bebe0, at both cold slow corners the smallest margin was the
+common-mode loop's in low-power mode. It reads 42.9 degrees at a crossover of 1.21 MHz at ss_low_cold_bcs and 43.4 degrees
 at 0.79 MHz at ss_high_cold_wcs. At ff_low_hot_bcs the same loop reads 72.6 degrees at 0.56 MHz. In
 full-rate mode it reads 59.1, 65.7 and 59.3 degrees at the three corners. The two corners that miss
 differ in supply and in passives but share slow transistors at 0 C, which slow_cold has too. We
-therefore expect slow_cold on the extracted first stage to read close to these figures. The schematic
-read 58 degrees there (loops, slow_cold, schematic, in Design failures, "The common-mode loop could
-not follow a one-sided neighbour"). loops has not been run at slow_cold on the extracted first stage
-of this commit.
+therefore expected slow_cold on the extracted first stage to read close to these figures, and the drawn
+first stage's own loops deck read 46.7 degrees there. The amplifier's low-power degeneration was then
+raised from four to six times its full-rate value, which lowers that loop's crossover in low-power
+mode alone. On commit 85c1ecb the two corners read 50.2 and 49.3 degrees, and the drawn first stage
+reads 53.0 degrees at slow_cold.
+
+**Trim.** At ff_low_hot_bcs the first stage's gain is low (slopes of 13.2 V/V to 13.3 V/V against
+16 V/V to 19 V/V elsewhere) and its outputs sit near 280 mV. The first placements from the probe
+fits came out 20 % short (about 250 mV), and the corrections, scaled from them, overshot to 348.3 mV
+and -339.5 mV, outside the landing window, so the bench gave no figure. Two residuals of that run,
+62.2 mV and -44.5 mV, also show calibration ending one to three steps off, which is not traced yet.
+At ss_low_cold_bcs and ss_high_cold_wcs trim is met.
 
 **Low cutoff.** The channel's cutoff deck reads 345.6 Hz to 375.5 Hz. It simulates the drawn site
 from Magic's extraction, which gives the shorted dummy on capacitor A's node that node's Metal1 area
@@ -92,7 +102,6 @@ offsets from the pumped charge read -2.2, -0.1 and -1.3 mV on path A and -0.2 mV
 
 ## What was not run
 
-- trim, which is being rebuilt (see the placeholder above).
 - scan_lp.
 - reject at the 5 MOhm and 10 MOhm seals, and its 16 mismatch samples.
 - The site's cutoff stand-in with the shorted dummies' junctions as the model computes them.

@@ -25,8 +25,9 @@ samples. Each parallel run needs its own `--out` folder.
 Every run below was made on commit 66bebe0, after the first stage's common-mode loop was rebuilt and
 the site's phase wiring was balanced, except where a row names commit 85c1ecb. That commit raised
 the common-mode amplifier's low-power degeneration from four to six times its full-rate value and
-the trim DAC's reference current by 8.5/8; loops and trim ran on its circuits, trim with the bench of commit 2dc25b7. The configuration simulates the drawn site and first stage from
-their extracted layouts (capacitance only) and every other block as a schematic with estimated wire
+the trim DAC's reference current by 8.5/8. loops and trim ran on its circuits, trim with the bench
+of commit 2dc25b7. The configuration simulates the drawn site and first stage from their extracted
+layouts (capacitance only) and every other block as a schematic with estimated wire
 loads. The netlist column says which drawn blocks each bench contains. startup simulates the bias
 block alone, so its netlist is all schematic.
 

@@ -15,9 +15,11 @@ A slot is 20 cycles of the 40 MHz clock (80 in low-power mode). At the start of 
 next site onto the column lines and pre-selects the one after it onto the dummy line, so that its
 devices leave triode one slot before they reach the column. The first stage holds both column nodes
 near 0.4 V with a regulated cascode, mirrors each path's current four times into a 30 kOhm load, and
-holds the common mode of the two outputs near 0.25 V by moving both bleed currents together. Two
-1.2 MOhm resistors average the outputs for that loop, so it holds their mean over the whole swing of
-an untrimmed offset. The CBIA
+holds the common mode of the two outputs near 0.25 V by moving both bleed currents together. That loop
+reads a copy of each mirror's input device into a resistor of twice the load, ahead of the output
+pole, so it follows the step in mean column current from one site to the next within the slot, and the
+bleeds feed the mirror inputs rather than the columns, so a site that draws less than the bleed never
+lifts its column. The CBIA
 amplifies the difference about six times. One sampling capacitor per side tracks the CBIA output through a
 unity follower while the other, holding the previous slot, drives outp and outn through a second
 follower. The tracking capacitor opens 25 ns before the end of the slot, and the comparator is then
@@ -122,7 +124,7 @@ channel's sign-off simulates both from their extracted netlists (capacitance onl
 | Block | Width | Height | Area | Matching |
 |---|---|---|---|---|
 | site | 50.5 um | 20 um along the column | 1,011 um2 | the fingers of MA and MB in the order A B B A B A A B about one centre, the always-on fingers in the middle; each SC capacitor beside its own switches and dummies |
-| first_stage | 155.9 um | 308.5 um | 48,092 um2 | both mirrors and the eight load segments interleaved A B B A A B B A about one centre, the 41 DAC units paired about the array's centre, column amplifiers and bleeds mirrored about the block's axis |
+| first_stage | 240.3 um | 330.7 um | 79,462 um2 | both mirrors and the eight load segments interleaved A B B A A B B A about one centre, the 41 DAC units paired about the array's centre, column amplifiers and bleeds mirrored about the block's axis |
 
 The site keeps the 20 um pitch of the column wire model (4 mm for 200 sites) and abuts along the
 column. Each input finger is four gates of 1.06 um by 3 um. In the first stage, the common-mode loop's
@@ -142,11 +144,11 @@ the loop's margin in low-power mode at fast_hot.
 | reject | site 0 held selected by a stopped clock, a 1 MHz tone on electrode A alone and then common to both, each read over two periods after one of settling and normalised to the tone at gate A | rejection_db at seals of 1, 5 and 10 MOhm, and over 16 mismatch samples |
 | cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods, and the gate offset at which the pumped charge balances it | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless; the figure is printed only when ngspice's total agrees within 2 % with the bench's own band integral of the spectrum | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
-| trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): places per corner gate offsets that give -300, -150, +150 and +300 mV at the first-stage output, split over both paths and on path A alone, each group of three cases by its own short runs to within 4 mV, then lets ctrl calibrate the group in one run and checks each landing within 5 mV | residual_mv, pretrim_mv and cm_after_mv for each case, gate_drift_mv |
-| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode | pm_min_deg and one margin a loop and mode |
+| trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): probes each path with 3 mV at its own site, then runs six cases of 300 mV to 315 mV before trim (split over both paths, on path A alone and on path B alone) in two groups of three with alternating signs, each placed from the fits and checked in frame 0 of its full run, with at most one correction; ctrl then calibrates and the residual is read in the first trimmed frame. The DAC's step and reach come from operating points of the front end at codes 0, 16 and 31 | residual_mv, pretrim_mv, cm_after_mv and cm_low_mv for each case, gate_drift_mv, dac_step_mv, dac_range_mv, cpu_min |
+| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode; the first stage's loops from one chain through S-parameter ports | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
 | cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.33 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
-| loops (first-stage configuration) | the drawn first stage alone, extracted, with its bias currents from bench sources at the bias block's values, the column of the channel and the CBIA and comparator as loads; every column, dummy-line and common-mode loop in both modes | pm_min_deg and one margin a loop and mode |
+| loops (first-stage configuration) | the drawn first stage alone, extracted, with its bias currents from bench sources at the bias block's values, the column of the channel and the CBIA and comparator as loads; every column, dummy-line and common-mode loop in both modes, read through S-parameter ports on one chain | pm_min_deg and one margin a loop and mode |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the switched-capacitor
 resistors stand in as resistors that carry the same 4kT/R below half the clock frequency. In

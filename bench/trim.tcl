@@ -100,8 +100,9 @@ proc count_cpu {text} {
     }
 }
 
-# Some placements at slow_hot leave source stepping without an operating point; gmin stepping ahead of
-# it then finds one. That costs about a minute, so a run takes it only on a second try.
+# Where source stepping finds no operating point, gmin stepping ahead of it has found one (slow_hot,
+# with gates set up at their offsets). That costs about a minute, so a run takes it only on a second
+# try.
 proc run_deck {deck log} {
     if {[catch {measure::ngspice $deck $log} text]} {
         set first $text

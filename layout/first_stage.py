@@ -13,7 +13,7 @@ SIZES = {
     "cascode": (8.0, 0.5),
     "clamp": (16.0, 0.5),
     "mirror": (8.0, 1.0),
-    "bleed": (1.5, 2.8),
+    "bleed": (3.0, 1.4),
     "load_switch": (4.0, 0.13),
     "park_n": (0.3, 0.13),
     "park_p": (0.6, 0.13),
@@ -36,7 +36,7 @@ SIZES = {
     "zero_r": (1.0, 12.0),
     "degen_r": (1.0, 160.0),
     "load_c": (18.2, 18.2),
-    "miller_c": (36.0, 36.0),
+    "miller_c": (46.0, 46.0),
 }
 
 # resistors are drawn as an even number of series segments, so both ends come out on one side

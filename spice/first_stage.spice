@@ -31,14 +31,15 @@ xrdoa4 vdda nsoa4 vss rhigh w=1u l=32u b=0
 * empties the mirror and pushes the bleed out of saturation, while the cascode keeps the column
 * regulated; fed into the column, the surplus charged 3 pF of column wire by 0.1 V, and that took
 * most of a slot to discharge. The bleed's drain now sits at the mirror's gate, up to 0.87 V at
-* fast_hot, so its resistors drop half what they did.
-xpba0 mina vbl nsba0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+* fast_hot, so its resistors drop half what they did, and each device is 3 um by 1.4 um: at 1.5 um
+* by 2.8 um it left saturation there and took about a third of the signal current.
+xpba0 mina vbl nsba0 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrba0 vdda nsba0 vss rhigh w=1u l=40u b=0
-xpba1 mina vblp nsba1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpba1 mina vblp nsba1 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrba1 vdda nsba1 vss rhigh w=1u l=40u b=0
-xpba2 mina vblp nsba2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpba2 mina vblp nsba2 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrba2 vdda nsba2 vss rhigh w=1u l=40u b=0
-xpba3 mina vblp nsba3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpba3 mina vblp nsba3 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrba3 vdda nsba3 vss rhigh w=1u l=40u b=0
 
 * path A load
@@ -70,13 +71,13 @@ xpob4 out_b minb nsob4 vdda sg13_lv_pmos w=8u l=1u ng=1
 xrdob4 vdda nsob4 vss rhigh w=1u l=32u b=0
 
 * path B bleed
-xpbb0 minb vbl nsbb0 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpbb0 minb vbl nsbb0 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrbb0 vdda nsbb0 vss rhigh w=1u l=40u b=0
-xpbb1 minb vblp nsbb1 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpbb1 minb vblp nsbb1 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrbb1 vdda nsbb1 vss rhigh w=1u l=40u b=0
-xpbb2 minb vblp nsbb2 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpbb2 minb vblp nsbb2 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrbb2 vdda nsbb2 vss rhigh w=1u l=40u b=0
-xpbb3 minb vblp nsbb3 vdda sg13_lv_pmos w=1.5u l=2.8u ng=1
+xpbb3 minb vblp nsbb3 vdda sg13_lv_pmos w=3u l=1.4u ng=1
 xrbb3 vdda nsbb3 vss rhigh w=1u l=40u b=0
 
 * parked bleed gates
@@ -160,8 +161,8 @@ xrl2 nd2 ns2 vss rhigh w=1u l=160u b=0
 xsd2 nd2 lp ns2 vdda sg13_lv_pmos w=2u l=0.13u ng=1
 xnq ncq ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
 xnp vbl ncq vss vss sg13_lv_nmos w=4u l=2u ng=1
-* dominant pole of the common-mode loop, with a zero near 5 MHz against the mirror poles
-xccm nzc vbl cap_cmim w=36u l=36u
+* dominant pole of the common-mode loop, with a zero near 3 MHz against the mirror poles
+xccm nzc vbl cap_cmim w=46u l=46u
 xrzc vdda nzc vss rhigh w=1u l=12u b=0
 
 * trim DAC reference

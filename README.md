@@ -25,7 +25,7 @@ every 500 ns (or every 2 us in low-power mode).
 | site | `spice/site.spice`, `layout/site.py` | two four-finger input devices with drain switches to the column or the dummy line, two SC resistors; drawn, 50.5 um by 20 um |
 | pixref | `spice/pixref.spice` | vref for the SC resistors, from a replica of the site fingers |
 | bias | `spice/bias.spice` | constant-gm core with start-up, PTAT reference for the DAC, mode-switched sinks |
-| first_stage | `spice/first_stage.spice`, `layout/first_stage.py` | regulated columns, 1:4 mirrors, bleeds into the mirror inputs on a common-mode loop that reads copies of the mirror inputs, loads, trim DAC, dummy-line clamp; drawn, 240.3 um by 330.7 um |
+| first_stage | `spice/first_stage.spice`, `layout/first_stage.py` | regulated columns, 1:4 mirrors, bleeds into the mirror inputs on a common-mode loop that reads copies of the mirror inputs, loads, trim DAC, dummy-line clamp; drawn, 240.3 um by 342.2 um |
 | cbia | `spice/cbia.spice` | current-balancing instrumentation amplifier of gain 6 |
 | buffer | `spice/buffer.spice` | Miller two-stage op-amp, wired as four unity followers |
 | sampler | `spice/sampler.spice` | two 1.5 pF capacitors per side, alternating track and hold |

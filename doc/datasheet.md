@@ -124,7 +124,7 @@ channel's sign-off simulates both from their extracted netlists (capacitance onl
 | Block | Width | Height | Area | Matching |
 |---|---|---|---|---|
 | site | 50.5 um | 20 um along the column | 1,011 um2 | the fingers of MA and MB in the order A B B A B A A B about one centre, the always-on fingers in the middle; each SC capacitor beside its own switches and dummies |
-| first_stage | 240.3 um | 330.7 um | 79,462 um2 | both mirrors and the eight load segments interleaved A B B A A B B A about one centre, the 41 DAC units paired about the array's centre, column amplifiers and bleeds mirrored about the block's axis |
+| first_stage | 240.3 um | 342.2 um | 82,226 um2 | both mirrors and the eight load segments interleaved A B B A A B B A about one centre, the 41 DAC units paired about the array's centre, column amplifiers and bleeds mirrored about the block's axis |
 
 The site keeps the 20 um pitch of the column wire model (4 mm for 200 sites) and abuts along the
 column. Each input finger is four gates of 1.06 um by 3 um. In the first stage, the common-mode loop's

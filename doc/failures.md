@@ -407,4 +407,18 @@ pull the pair's common mode, which floats on about 0.7 pF, some 18 mV below vref
 the site's devices compress there. A mismatch offset in a real site draws no gate current. The loop
 margins on the schematic are 75 degrees (full rate) and 58 degrees (low power) at slow_cold and 79
 and 92 degrees at fast_hot (loops), and the noise at slow_hot is 36.6 uV (noise). The drawn first
-stage grew from 48,092 um2 to 74,172 um2, mostly in the row of sense-leg resistors.
+stage grew from 48,092 um2 to 82,226 um2, mostly in the row of sense-leg resistors and the larger
+common-mode capacitor.
+
+## The bleed left saturation at fast_hot once it fed the mirror inputs
+
+With its drain moved from the column (0.4 V) to the mirror's gate, which sits at about 0.87 V at
+fast_hot, each 1.5 um by 2.8 um bleed device had about 0.28 V across it at 3.75 uA and worked in
+triode. Its conductance then took part of the signal current at the mirror input: the clean-clone run
+of commit e15cad0 read gate-to-output slopes of 10.9 V/V to 11.6 V/V at fast_hot against about
+16.5 V/V before, and the DAC reached only 260 mV from code 16 there (trim, fast_hot, extracted). The
+devices are now 3 um by 1.4 um, the same gate area at four times the W/L, which keeps them saturated.
+Their larger drains lowered the mirror pole and took the common-mode loop's margin to 42.8 degrees at
+typical, so its capacitor grew from 36 um to 46 um square. With both changes the slopes at fast_hot
+read 15.4 V/V to 16.5 V/V and the DAC reaches 366 mV (trim, fast_hot), and the smallest margins are
+51.3 degrees in the channel and 56.0 degrees on the drawn first stage (loops, four corners).

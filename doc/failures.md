@@ -404,9 +404,10 @@ site, and the site after the +17 mV neighbour has recovered about 350 ns after i
 slow_cold. It settles near +0.21 V rather than +0.33 V, because the bench holds its gate offsets
 with a DC current into each gate: on path B that current and the SC resistor's 10 MHz charge packets
 pull the pair's common mode, which floats on about 0.7 pF, some 18 mV below vref during the slot, and
-the site's devices compress there. A mismatch offset in a real site draws no gate current. The loop
-margins on the schematic are 75 degrees (full rate) and 58 degrees (low power) at slow_cold and 79
-and 92 degrees at fast_hot (loops), and the noise at slow_hot is 36.6 uV (noise). The drawn first
+the site's devices compress there. A mismatch offset in a real site draws no gate current. On that
+version the loop margins on the schematic were 75 degrees (full rate) and 58 degrees (low power) at
+slow_cold and 79 and 92 degrees at fast_hot (loops), and the noise at slow_hot was 36.6 uV (noise);
+the next two notes change the loop's low-power degeneration, its capacitor and the bleed devices. The drawn first
 stage grew from 48,092 um2 to 82,226 um2, mostly in the row of sense-leg resistors and the larger
 common-mode capacitor.
 

@@ -407,7 +407,8 @@ pull the pair's common mode, which floats on about 0.7 pF, some 18 mV below vref
 the site's devices compress there. A mismatch offset in a real site draws no gate current. On that
 version the loop margins on the schematic were 75 degrees (full rate) and 58 degrees (low power) at
 slow_cold and 79 and 92 degrees at fast_hot (loops), and the noise at slow_hot was 36.6 uV (noise);
-the next two notes change the loop's low-power degeneration, its capacitor and the bleed devices. The drawn first
+later changes to the loop's low-power degeneration, its capacitor and the bleed devices moved them
+(the next note has the final margins). The drawn first
 stage grew from 48,092 um2 to 82,226 um2, mostly in the row of sense-leg resistors and the larger
 common-mode capacitor.
 

@@ -281,7 +281,8 @@ specification's gain split; they are not taken up yet, and the rows they touch s
      - Both loops decks measure each loop on one chain through S-parameter ports instead of a
        closed and an open copy of it (the drawn first stage's deck fell from 200 s to 565 s a corner
        to 16 s to 36 s, the channel's from about 250 s to 30 s at fast_hot), and every plain deck
-       prints its own CPU time. D1_FIX_MORE
+       prints its own CPU time. Open: the clean-clone run of commit e15cad0 took 65.8 minutes and
+       338 CPU-minutes, most of it scan_lp, trim, reject and scan.
      - The README's CPU table by bench from the clean-clone run; ``ci_time`` in
        ``signoff/pending`` while the budget is missed.
    * - D2

@@ -39,38 +39,48 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The tables below are the specification tables of the sign-off runs of commit f1237fb (`bash .ci/run`
-in a clean clone), at the corners typical, slow_cold, slow_hot and fast_hot. The site and the first
-stage are simulated from their extracted layouts (capacitance only); every other block is a schematic
-with estimated wire loads. The sign-off command labels such mixed figures "on the schematic". Rows that
-are not met, and parts not built yet, stand in `signoff/pending` with their reasons. The datasheet
-gives each figure at each corner, power included.
+The tables below are the specification tables of the sign-off runs of commit e15cad0 (`bash .ci/run`
+in a clean clone with the shared lock beside it and an empty HOME), at the corners typical, slow_cold,
+slow_hot and fast_hot. The site and the first stage are simulated from their extracted layouts
+(capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
+command labels "on the schematic". Rows that are not met, and parts not built yet, stand in
+`signoff/pending` with their reasons.
+
+That run ended `111 passed, 1 failed`. The drawn first stage signed off (SIGNOFF PASS), the drawn site
+ended SIGNOFF OPEN, and the channel ended SIGNOFF FAIL on one row: the gain at fast_hot read 65.2 V/V,
+because the bleed devices, which now feed the mirror inputs, had left saturation there
+(doc/failures.md). Commit bc7efec mends it (bleed devices 3 um by 1.4 um, the common-mode capacitor
+46 um square), and the commits after it are documents. The whole sign-off was not run again on
+them. What was run on bc7efec: loops and the drawn first stage's loops at all four corners (smallest
+margins 51.3 and 56.0 degrees), DRC and LVS of the drawn first stage (clean, matched, 82,226 um2),
+scan at fast_hot (gain 95.7 V/V, settling 270 ns) and trim at fast_hot (slopes of 15.4 V/V to
+16.5 V/V, DAC reach 366 mV).
 
 The channel, `signoff/limscan.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 104.16 | V/V | typical | 104.16 | 104.16 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 94.73 | V/V | slow_hot | 94.73 | 104.16 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 448.38 | ns | slow_hot | 292.79 | 448.38 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 1493.3 | ns | fast_hot | 966.54 | 1493.3 | met on the schematic |
-| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 48.229 | dB | slow_hot rseal=1000000.0 | 48.229 | 72.951 | met on the schematic |
-| The same rejection over fixed-seed mismatch samples | at least 20 | 46.449 | dB | typical sample 11 | 46.449 | 62.499 | met on the schematic |
-| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 383.97 | Hz | slow_hot | 344.28 | 383.97 | missed on the schematic |
-| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6701.5 | Hz | slow_hot | 5546.3 | 6701.5 | met on the schematic |
-| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 35.579 | uV | slow_hot | 27.614 | 35.579 | met on the schematic |
-| Analog power at full rate | at most 0.6 | 0.27381 | mW | typical | 0.27381 | 0.27381 | met on the schematic |
-| Analog power in low-power mode | at most 0.2 | 0.10023 | mW | typical | 0.10023 | 0.10023 | met on the schematic |
 | Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
-| Smallest phase margin of every feedback loop in the channel | at least 45 | 49.005 | deg | fast_hot | 49.005 | 55.165 | met on the schematic |
-| Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 1148.1 | ns | slow_cold | 670 | 1148.1 | met on the schematic |
+| Analog power in low-power mode | at most 0.2 | 0.10165 | mW | typical | 0.10165 | 0.10165 | met on the schematic |
 | Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
 | Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
-| Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 104.69 | V/V | typical | 104.69 | 104.69 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 65.219 | V/V | fast_hot | 65.219 | 104.69 | missed on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 373.38 | ns | slow_hot | 244.08 | 373.38 | met on the schematic |
+| Analog power at full rate | at most 0.6 | 0.28126 | mW | typical | 0.28126 | 0.28126 | met on the schematic |
+| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 50.183 | dB | slow_hot rseal=1000000.0 | 50.183 | 71.537 | met on the schematic |
+| The same rejection over fixed-seed mismatch samples | at least 20 | 45.343 | dB | typical sample 6 | 45.343 | 60.285 | met on the schematic |
+| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 384 | Hz | slow_hot | 344.28 | 384 | missed on the schematic |
+| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6701.5 | Hz | slow_hot | 5546.3 | 6701.5 | met on the schematic |
+| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 36.633 | uV | slow_hot | 29.412 | 36.633 | met on the schematic |
+| Smallest phase margin of every feedback loop in the channel | at least 45 | 50.218 | deg | typical | 50.218 | 54.556 | met on the schematic |
+| Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
+| Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
+| Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 
 The drawn site on its own, `signoff/site.toml` (extracted):
 
@@ -82,13 +92,35 @@ The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 46.201 | deg | fast_hot | 46.201 | 58.891 | met |
+| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 50.119 | deg | typical | 50.119 | 67.487 | met |
 
-That run took 89 minutes on 8 cores and 463 minutes of CPU, and ended `78 passed, 1 failed`: the channel's sign-off ended SIGNOFF FAIL, because trim could not
-place every case at typical and slow_cold and gave no figure there (doc/failures.md). That row now
-stands in `signoff/pending`; the commits after f1237fb add it and the documents, and the whole
-sign-off was not run again. The run misses the aim of 45 minutes and 200 CPU-minutes (ci_time in
-`signoff/pending`); on 2 cores it would not land within 120 minutes.
+trim read 8.96 mV at typical, 32.5 mV at slow_cold and 32.7 mV at slow_hot, and gave no figure at
+fast_hot (the gain loss above), so its row reads not measured. The datasheet gives the figures at
+each corner.
+
+### CI time
+
+The run took 65.8 minutes on 8 cores and 338 minutes of CPU (20,086 s user and 84 s system), against
+the aim of 45 minutes and 170 minutes, so `ci_time` stands in `signoff/pending`. It shared the machine
+with up to six other single-threaded simulations, which lengthened the wall time. The CPU by bench
+below is ngspice's own analysis time summed over each bench's runs (trim: its runs' processor time).
+ngspice counts wall time there, so on the shared machine these figures add up to more than the run's
+CPU. The cutoff stand-in (`make site_cutoff`) and the extractions, DRC and LVS took a few minutes
+more.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| scan_lp | 4 | 188 (wall, its deck prints no time) |
+| trim | 4 | 96 |
+| reject | 28 | 86 |
+| scan | 4 | 78 |
+| cutoff, drawn site | 4 | 9 |
+| loops, drawn first stage | 4 | 5 |
+| cutoff | 4 | 5 |
+| noise | 4 | 5 |
+| loops | 4 | 3 |
+| loops under the planted Miller-capacitor fault | 4 | 2 |
+| startup, and under the planted start-up fault | 8 | 0.4 |
 
 ## Commands
 

@@ -44,3 +44,4 @@ stays in `signoff/pending` with its best figure until it is met.
 | 1 | trim on the channel's front end alone with a sine clock, per-group placement runs | 56 minutes, 346 CPU-minutes | clean-clone CI of commit 4618ecb, schematic |
 | 2 | scan_lp scans two sites instead of three (1746 s to 1441 s of CPU at typical); reject reads its tone after one period of settling with a 10 ns step (125 s to 84 s a run, the rejection within 0.1 dB); trim places each group to 4 mV instead of 2 mV, one short run fewer at typical | limscan alone 430 CPU-minutes and 82 minutes, because the extracted site and first stage (146 rhigh segments in place of 63 resistors, and their coupling capacitors) raised trim from about 29 to 42 to 46 CPU-minutes a corner | whole sign-off of signoff/limscan.toml at commit 40e3b5b, extracted site and first stage, beside other runs |
 | 2, clean clone | the same changes with the site's phase wiring balanced | 89 minutes on 8 cores, 463 CPU-minutes; trim 40 to 42 CPU-minutes a corner | clean-clone CI of commit f1237fb, extracted site and first stage |
+| 3 | both loops decks measure each loop on one chain through S-parameter ports (the drawn first stage's deck from 200 s to 565 s a corner to 16 s to 36 s, the channel's from about 250 s to 30 s), the rebuilt trim bench (two probe runs, two full runs and at most two stopped ones a corner) | 65.8 minutes on 8 cores and 338 CPU-minutes, on a machine shared with up to six other simulations; scan_lp, trim (23 to 25 a corner), reject and scan make most of it | clean-clone CI of commit e15cad0, extracted site and first stage |

@@ -77,31 +77,35 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 104.2 | 102.1 | 94.7 | 99.2 | scan |
-| 1 % settling of the sampled output (ns) | 293 | 333 | 448 | 348 | scan |
-| Analog power, full rate (mW) | 0.274 | 0.136 | 0.221 | 0.652 | scan |
-| Crosstalk into the next site's sample (%) | 2.17 | 0.80 | 1.89 | 2.40 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 31.0 / -0.3 | 23.7 / -0.3 | 30.8 / -0.6 | 46.1 / -0.3 | scan |
-| Quiescent out_a / out_b (mV) | 234.5 / 232.5 | 202.3 / 201.8 | 256.6 / 257.0 | 280.6 / 278.2 | scan |
-| vref (mV) | 316.7 | 339.1 | 331.7 | 322.8 | scan |
-| Low-power 1 % settling (ns) | 1178 | 1213 | 967 | 1493 | scan_lp |
-| Low-power gain (V/V) | 102.4 | 99.6 | 90.8 | 98.4 | scan_lp |
-| Analog power, low-power mode (mW) | 0.100 | 0.049 | 0.079 | 0.238 | scan_lp |
-| vref before / after the mode change (mV) | 316.8 / 316.6 | 338.9 / 338.8 | 331.8 / 331.9 | 322.7 / 322.8 | scan_lp |
-| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 53.5 / 70.1 / 73.0 | 48.3 / 65.3 / 68.9 | 48.2 / 62.8 / 66.1 | 55.0 / 66.4 / 65.3 | reject |
-| The same, worst of 16 mismatch samples (dB) | 46.4 | | | | reject |
+| Channel gain, 2 mV step, at the pins (V/V) | 104.7 | 104.2 | 96.1 | 65.2 (95.7 after commit bc7efec) | scan |
+| 1 % settling of the sampled output (ns) | 283 | 244 | 373 | 302 (270 after commit bc7efec) | scan |
+| Analog power, full rate (mW) | 0.281 | 0.140 | 0.225 | 0.668 | scan |
+| Crosstalk into the next site's sample (%) | 2.14 | 1.20 | 1.86 | 2.39 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 31.0 / -0.5 | 23.6 / -0.4 | 30.8 / -0.7 | 46.0 / -0.6 | scan |
+| Quiescent out_a / out_b (mV) | 229.4 / 227.5 | 203.1 / 202.8 | 256.0 / 256.8 | 273.7 / 272.2 | scan |
+| vref (mV) | 316.6 | 338.9 | 331.7 | 322.9 | scan |
+| Low-power 1 % settling (ns) | 670 | 1148 | 825 | 1123 | scan_lp |
+| Low-power gain (V/V) | 104.2 | 108.7 | 95.9 | 53.9 | scan_lp |
+| Analog power, low-power mode (mW) | 0.102 | 0.050 | 0.080 | 0.242 | scan_lp |
+| vref before / after the mode change (mV) | 316.7 / 316.6 | 338.8 / 338.8 | 331.6 / 331.7 | 322.8 / 322.8 | scan_lp |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 53.2 / 69.0 / 71.5 | 51.1 / 67.2 / 70.7 | 50.2 / 64.1 / 67.3 | 52.8 / 62.9 / 62.1 | reject |
+| The same, worst of 16 mismatch samples (dB) | 45.3 | | | | reject |
 | 300 Hz / 6 kHz cutoffs (Hz) | 359 / 6119 | 383 / 6697 | 384 / 6701 | 344 / 5546 | cutoff |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | 28.5 | 32.2 | 35.6 | 27.6 | noise |
-| Smallest phase margin (deg) | 53.2 | 55.2 | 54.6 | 49.0 | loops |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | 29.4 | 33.1 | 36.6 | 30.1 | noise |
+| Smallest phase margin (deg) | 50.2 | 52.9 | 54.6 | 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Trim residual, worst of eight cases (mV) | no figure | no figure | 9.6 | 10.5 | trim |
-| Gate drift during a trim run (mV) |  |  | 1.41 | 1.27 | trim |
+| Trim residual, worst of six cases (mV) | 9.0 | 32.5 | 32.7 | no figure | trim |
+| Trim DAC step / reach above code 16 (mV) | 24.3 / 366 | 22.4 / 336 | 27.0 / 406 | 17.2 / 260 (24.1 / 366 after commit bc7efec) | trim |
+| Gate drift during a trim run (mV) | 0.27 | 1.39 | 1.83 | 0.33 | trim |
 
-Figures from the clean-clone sign-off run of commit f1237fb, read from each run's log. The
-full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical only. The
-channel's cutoff deck reads the low cutoff high because Magic's extraction misreports the shorted
-dummies' junctions on the SC capacitor node (`signoff/pending`); `make site_cutoff`, which leaves those
-junctions to the model, reads 287.6 Hz to 317.8 Hz on the drawn site.
+Figures from the clean-clone sign-off run of commit e15cad0, read from each run's log. At fast_hot that
+run's bleed devices had left saturation, which cost the gain, the low-power gain and the DAC's step
+there; commit bc7efec mends it, and its figures in brackets come from scan and trim at fast_hot on
+that commit. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at
+typical only. The channel's cutoff deck reads the low cutoff high because Magic's extraction
+misreports the shorted dummies' junctions on the SC capacitor node (`signoff/pending`);
+`make site_cutoff`, which leaves those junctions to the model, reads 287.6 Hz to 317.8 Hz on the drawn
+site.
 
 The first stage reaches 365.6 / 353.1 mV of out_a - out_b up / down with path A alone and
 352.4 / 353.6 mV split over both paths at slow_cold, and at least 462 mV at slow_hot and 489 mV at

@@ -5,7 +5,11 @@
 .include include/interface.inc
 .include include/column.inc
 .include include/logic.inc
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_two.vvp"]
+* ctrl's outputs follow each clock edge by ctrl_delay. d_cosim takes back every time step that ends
+* more than that delay after an output, so the delay is longer than the largest step (5 ns). At 7.5 ns
+* the output edge also lands well inside a step, since the step after an edge is never longer than the
+* one that reached it.
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_two.vvp"] delay={ctrl_delay}
 .include include/adc.inc
 
 * The logic scans sites 0 and 1 and leaves site 2 with the idle ones, so a frame is two slots.
@@ -16,6 +20,8 @@
 * site 0's last decision, and the clock stops 1.07 us into site 0's first trimmed slot, in a low phase
 * of clk. With the clock stopped the same site, code and capacitor stay selected while the step settles
 * and is then taken back, so the gain comes from two settled values of one capacitor.
+* These times are clock times, and ctrl's outputs follow them by ctrl_delay.
+.param ctrl_delay=7.5n
 .param slot_full=500n
 .param slot=2u
 .param t_full=6.1u
@@ -24,7 +30,8 @@
 .param t_run=31.1u
 .param step0=2m step_time0={t_run-slot+100n}
 .param t_stop={t_run+1.07u}
-.param step_back0={t_stop+5u}
+.param step_hold=2.5u
+.param step_back0={t_stop+step_hold}
 
 .csparam vdd={vdd}
 .csparam half_vddd={0.5*vddd}
@@ -32,10 +39,12 @@
 .csparam slot_full={slot_full}
 .csparam t_full={t_full}
 .csparam t_switch={t_switch}
+.csparam ctrl_delay={ctrl_delay}
 .csparam t_run={t_run}
 .csparam t_stop={t_stop}
 .csparam step0={step0}
 .csparam step_back0={step_back0}
+.csparam step_hold={step_hold}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -46,18 +55,26 @@ vcal cal 0 dc 0
 xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + d0 d1 d2 d3 d4 dh vdda 0 channel
 
-.tran 1n {step_back0+5u} 0 5n
+.tran 1n {step_back0+step_hold} 0 5n
 .save v(sel0) v(t0) v(lpb) i(vdda) v(xch.out_a) v(xch.out_b)
 + v(xch.xsample_p.c0) v(xch.xsample_p.c1) v(xch.xsample_n.c0) v(xch.xsample_n.c1)
 + v(vref) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
+* trtol 56 instead of the project's 7 halves the time points of each SC edge. Gain and power move by
+* less than 0.4 %, and settling by no more than a 2 % change of the largest time step moves it.
+set xtrtol=56
+
+* ctrl's first outputs come ctrl_delay after the start, so the power-on pulse lasts until then.
+let por_level = 2*half_vddd
+let por_end = ctrl_delay + 100p
+alter @vpor[pwl] = [ 0 $&por_level $&ctrl_delay $&por_level $&por_end 0 ]
 run
 
 * the mode switched where it should
 let half_vdd = vdd/2
 meas tran lpb_fall when v(lpb)=$&half_vdd fall=1
-let switch_error_ns = (lpb_fall - t_switch)*1e9
+let switch_error_ns = (lpb_fall - t_switch - ctrl_delay)*1e9
 echo switch_error_ns = $&switch_error_ns
 
 * vref over the trimmed full-rate frame and over the last low-power calibration frame
@@ -96,7 +113,7 @@ echo out_b_mv = $&out_b_mv
 
 * settling of site 0's tracking capacitor from its select edge, and the gain from the settled values
 * with the step and after it is taken back
-let t_select = t_run
+let t_select = t_run + ctrl_delay
 let at = t_run + 0.5u
 meas tran track_c0 find v(t0) at=$&at
 if track_c0 > half_vddd
@@ -107,8 +124,8 @@ end
 let final_from = step_back0 - 0.5u
 let final_to = step_back0
 .include measure/settle.ctl
-let from = step_back0 + 4.5u
-let to = step_back0 + 5u
+let from = step_back0 + step_hold - 0.5u
+let to = step_back0 + step_hold
 meas tran track_back avg track from=$&from to=$&to
 let gain_vv = (track_final - track_back)/step0
 echo settle_ns = $&settle_ns

@@ -94,7 +94,7 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 | Input-referred noise, 1 kHz to 2 MHz (uV) | 29.4 | 33.1 | 36.6 | 30.1 | noise |
 | Smallest phase margin (deg) | 50.2 | 52.9 | 54.6 | 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Trim residual, worst of six cases (mV) | 9.0 | 32.5 | 32.7 | no figure | trim |
+| Trim residual, worst of six cases (mV) | 9.0 | 32.5 | 32.7 | no figure (12.5 after commit bc7efec) | trim |
 | Trim DAC step / reach above code 16 (mV) | 24.3 / 366 | 22.4 / 336 | 27.0 / 406 | 17.2 / 260 (24.1 / 366 after commit bc7efec) | trim |
 | Gate drift during a trim run (mV) | 0.27 | 1.39 | 1.83 | 0.33 | trim |
 

@@ -54,7 +54,8 @@ because the bleed devices, which now feed the mirror inputs, had left saturation
 them. What was run on bc7efec: loops and the drawn first stage's loops at all four corners (smallest
 margins 51.3 and 56.0 degrees), DRC and LVS of the drawn first stage (clean, matched, 82,226 um2),
 scan at fast_hot (gain 95.7 V/V, settling 270 ns) and slow_hot (96.0 V/V, 285 ns), and trim at fast_hot (residual 12.5 mV, slopes of
-15.4 V/V to 16.5 V/V, DAC reach 366 mV).
+15.4 V/V to 16.5 V/V, DAC reach 366 mV). It also slowed the common-mode loop in low-power mode: scan_lp at fast_hot
+reads 1873 ns against 1800 ns there, which now stands in `signoff/pending`.
 
 The channel, `signoff/limscan.toml`:
 

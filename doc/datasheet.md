@@ -84,7 +84,7 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 | Common-mode gate kick at pre / at sel (mV) | 31.0 / -0.5 | 23.6 / -0.4 | 30.8 / -0.7 | 46.0 / -0.6 | scan |
 | Quiescent out_a / out_b (mV) | 229.4 / 227.5 | 203.1 / 202.8 | 256.0 / 256.8 | 273.7 / 272.2 | scan |
 | vref (mV) | 316.6 | 338.9 | 331.7 | 322.9 | scan |
-| Low-power 1 % settling (ns) | 670 | 1148 | 825 | 1123 | scan_lp |
+| Low-power 1 % settling (ns) | 670 | 1148 | 825 | 1123 (1873 after commit bc7efec) | scan_lp |
 | Low-power gain (V/V) | 104.2 | 108.7 | 95.9 | 53.9 | scan_lp |
 | Analog power, low-power mode (mW) | 0.102 | 0.050 | 0.080 | 0.242 | scan_lp |
 | vref before / after the mode change (mV) | 316.7 / 316.6 | 338.8 / 338.8 | 331.6 / 331.7 | 322.8 / 322.8 | scan_lp |

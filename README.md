@@ -50,7 +50,7 @@ That run ended `111 passed, 1 failed`. The drawn first stage signed off (SIGNOFF
 ended SIGNOFF OPEN, and the channel ended SIGNOFF FAIL on one row: the gain at fast_hot read 65.2 V/V,
 because the bleed devices, which now feed the mirror inputs, had left saturation there
 (doc/failures.md). Commit bc7efec mends it (bleed devices 3 um by 1.4 um, the common-mode capacitor
-46 um square), and the commits after it are documents. The whole sign-off was not run again on
+46 um square), and the commits after it are documents and open items. The whole sign-off was not run again on
 them. What was run on bc7efec: loops and the drawn first stage's loops at all four corners (smallest
 margins 51.3 and 56.0 degrees), DRC and LVS of the drawn first stage (clean, matched, 82,226 um2),
 scan at fast_hot (gain 95.7 V/V, settling 270 ns) and slow_hot (96.0 V/V, 285 ns), and trim at fast_hot (residual 12.5 mV, slopes of

@@ -423,4 +423,7 @@ devices are now 3 um by 1.4 um, the same gate area at four times the W/L, which 
 Their larger drains lowered the mirror pole and took the common-mode loop's margin to 42.8 degrees at
 typical, so its capacitor grew from 36 um to 46 um square. With both changes the slopes at fast_hot
 read 15.4 V/V to 16.5 V/V and the DAC reaches 366 mV (trim, fast_hot), and the smallest margins are
-51.3 degrees in the channel and 56.0 degrees on the drawn first stage (loops, four corners).
+51.3 degrees in the channel and 56.0 degrees on the drawn first stage (loops, four corners). The
+larger capacitor slows the loop in low-power mode, though: scan_lp at fast_hot reads 1873 ns against
+1800 ns (scan_lp, fast_hot, extracted, commit bc7efec), where commit e15cad0 read 1123 ns, and the
+row stands open.

@@ -61,8 +61,8 @@ xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + v(vref) v(d0) v(d1) v(d2) v(d3) v(d4)
 
 .control
-* trtol 56 instead of the project's 7 halves the time points of each SC edge. Gain and power move by
-* less than 0.4 %, and settling by no more than a 2 % change of the largest time step moves it.
+* trtol 56 instead of the project's 7 halves the time points of each SC edge. It moves power by up to
+* 0.5 %, and gain and settling no more than a 2 % change of the largest time step does.
 set xtrtol=56
 
 * ctrl's first outputs come ctrl_delay after the start, so the power-on pulse lasts until then.

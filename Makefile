@@ -126,10 +126,12 @@ build/gds/%.gds: layout/%.py
 # The site's cutoffs on its extracted netlist at the four corners, with the second terminal of every
 # shorted dummy given the junction that the model computes, as in the schematic. Magic's ext2spice
 # gives that terminal its net's whole Metal1 area and perimeter as diffusion, 3.6 fF to 4.1 fF too much
-# on the node that sets the low cutoff. Fails outside 255 Hz to 345 Hz, and prints the gate offsets
-# that the pumped charge sets on both paths.
+# on the node that sets the low cutoff. The site's own deck and the far end of the phase lines
+# (cutoff_far) both run, and each fails outside 255 Hz to 345 Hz. The site's deck also prints the gate
+# offsets that the pumped charge sets on both paths.
 SITE_FC_MIN := 255
 SITE_FC_MAX := 345
+CHANNEL_OPTIONS := .option method=gear reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 site_cutoff: site_extract site_cutoff_runs
 
@@ -141,25 +143,35 @@ site_cutoff_runs:
 	    $(call corner_dir,build/site_cutoff); \
 	    awk '/^X/ && $$2 == $$4 { sub(/ as=[^ ]* ps=[^ ]*/, " as=0 ps=0") } { print }' \
 	        build/extracted/site.spice > $$dir/site.spice; \
-	    { echo "* site cutoff at $$corner"; \
-	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$mos"; \
-	      echo ".lib $(MODELS)/cornerRES.lib res_$$rc"; \
-	      echo ".lib $(MODELS)/cornerCAP.lib cap_$$rc"; \
-	      echo ".include $(CELLS)"; \
-	      echo ".include site.spice"; \
-	      echo ".temp $$temp"; echo ".param vdd=$$vdd vddd=$$vdd"; \
-	      sed -e '1d' bench/site/cutoff.sp; } > $$dir/run.sp; \
-	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || status=1; \
-	    low=$$(sed -n 's/^fc_low_hz *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
-	    high=$$(sed -n 's/^fc_high_hz *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
-	    offset_a=$$(sed -n 's/^offset_a_mv *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
-	    offset_b=$$(sed -n 's/^offset_b_mv *= *\([^ ]*\).*/\1/p' $$dir/run.log); \
-	    if grep -q 'Transient op started' $$dir/run.log || grep -qi '^error' $$dir/run.log || [ -z "$$low" ]; then \
-	        echo "site_cutoff $$corner: no figure, see $$dir/run.log"; status=1; \
-	    else \
-	        echo "site_cutoff $$corner: fc_low_hz $$low, fc_high_hz $$high, offset_a_mv $$offset_a, offset_b_mv $$offset_b"; \
-	        awk -v fc=$$low 'BEGIN { exit !(fc >= $(SITE_FC_MIN) && fc <= $(SITE_FC_MAX)) }' || status=1; \
-	    fi; \
+	    for deck in site/cutoff cutoff_far; do \
+	        name=$$(basename $$deck); \
+	        { echo "* $$deck at $$corner"; \
+	          echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$mos"; \
+	          echo ".lib $(MODELS)/cornerRES.lib res_$$rc"; \
+	          echo ".lib $(MODELS)/cornerCAP.lib cap_$$rc"; \
+	          echo ".include $(CELLS)"; \
+	          echo ".include site.spice"; \
+	          if [ $$name = cutoff_far ]; then \
+	              echo ".include $(CURDIR)/spice/bias.spice"; \
+	              echo ".include $(CURDIR)/spice/pixref.spice"; \
+	              echo "$(CHANNEL_OPTIONS)"; \
+	          fi; \
+	          echo ".temp $$temp"; echo ".param vdd=$$vdd vddd=$$vdd"; \
+	          sed -e '1d' -e 's#^\.include \(\.\./\)*include/#.include $(CURDIR)/bench/include/#' \
+	              bench/$$deck.sp; } > $$dir/$$name.sp; \
+	        (cd $$dir && ngspice -b $$name.sp > $$name.log 2>&1) || status=1; \
+	        log=$$dir/$$name.log; \
+	        low=$$(sed -n 's/^fc_low_hz *= *\([^ ]*\).*/\1/p' $$log); \
+	        high=$$(sed -n 's/^fc_high_hz *= *\([^ ]*\).*/\1/p' $$log); \
+	        offset_a=$$(sed -n 's/^offset_a_mv *= *\([^ ]*\).*/\1/p' $$log); \
+	        offset_b=$$(sed -n 's/^offset_b_mv *= *\([^ ]*\).*/\1/p' $$log); \
+	        if grep -q 'Transient op started' $$log || grep -qi '^error' $$log || [ -z "$$low" ]; then \
+	            echo "site_cutoff $$corner $$name: no figure, see $$log"; status=1; \
+	        else \
+	            echo "site_cutoff $$corner $$name: fc_low_hz $$low, fc_high_hz $$high, offset_a_mv $$offset_a, offset_b_mv $$offset_b"; \
+	            awk -v fc=$$low 'BEGIN { exit !(fc >= $(SITE_FC_MIN) && fc <= $(SITE_FC_MAX)) }' || status=1; \
+	        fi; \
+	    done; \
 	done; \
 	if [ $$status -eq 0 ]; then echo "site_cutoff PASS"; else echo "site_cutoff FAIL"; fi; exit $$status
 

@@ -191,9 +191,12 @@ NMOS_GATES = ["phi1b", "phi1", "phi1b", "phi2b", "phi2", "phi2b"]
 PMOS_GATES = ["phi1", "phi1b", "phi1", "phi2", "phi2b", "phi2"]
 # Each capacitor node and gate must see a phase and its complement alike, or the edges left on
 # the isolated node carry charge to the electrode every cycle (about 30 mV of gate offset on
-# path A). So the phase columns run beyond vref, away from the straps, nested as phi1 phi2 phi2b
-# phi1b between vref and a vss shield, and the tracks are nested the same way.
-PHASE_X = {"phi1": SC_X + 8.06, "phi2": SC_X + 8.47, "phi2b": SC_X + 8.88, "phi1b": SC_X + 9.29}
+# path A). So the phase columns run beyond vref and a vss shield, away from the straps, nested as
+# phi1 phi2 phi2b phi1b, and the tracks are nested the same way.
+# The columns are 2 um wide under capacitor B's vss plate, because on 0.2 um lines the far end
+# of the half column saw pulses too low and slow for path B's switch.
+PHASE_WIDTH = 2.0
+PHASE_X = {"phi1": SC_X + 12.0, "phi2": SC_X + 14.5, "phi2b": SC_X + 17.0, "phi1b": SC_X + 19.5}
 PHASE_SHIELD = SC_X + 9.75
 COLUMN.update(PHASE_X)
 COLUMN["vref"] = SC_X + 7.6
@@ -223,11 +226,11 @@ def sc_row(transistor, offset, switch_w, dummy_w, bottom, top_edge, gate_side, g
         box("Metal2", x - 0.2, bar - 0.05, x + 0.2, bar + 0.35)
 
 
-# bare Via2 on the 0.2 um columns, since a pad would crowd the next column
+# bare Via2 from each track to its column
 def phase_tracks(levels):
     tracks = dict(zip(["phi1", "phi1b", "phi2", "phi2b"], levels))
     for phase, y in tracks.items():
-        hwire("Metal2", SC_X + 0.2, SC_X + 9.44, y)
+        hwire("Metal2", SC_X + 0.2, PHASE_X["phi1b"] + 0.3, y)
         box("Via2", PHASE_X[phase] - 0.095, y - 0.095, PHASE_X[phase] + 0.095, y + 0.095)
     return tracks
 
@@ -298,7 +301,7 @@ via3(CAP_STRAP, 5.75)
 box("Metal4", CAP_STRAP - 0.2, 5.55, CAP_STRAP + 0.2, 5.95)
 
 for name, x in COLUMN.items():
-    vwire("Metal3", x, 0, HEIGHT, 0.5 if name == "vss" else 0.2 if name in PHASE_X else 0.3)
+    vwire("Metal3", x, 0, HEIGHT, 0.5 if name == "vss" else PHASE_WIDTH if name in PHASE_X else 0.3)
 vwire("Metal3", PHASE_SHIELD, 0, HEIGHT)
 via3(PHASE_SHIELD, 18.7)
 

@@ -324,3 +324,9 @@ specification's gain split; they are not taken up yet, and the rows they touch s
        vref, so it matters on capacitor A alone.
      - ``make test`` runs ``make site_cutoff`` beside the sign-off at the four corners and fails
        outside 255 Hz to 345 Hz; ``.ci/run`` counts it as one check.
+   * - D9
+     - A site at the far end of the SC phase lines passed path B from 3.2 kHz at slow_hot,
+       because its pulses arrived low and slow.
+     - high
+     - Phase columns 2 um wide under capacitor B.
+     - ``cutoff_far`` at every corner.

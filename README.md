@@ -130,10 +130,11 @@ printing its figures. `make sim BENCH=cutoff CORNER=slow_cold` runs one bench at
 `make layout` draws the site and the first stage from their KLayout scripts into `build/gds/`, and
 `doc/layout_plot.py` draws the layout pictures from those files. `make range` sweeps the chain from
 the first-stage outputs to the pins and the front end's gate offset at slow_cold, slow_hot and
-fast_hot, outside the sign-off. `make site_cutoff` runs the drawn site's cutoff deck on its extracted
-netlist with the shorted dummies' junctions as the model computes them, which stands in for the
-cutoff rows while Magic's extraction misreports those junctions (`signoff/pending`); the test command
-runs it beside the sign-off and fails outside 255 Hz to 345 Hz.
+fast_hot, outside the sign-off. `make site_cutoff` runs the drawn site's cutoff deck and cutoff_far (two sites
+at the far end of the SC phase lines) on the site's extracted netlist with the shorted dummies'
+junctions as the model computes them, which stands in for the low-cutoff rows while Magic's extraction
+misreports those junctions (`signoff/pending`). The test command runs it beside the sign-off, and it
+fails when either deck reads the low cutoff outside 255 Hz to 345 Hz.
 
 `make test` is the test command. It runs the project's own tests of its measurement code
 (`tests/run.tcl`), then the whole sign-off of every configuration: `signoff/limscan.toml` (the

@@ -22,7 +22,8 @@ samples. Each parallel run needs its own `--out` folder.
 
 ## Results
 
-Every run below was made on commit 66bebe0, after the first stage's common-mode loop was rebuilt and
+The cutoff_far rows were run on commit 1b46575, which drew the SC phase lines 2 um wide. Every other
+run below was made on commit 66bebe0, after the first stage's common-mode loop was rebuilt and
 the site's phase wiring was balanced, except where a row names commit 85c1ecb. That commit raised
 the common-mode amplifier's low-power degeneration from four to six times its full-rate value and
 the trim DAC's reference current by 8.5/8. loops and trim ran on its circuits, trim with the bench
@@ -43,6 +44,9 @@ reject about 2 minutes, cutoff and noise about a minute each, and startup a few 
 | cutoff | ss_low_cold_bcs | extracted site | fc_low_hz / fc_high_hz 365.2 / 5562 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
 | cutoff | ff_low_hot_bcs | extracted site | fc_low_hz / fc_high_hz 345.6 / 5547 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
 | cutoff | ss_high_cold_wcs | extracted site | fc_low_hz / fc_high_hz 375.5 / 6693 Hz | 255 to 345 / 5100 to 6900 | low missed, high met |
+| cutoff_far, commit 1b46575 | ss_low_cold_bcs | extracted site | fc_low_hz / fc_high_hz 346.6 / 5552 Hz, far-end pulses 1.08 V | 255 to 345 / 5100 to 6900 | low missed, high met |
+| cutoff_far, commit 1b46575 | ff_low_hot_bcs | extracted site | fc_low_hz / fc_high_hz 342.7 / 5536 Hz, far-end pulses 1.08 V | 255 to 345 / 5100 to 6900 | met |
+| cutoff_far, commit 1b46575 | ss_high_cold_wcs | extracted site | fc_low_hz / fc_high_hz 365.2 / 6677 Hz, far-end pulses 1.32 V | 255 to 345 / 5100 to 6900 | low missed, high met |
 | loops | ss_low_cold_bcs | extracted site and first stage | pm_min_deg 42.9 deg (common-mode loop, low power) | at least 45 | missed |
 | loops, commit 85c1ecb | ss_low_cold_bcs | extracted site and first stage | pm_min_deg 50.2 deg (common-mode loop, low power) | at least 45 | met |
 | loops | ff_low_hot_bcs | extracted site and first stage | pm_min_deg 52.0 deg (buffer, low power) | at least 45 | met |
@@ -93,7 +97,8 @@ and -339.5 mV, outside the landing window, so the bench gave no figure. Two resi
 62.2 mV and -44.5 mV, also show calibration ending one to three steps off, which is not traced yet.
 At ss_low_cold_bcs and ss_high_cold_wcs trim is met.
 
-**Low cutoff.** The channel's cutoff deck reads 345.6 Hz to 375.5 Hz. It simulates the drawn site
+**Low cutoff.** The channel's cutoff deck reads 345.6 Hz to 375.5 Hz, and cutoff_far, the site at
+the far end of the phase lines, 342.7 Hz to 365.2 Hz. It simulates the drawn site
 from Magic's extraction, which gives the shorted dummy on capacitor A's node that node's Metal1 area
 as junction, about 4 fF on a switched capacitance that reads 23.0 fF to 25.0 fF here (csw_a_ff). The
 sign-off corners read high for the same reason, as the open item on cutoff_low records. The stand-in

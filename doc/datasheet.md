@@ -27,7 +27,12 @@ strobed on out_a and out_b to serve the offset search.
 
 The SC resistors switch at 10 MHz in both modes (25 ns phases with 25 ns gaps). Their phases come from
 falling-edge registers and every other control line from rising-edge ones, so no select, sample or
-strobe edge coincides with an SC edge.
+strobe edge coincides with an SC edge. Each of the four phases is driven by one sg13g2_inv_16 at the
+near end of the half column, beside the first stage, into a 4 mm phase line of 2 um Metal3 that
+carries the switch and dummy gates of all 200 sites (225 Ohm and 1.5 pF of wire in the column
+model). The far-end pulses reach the full supply within their 25 ns phase at every corner. The
+cutoffs depend on that, because with vref near 0.33 V only the NMOS half of each SC switch
+conducts.
 
 After reset ctrl holds both SC phases high (fast settle), waits with ready low, and then runs the
 offset search: in calibration frame k every site tests bit 4 - k of its 5-bit code with a half step
@@ -131,7 +136,8 @@ channel's sign-off simulates both from their extracted netlists (capacitance onl
 | first_stage | 240.3 um | 342.2 um | 82,226 um2 | both mirrors and the eight load segments interleaved A B B A A B B A about one centre, the 41 DAC units paired about the array's centre, column amplifiers and bleeds mirrored about the block's axis |
 
 The site keeps the 20 um pitch of the column wire model (4 mm for 200 sites) and abuts along the
-column. Each input finger is four gates of 1.06 um by 3 um. In the first stage, the common-mode loop's
+column, so its Metal3 columns make the column's lines. The four phase columns are 2 um wide at 0.5 um
+spacing and run under capacitor B's vss plate, where the rest of the site leaves Metal3 free. Each input finger is four gates of 1.06 um by 3 um. In the first stage, the common-mode loop's
 nets run at three times the routing pitch, because on the common pitch their wiring took 12 degrees of
 the loop's margin in low-power mode at fast_hot.
 
@@ -151,6 +157,7 @@ the loop's margin in low-power mode at fast_hot.
 | trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): probes each path with 3 mV at its own site, then runs six cases of 300 mV to 315 mV before trim (split over both paths, on path A alone and on path B alone) in two groups of three with alternating signs, each placed from the fits and checked in frame 0 of its full run, with at most one correction; ctrl then calibrates and the residual is read in the first trimmed frame. The DAC's step and reach come from operating points of the front end at codes 0, 16 and 31 | residual_mv, pretrim_mv, cm_after_mv and cm_low_mv for each case, gate_drift_mv, dac_step_mv, dac_range_mv, cpu_min |
 | loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode; the first stage's loops from one chain through S-parameter ports | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
+| cutoff_far | two sites at the far end of the column model's phase lines, each line driven by sg13g2_inv_16 at its near end from ctrl's phase waveforms with 80 ps edges, 201 sites on one vref from pixref, gates held 3 mV either side of vref through a 1 ms filter, equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz, phi1_far_max, phi2_far_max, offset_a_mv, offset_b_mv |
 | cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.33 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | loops (first-stage configuration) | the drawn first stage alone, extracted, with its bias currents from bench sources at the bias block's values, the column of the channel and the CBIA and comparator as loads; every column, dummy-line and common-mode loop in both modes, read through S-parameter ports on one chain | pm_min_deg and one margin a loop and mode |
 

@@ -427,3 +427,24 @@ read 15.4 V/V to 16.5 V/V and the DAC reaches 366 mV (trim, fast_hot), and the s
 larger capacitor slows the loop in low-power mode, though: scan_lp at fast_hot reads 1873 ns against
 1800 ns (scan_lp, fast_hot, extracted, commit bc7efec), where commit e15cad0 read 1123 ns, and the
 row stands open.
+
+## The far end of the SC phase lines passed path B from 3 kHz
+
+The channel's cutoff deck and the site's own deck switch a site from the kit's buffers with no
+column line, and the scan deck, which has the line, reads no cutoff. So nothing measured what the
+phase lines do to a distant site. Each phase line was drawn as a 0.2 um Metal3 column through the
+site, and the column model gave it the column wire's 3 kOhm and 1 pF, with the switch and dummy
+gates of 200 sites (about 4 pF) on it. Driven by sg13g2_inv_16 at the near end, the far-end phi2
+pulse peaked at 0.82 V of 1.08 V at slow_hot. With vref near 0.33 V the PMOS half of every SC
+switch is off, and path B's 3.5 um NMOS switch had too little overdrive on that rounded 25 ns pulse
+to move the charge of its 400 fF. The far-end site's cancelling path read 3154 Hz at slow_hot and
+4917 Hz at slow_cold against 5100 Hz to 6900 Hz (cutoff_far, extracted site, commit 447e1fa). With
+an ideal inverting source in place of each inv_16 it still read 4646 Hz at slow_hot (the same deck,
+run outside the sign-off), so the line's resistance set it rather than the driver.
+
+The site's phase columns, which abut into the lines, are now 2 um of Metal3 at 0.5 um spacing under
+capacitor B's vss plate, and the column model gives each line 45 Ohm and 300 fF a section in place
+of 600 Ohm and 200 fF. The far-end pulses now reach the supply at every corner, and the far-end site
+reads 6103 Hz, 6686 Hz, 6689 Hz and 5533 Hz at typical, slow_cold, slow_hot and fast_hot
+(cutoff_far, extracted site, commit 1b46575), within 0.3 % of the site beside its drivers. The
+cutoff_far bench now holds both cutoffs at the far end at every corner.

@@ -39,89 +39,88 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The tables below are the specification tables of the sign-off runs of commit e15cad0 (`bash .ci/run`
+The tables below are the specification tables of the sign-off runs of commit 9b7a71f (`bash .ci/run`
 in a clean clone with the shared lock beside it and an empty HOME), at the corners typical, slow_cold,
 slow_hot and fast_hot. The site and the first stage are simulated from their extracted layouts
 (capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
 command labels "on the schematic". Rows that are not met, and parts not built yet, stand in
 `signoff/pending` with their reasons.
 
-That run ended `111 passed, 1 failed`. The drawn first stage signed off (SIGNOFF PASS), the drawn site
-ended SIGNOFF OPEN, and the channel ended SIGNOFF FAIL on one row: the gain at fast_hot read 65.2 V/V,
-because the bleed devices, which now feed the mirror inputs, had left saturation there
-(doc/failures.md). Commit bc7efec mends it (bleed devices 3 um by 1.4 um, the common-mode capacitor
-46 um square), and the commits after it are documents and open items. The whole sign-off was not run again on
-them. What was run on bc7efec: loops and the drawn first stage's loops at all four corners (smallest
-margins 51.3 and 56.0 degrees), DRC and LVS of the drawn first stage (clean, matched, 82,226 um2),
-scan at fast_hot (gain 95.7 V/V, settling 270 ns) and slow_hot (96.0 V/V, 285 ns), and trim at fast_hot (residual 12.5 mV, slopes of
-15.4 V/V to 16.5 V/V, DAC reach 366 mV). It also slowed the common-mode loop in low-power mode: scan_lp at fast_hot
-reads 1873 ns against 1800 ns there, which now stands in `signoff/pending`.
+That run ended `112 passed, 0 failed`. The drawn first stage signed off (SIGNOFF PASS), and the
+channel and the drawn site ended SIGNOFF OPEN, with every row that failed on the list of open items.
+The low cutoff misses on the extracted site because of Magic's shorted-dummy junctions (a 'tool:'
+row), and `make site_cutoff`, which leaves those junctions to the device model, read 287.8 Hz to
+317.7 Hz for the site beside its drivers and 288.7 Hz to 304.4 Hz at the far end of the phase lines in
+the same run. trim read 11.9 mV at typical, 6.3 mV at slow_cold and 10.3 mV at slow_hot, and gave no
+figure at fast_hot, where two of its cases landed just short of 300 mV before trim, so its row reads
+not measured. The datasheet gives the figures at each corner.
 
 The channel, `signoff/limscan.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
-| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 1148.1 | ns | slow_cold | 670 | 1148.1 | met on the schematic |
-| Analog power in low-power mode | at most 0.2 | 0.10165 | mW | typical | 0.10165 | 0.10165 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 948.83 | ns | slow_cold | 520.01 | 948.83 | met on the schematic |
+| Analog power in low-power mode | at most 0.2 | 0.10124 | mW | typical | 0.10124 | 0.10124 | met on the schematic |
 | Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
 | Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
 | Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 104.69 | V/V | typical | 104.69 | 104.69 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 65.219 | V/V | fast_hot | 65.219 | 104.69 | missed on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 373.38 | ns | slow_hot | 244.08 | 373.38 | met on the schematic |
-| Analog power at full rate | at most 0.6 | 0.28126 | mW | typical | 0.28126 | 0.28126 | met on the schematic |
-| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 50.183 | dB | slow_hot rseal=1000000.0 | 50.183 | 71.537 | met on the schematic |
-| The same rejection over fixed-seed mismatch samples | at least 20 | 45.343 | dB | typical sample 6 | 45.343 | 60.285 | met on the schematic |
-| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 384 | Hz | slow_hot | 344.28 | 384 | missed on the schematic |
-| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6701.5 | Hz | slow_hot | 5546.3 | 6701.5 | met on the schematic |
-| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 36.633 | uV | slow_hot | 29.412 | 36.633 | met on the schematic |
-| Smallest phase margin of every feedback loop in the channel | at least 45 | 50.218 | deg | typical | 50.218 | 54.556 | met on the schematic |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.61 | V/V | typical | 105.61 | 105.61 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.61 | V/V | typical | 94.564 | 105.61 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 249.02 | ns | fast_hot | 176 | 249.02 | met on the schematic |
+| Analog power at full rate | at most 0.6 | 0.28101 | mW | typical | 0.28101 | 0.28101 | met on the schematic |
+| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 47.738 | dB | slow_hot rseal=1000000.0 | 47.738 | 53.734 | met on the schematic |
+| The same rejection over fixed-seed mismatch samples | at least 20 | 42.269 | dB | typical sample 13 | 42.269 | 57.333 | met on the schematic |
+| Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 383.83 | Hz | slow_hot | 343.42 | 383.83 | missed on the schematic |
+| Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6701.1 | Hz | slow_hot | 5545.6 | 6701.1 | met on the schematic |
+| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 37.3 | uV | slow_hot | 29.102 | 37.3 | met on the schematic |
+| Smallest phase margin of every feedback loop in the channel | at least 45 | 51.252 | deg | fast_hot | 51.252 | 55.165 | met on the schematic |
 | Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
 | Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
 | Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Signal path high-pass cutoff of a site at the far end of the SC phase lines, 300 Hz within 15% | at least 255, at most 345 | 369.58 | Hz | slow_hot | 344.37 | 369.58 | missed on the schematic |
+| Cancelling path high-pass cutoff of a site at the far end of the SC phase lines, 6 kHz within 15% | at least 5100, at most 6900 | 6688.6 | Hz | slow_hot | 5532.9 | 6688.6 | met on the schematic |
 
 The drawn site on its own, `signoff/site.toml` (extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Signal path high-pass cutoff of the drawn site, 300 Hz within 15%, from the switched-capacitor equivalent resistance with switch and wiring parasitics | at least 255, at most 345 | 382.99 | Hz | slow_hot | 343.92 | 382.99 | missed |
+| Signal path high-pass cutoff of the drawn site, 300 Hz within 15%, from the switched-capacitor equivalent resistance with switch and wiring parasitics | at least 255, at most 345 | 382.91 | Hz | slow_hot | 343.41 | 382.91 | missed |
 
 The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 50.119 | deg | typical | 50.119 | 67.487 | met |
-
-trim read 8.96 mV at typical, 32.5 mV at slow_cold and 32.7 mV at slow_hot, and gave no figure at
-fast_hot (the gain loss above), so its row reads not measured. The datasheet gives the figures at
-each corner.
+| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 56.011 | deg | typical | 56.011 | 64.526 | met |
 
 ### CI time
 
-The run took 65.8 minutes on 8 cores and 338 minutes of CPU (20,086 s user and 84 s system), against
-the aim of 45 minutes and 170 minutes, so `ci_time` stands in `signoff/pending`. It shared the machine
-with up to six other single-threaded simulations, which lengthened the wall time. The CPU by bench
-below is ngspice's own analysis time summed over each bench's runs (trim: its runs' processor time).
-ngspice counts wall time there, so on the shared machine these figures add up to more than the run's
-CPU. The cutoff stand-in (`make site_cutoff`) and the extractions, DRC and LVS took a few minutes
-more.
+The run took 29.0 minutes on 8 cores and 223.5 minutes of CPU (13,352 s user and 57 s system), against
+the aim of 45 minutes and 200 minutes, so `ci_time` stands in `signoff/pending`. On 2 cores it would
+need about 115 minutes. The minutes by bench below are ngspice's own analysis time summed over each
+bench's runs (trim: its runs' processor time, scan_lp: from its files' times, since its deck prints no
+time). ngspice counts wall time there, so on the loaded machine they add up to a little more than the
+run's CPU.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| scan_lp | 4 | 188 (wall, its deck prints no time) |
-| trim | 4 | 96 |
-| reject | 28 | 86 |
-| scan | 4 | 78 |
-| cutoff, drawn site | 4 | 9 |
-| loops, drawn first stage | 4 | 5 |
-| cutoff | 4 | 5 |
-| noise | 4 | 5 |
-| loops | 4 | 3 |
-| loops under the planted Miller-capacitor fault | 4 | 2 |
-| startup, and under the planted start-up fault | 8 | 0.4 |
+| scan_lp | 4 | 86 |
+| trim | 4 | 61 |
+| scan | 4 | 32 |
+| reject | 28 | 30 |
+| cutoff_far | 4 | 4.3 |
+| cutoff, drawn site | 4 | 3.4 |
+| loops, drawn first stage | 4 | 2.3 |
+| noise | 4 | 2.0 |
+| cutoff | 4 | 1.6 |
+| loops | 4 | 1.4 |
+| loops under the planted Miller-capacitor fault, and startup under the planted start-up fault | 8 | 1.3 |
+| startup | 4 | 0.1 |
+
+The cutoff stand-in (`make site_cutoff`, 7.4 minutes for its eight runs), the extractions, DRC
+and LVS took a few minutes more.
 
 ## Commands
 

@@ -26,6 +26,7 @@ stays in `signoff/pending` with its best figure until it is met.
 |---|---|---|---|
 | 1 | first low-power run, lp raised during the first frame | 2004 ns, with out_a and out_b near 0 V in low-power mode | scan_lp, typical, schematic |
 | 2 | bleed of four segments, three parked by lpb | 425 ns, met | scan_lp, typical, schematic |
+| 3 | after the bleed devices of commit bc7efec read 1873 ns at fast_hot, no change aimed at it; the 2 um SC phase lines (commit 1b46575) came between, and the cause of the change is not traced | 520 ns at fast_hot, 687 ns to 949 ns at the other corners, met | scan_lp, four corners, extracted site and first stage, clean-clone CI of commit 9b7a71f |
 
 ## trim (at most 20 mV)
 
@@ -35,6 +36,7 @@ stays in `signoff/pending` with its best figure until it is met.
 | 2 | ctrl's phase register reset inside reset, cases placed from per-path transfer fits, one retry | no figure: a_m300 saturates at -246 mV at slow_cold, and first placements miss by 5 mV to 60 mV at fast_hot; the cases that ran reached residuals of -13.6 mV to 20.9 mV | trim, slow_cold and fast_hot, schematic |
 | 3 | the channel's front end alone on a sine clock; each group of three cases placed by its own short runs with a secant search, then one full run with the same offsets; the first stage's common mode sensed by two resistors into one pair | met: 11.5 mV at typical and 10.7 mV at slow_cold with the new common-mode sense, 8.1 mV at slow_hot and 11.6 mV at fast_hot before it; every case within 5 mV of its target | trim, four corners, schematic |
 | 4 | After the drawn blocks the bench lost its placement at typical and slow_cold (doc/failures.md). Each path is now probed with 3 mV at its own site, six cases of 300 mV to 315 mV (split, path A alone, path B alone) run in two groups with alternating signs, each placed from the fits with at most one correction, offsets stepped in at 40 ns; the first stage's common-mode loop rebuilt so it follows a one-sided neighbour; the DAC reference 8.5/8 of the PTAT core | typical 10.6 mV, every case 304.6 mV to 307.7 mV, 25.0 CPU-minutes (before the DAC reference changed, commit 2e7a5d3); slow_cold 32.5 mV (case b_p300, path B weak, between neighbours of the other sign; b_m300 19.6 mV, the rest within 7.1 mV), every case 301.8 mV to 308.1 mV, 19.7 CPU-minutes (commit 410047d) | trim, typical and slow_cold, extracted site and first stage, with the bench of commit 68cd298 |
+| 5 | SC phase lines of 2 um Metal3 (commit 1b46575), made for the far-end cutoff; before it, on commit 172738b, trim at slow_cold gave no figure, with b_m300 at -322.2 mV, b_p300 at 299.9 mV and a_m300 at -316.3 mV before trim and residuals of up to 22.6 mV | met at typical (11.9 mV), slow_cold (6.3 mV) and slow_hot (10.3 mV); no figure at fast_hot, where after the one correction b_m300 landed at -300.0 mV and a_p300 at 298.7 mV, just short of 300 mV, with every residual within 13.1 mV; 14 to 16 CPU-minutes a corner | trim, four corners, extracted site and first stage, clean-clone CI of commit 9b7a71f; commit 172738b: trim, slow_cold, run alone |
 
 
 ## CI time (45 minutes on 8 cores and 200 CPU-minutes for a clean clone's whole run)
@@ -45,3 +47,4 @@ stays in `signoff/pending` with its best figure until it is met.
 | 2 | scan_lp scans two sites instead of three (1746 s to 1441 s of CPU at typical); reject reads its tone after one period of settling with a 10 ns step (125 s to 84 s a run, the rejection within 0.1 dB); trim places each group to 4 mV instead of 2 mV, one short run fewer at typical | limscan alone 430 CPU-minutes and 82 minutes, because the extracted site and first stage (146 rhigh segments in place of 63 resistors, and their coupling capacitors) raised trim from about 29 to 42 to 46 CPU-minutes a corner | whole sign-off of signoff/limscan.toml at commit 40e3b5b, extracted site and first stage, beside other runs |
 | 2, clean clone | the same changes with the site's phase wiring balanced | 89 minutes on 8 cores, 463 CPU-minutes; trim 40 to 42 CPU-minutes a corner | clean-clone CI of commit f1237fb, extracted site and first stage |
 | 3 | both loops decks measure each loop on one chain through S-parameter ports (the drawn first stage's deck from 200 s to 565 s a corner to 16 s to 36 s, the channel's from about 250 s to 30 s), the rebuilt trim bench (two probe runs, two full runs and at most two stopped ones a corner) | 65.8 minutes on 8 cores and 338 CPU-minutes, on a machine shared with up to six other simulations; scan_lp, trim (23 to 25 a corner), reject and scan make most of it | clean-clone CI of commit e15cad0, extracted site and first stage |
+| 4 | no change aimed at the time; the 2 um SC phase lines and cutoff_far with its stand-in (commit 1b46575) | 29.0 minutes on 8 cores and 223.5 CPU-minutes; scan_lp 86, trim 61, scan 32 and reject 30 | clean-clone CI of commit 9b7a71f, extracted site and first stage |

@@ -82,35 +82,41 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 104.7 | 104.2 | 96.1 | 65.2 (95.7 after commit bc7efec) | scan |
-| 1 % settling of the sampled output (ns) | 283 | 244 | 373 | 302 (270 after commit bc7efec) | scan |
-| Analog power, full rate (mW) | 0.281 | 0.140 | 0.225 | 0.668 | scan |
-| Crosstalk into the next site's sample (%) | 2.14 | 1.20 | 1.86 | 2.39 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 31.0 / -0.5 | 23.6 / -0.4 | 30.8 / -0.7 | 46.0 / -0.6 | scan |
-| Quiescent out_a / out_b (mV) | 229.4 / 227.5 | 203.1 / 202.8 | 256.0 / 256.8 | 273.7 / 272.2 | scan |
-| vref (mV) | 316.6 | 338.9 | 331.7 | 322.9 | scan |
-| Low-power 1 % settling (ns) | 670 | 1148 | 825 | 1123 (1873 after commit bc7efec) | scan_lp |
-| Low-power gain (V/V) | 104.2 | 108.7 | 95.9 | 53.9 | scan_lp |
-| Analog power, low-power mode (mW) | 0.102 | 0.050 | 0.080 | 0.242 | scan_lp |
-| vref before / after the mode change (mV) | 316.7 / 316.6 | 338.8 / 338.8 | 331.6 / 331.7 | 322.8 / 322.8 | scan_lp |
-| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 53.2 / 69.0 / 71.5 | 51.1 / 67.2 / 70.7 | 50.2 / 64.1 / 67.3 | 52.8 / 62.9 / 62.1 | reject |
-| The same, worst of 16 mismatch samples (dB) | 45.3 | | | | reject |
-| 300 Hz / 6 kHz cutoffs (Hz) | 359 / 6119 | 383 / 6697 | 384 / 6701 | 344 / 5546 | cutoff |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | 29.4 | 33.1 | 36.6 | 30.1 | noise |
-| Smallest phase margin (deg) | 50.2 | 52.9 | 54.6 | 51.3 | loops |
+| Channel gain, 2 mV step, at the pins (V/V) | 105.6 | 103.9 | 94.6 | 95.4 | scan |
+| 1 % settling on the tracking capacitor (ns) | 176 | 215 | 180 | 249 | scan |
+| Analog power, full rate (mW) | 0.281 | 0.140 | 0.224 | 0.668 | scan |
+| Crosstalk into the next site's sample (%) | 2.02 | 1.67 | 1.67 | 1.68 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 30.9 / -0.6 | 23.0 / -0.5 | 30.9 / -0.6 | 46.0 / -0.7 | scan |
+| Quiescent out_a / out_b (mV) | 220.8 / 219.2 | 198.9 / 198.4 | 253.3 / 252.8 | 260.1 / 259.8 | scan |
+| vref (mV) | 314.6 | 337.3 | 330.3 | 321.8 | scan |
+| Low-power 1 % settling (ns) | 687 | 949 | 792 | 520 | scan_lp |
+| Low-power gain (V/V) | 110.4 | 108.8 | 98.4 | 58.5 | scan_lp |
+| Analog power, low-power mode (mW) | 0.101 | 0.050 | 0.080 | 0.240 | scan_lp |
+| vref before / after the mode change (mV) | 314.6 / 314.4 | 337.3 / 337.3 | 330.3 / 330.2 | 321.8 / 321.6 | scan_lp |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 50.5 / 52.6 / 53.7 | 48.7 / 50.4 / 51.2 | 47.7 / 49.5 / 50.4 | 50.3 / 49.8 / 47.9 | reject |
+| The same, worst of 16 mismatch samples (dB) | 42.3 | | | | reject |
+| 300 Hz / 6 kHz cutoffs, site beside its phase drivers (Hz) | 359 / 6118 | 382 / 6697 | 384 / 6701 | 343 / 5546 | cutoff |
+| 300 Hz / 6 kHz cutoffs, site at the far end of the phase lines (Hz) | 352 / 6103 | 365 / 6686 | 370 / 6689 | 344 / 5533 | cutoff_far |
+| Far-end phi1 / phi2 pulse height (V) | 1.20 / 1.20 | 1.08 / 1.08 | 1.08 / 1.08 | 1.32 / 1.32 | cutoff_far |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | 29.9 | 33.7 | 37.3 | 29.1 | noise |
+| Smallest phase margin (deg) | 53.2 | 55.2 | 54.6 | 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Trim residual, worst of six cases (mV) | 9.0 | 32.5 | 32.7 | no figure (12.5 after commit bc7efec) | trim |
-| Trim DAC step / reach above code 16 (mV) | 24.3 / 366 | 22.4 / 336 | 27.0 / 406 | 17.2 / 260 (24.1 / 366 after commit bc7efec) | trim |
-| Gate drift during a trim run (mV) | 0.27 | 1.39 | 1.83 | 0.33 | trim |
+| Trim residual, worst of six cases (mV) | 11.9 | 6.3 | 10.3 | no figure (13.1 worst) | trim |
+| Trim DAC step / reach above code 16 (mV) | 24.7 / 372 | 22.3 / 335 | 27.2 / 408 | 24.1 / 366 | trim |
+| Gate drift during a trim run (mV) | 0.23 | 0.26 | 0.23 | 0.12 | trim |
 
-Figures from the clean-clone sign-off run of commit e15cad0, read from each run's log. At fast_hot that
-run's bleed devices had left saturation, which cost the gain, the low-power gain and the DAC's step
-there; commit bc7efec mends it, and its figures in brackets come from scan and trim at fast_hot on
-that commit. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at
-typical only. The channel's cutoff deck reads the low cutoff high because Magic's extraction
-misreports the shorted dummies' junctions on the SC capacitor node (`signoff/pending`);
-`make site_cutoff`, which leaves those junctions to the model, reads 287.6 Hz to 317.8 Hz on the drawn
-site.
+Figures from the clean-clone sign-off run of commit 9b7a71f, read from each run's log. The crosstalk
+row gives the share of the previous pixel in each sample. The held sample at outp and outn keeps this
+share of the previous pixel, so at the pins the sampled output misses 1 % settling until that is
+mended. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical
+only. At fast_hot trim gives no figure, because two of its six cases landed at 298.7 mV and -300.0 mV
+before trim, just short of the 300 mV that a case must reach; its worst residual there was 13.1 mV.
+The phase-margin row covers the CBIA's balancing loop in differential mode only. The CBIA's balancing
+loops in common mode and its output common-mode loop fail the 45 degree row. The channel's cutoff
+decks read the low cutoff high because Magic's extraction misreports the shorted dummies' junctions on
+the SC capacitor node (`signoff/pending`). `make site_cutoff`, which leaves those junctions to the
+model, reads 287.8 Hz to 317.7 Hz on the drawn site beside its drivers and 288.7 Hz to 304.4 Hz at the
+far end of the phase lines.
 
 The first stage reaches 365.6 / 353.1 mV of out_a - out_b up / down with path A alone and
 352.4 / 353.6 mV split over both paths at slow_cold, and at least 462 mV at slow_hot and 489 mV at
@@ -155,7 +161,7 @@ the loop's margin in low-power mode at fast_hot.
 | cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods, and the gate offset at which the pumped charge balances it | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless; the figure is printed only when ngspice's total agrees within 2 % with the bench's own band integral of the spectrum | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
 | trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): probes each path with 3 mV at its own site, then runs six cases of 300 mV to 315 mV before trim (split over both paths, on path A alone and on path B alone) in two groups of three with alternating signs, each placed from the fits and checked in frame 0 of its full run, with at most one correction; ctrl then calibrates and the residual is read in the first trimmed frame. The DAC's step and reach come from operating points of the front end at codes 0, 16 and 31 | residual_mv, pretrim_mv, cm_after_mv and cm_low_mv for each case, gate_drift_mv, dac_step_mv, dac_range_mv, cpu_min |
-| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop, each fed from the bias block at full rate and in low-power mode; the first stage's loops from one chain through S-parameter ports | pm_min_deg and one margin a loop and mode |
+| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop in differential mode, each fed from the bias block at full rate and in low-power mode; the first stage's loops from one chain through S-parameter ports | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
 | cutoff_far | two sites at the far end of the column model's phase lines, each line driven by sg13g2_inv_16 at its near end from ctrl's phase waveforms with 80 ps edges, 201 sites on one vref from pixref, gates held 3 mV either side of vref through a 1 ms filter, equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz, phi1_far_max, phi2_far_max, offset_a_mv, offset_b_mv |
 | cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.33 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |

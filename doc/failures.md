@@ -448,3 +448,9 @@ of 600 Ohm and 200 fF. The far-end pulses now reach the supply at every corner, 
 reads 6103 Hz, 6686 Hz, 6689 Hz and 5533 Hz at typical, slow_cold, slow_hot and fast_hot
 (cutoff_far, extracted site, commit 1b46575), within 0.3 % of the site beside its drivers. The
 cutoff_far bench now holds both cutoffs at the far end at every corner.
+
+The same lines fed trim's sites, which sit at the far end and in the middle of the column model, so
+path B there pumped its gate with charge that the dummies no longer took back. Just before the change
+(commit 172738b) trim at slow_cold gave no figure, with three cases outside the landing window and
+residuals of up to 22.6 mV. With the 2 um lines it reads 11.9 mV, 6.3 mV and 10.3 mV at typical,
+slow_cold and slow_hot (trim, clean-clone CI of commit 9b7a71f).

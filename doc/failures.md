@@ -449,8 +449,9 @@ reads 6103 Hz, 6686 Hz, 6689 Hz and 5533 Hz at typical, slow_cold, slow_hot and 
 (cutoff_far, extracted site, commit 1b46575), within 0.3 % of the site beside its drivers. The
 cutoff_far bench now holds both cutoffs at the far end at every corner.
 
-The same lines fed trim's sites, which sit at the far end and in the middle of the column model, so
-path B there pumped its gate with charge that the dummies no longer took back. Just before the change
+The same lines fed trim's sites, which sit at the far end and in the middle of the column model,
+where path B's resistor read up to twice its value. How that reached the residuals was not traced,
+but the misses went with the lines. Just before the change
 (commit 172738b) trim at slow_cold gave no figure, with three cases outside the landing window and
 residuals of up to 22.6 mV. With the 2 um lines it reads 11.9 mV, 6.3 mV and 10.3 mV at typical,
 slow_cold and slow_hot (trim, clean-clone CI of commit 9b7a71f).

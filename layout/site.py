@@ -193,8 +193,8 @@ PMOS_GATES = ["phi1", "phi1b", "phi1", "phi2", "phi2b", "phi2"]
 # the isolated node carry charge to the electrode every cycle (about 30 mV of gate offset on
 # path A). So the phase columns run beyond vref and a vss shield, away from the straps, nested as
 # phi1 phi2 phi2b phi1b, and the tracks are nested the same way.
-# The columns are 2 um wide under capacitor B's vss plate, because on 0.2 um lines the far end
-# of the half column saw pulses too low and slow for path B's switch.
+# The columns are 2 um wide, so that the 4 mm phase lines they make bring full pulses to the far
+# end of the half column; Metal3 under capacitor B's vss plate is free for them.
 PHASE_WIDTH = 2.0
 PHASE_X = {"phi1": SC_X + 12.0, "phi2": SC_X + 14.5, "phi2b": SC_X + 17.0, "phi1b": SC_X + 19.5}
 PHASE_SHIELD = SC_X + 9.75

@@ -18,10 +18,10 @@ xwb col_b col_b1 col_b2 col_b3 col_b4 col_b5 column_wire
 xwd dum dum1 dum2 dum3 dum4 dum5 column_wire
 
 * SC phase lines, driven at node 0
-* Each is 2 um of Metal3 at 0.5 um spacing, because on the column wire's 3 kOhm the far-end pulse
-* peaked at 0.82 V of 1.08 V at slow_hot and path B's switch left half its charge. 45 Ohm is 400
-* squares at the kit's high-end 103 mOhm/sq with the vias, and 300 fF is the area, fringe and
-* sidewall of the kit's extraction rules (about 200 fF) with the crossings, rounded up.
+* Each is 2 um of Metal3 at 0.5 um spacing, so that the far-end pulses reach the supply within their
+* 25 ns phase. 45 Ohm is 400 squares at the kit's high-end 103 mOhm/sq with the vias, and 300 fF is
+* the area, fringe and sidewall of the kit's extraction rules (about 200 fF) with the crossings,
+* rounded up.
 xwphi1 phi1_0 phi1_1 phi1_2 phi1_3 phi1_4 phi1_5 column_wire rsec=45 csec=300f
 xwphi1b phi1b_0 phi1b_1 phi1b_2 phi1b_3 phi1b_4 phi1b_5 column_wire rsec=45 csec=300f
 xwphi2 phi2_0 phi2_1 phi2_2 phi2_3 phi2_4 phi2_5 column_wire rsec=45 csec=300f

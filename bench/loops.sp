@@ -17,7 +17,7 @@
 define margin_deg(rad) 180 + rad*180/pi - 360*(rad gt 0)
 define vmin(a, b) (a + b - abs(a - b))/2
 
-* ac1: the buffer and CBIA copies; sp1 and sp2: the first stage in each mode
+* ac1: the buffer and the CBIA copies; sp1 and sp2: the first stage in each mode
 run
 sp dec 20 1k 1g
 alter vlfs_lpb 0
@@ -50,8 +50,8 @@ meas ac lp_fs_cm_lp_rad find vp(t_cm) when vdb(t_cm)=0
 let pm_cm_lp_deg = margin_deg(lp_fs_cm_lp_rad)
 print pm_col_lp_deg pm_cm_lp_deg
 
-let pm_full_deg = vmin(vmin(sp1.pm_col_deg, sp1.pm_cm_deg), vmin(ac1.pm_buf_deg, ac1.pm_cbia_deg))
-let pm_lp_deg = vmin(vmin(sp2.pm_col_lp_deg, sp2.pm_cm_lp_deg), vmin(ac1.pm_buf_lp_deg, ac1.pm_cbia_lp_deg))
+let pm_full_deg = vmin(vmin(sp1.pm_col_deg, sp1.pm_cm_deg), vmin(ac1.pm_buf_deg, ac1.pm_cbia_min_deg))
+let pm_lp_deg = vmin(vmin(sp2.pm_col_lp_deg, sp2.pm_cm_lp_deg), vmin(ac1.pm_buf_lp_deg, ac1.pm_cbia_min_lp_deg))
 let pm_min_deg = vmin(pm_full_deg, pm_lp_deg)
 print pm_full_deg pm_lp_deg pm_min_deg
 

@@ -62,9 +62,9 @@ xmfa fca daa vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmoa oca daa vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmfb fcb dab vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmob ocb dab vss vss sg13_lv_nmos w=4u l=1u ng=1
-* about 100 fF on the follower drains, the balancing loop's dominant pole
-* The doubled shunt gm had raised the crossover to 50 MHz and cut the low-power margin to 38
-* degrees; this brings it back near 28 MHz.
+* about 100 fF on the follower drains, the balancing loops' dominant pole in both modes
+* It holds the differential crossover near 26 MHz at typical full rate, with the low-power margin
+* above 60 degrees.
 xcda daa vss cap_cmim w=8u l=8u
 xcdb dab vss cap_cmim w=8u l=8u
 
@@ -96,9 +96,19 @@ xmfcb fb rgb fcb vss sg13_lv_nmos w=16u l=1u ng=4
 xmocb odb rgb ocb vss sg13_lv_nmos w=8u l=1u ng=2
 
 * R1, 2 x 10 kOhm, plus 2 x 30 kOhm for low power
-xr1 ta tb vss rhigh w=1u l=13.4u b=0
+* Two halves about the midpoint tm. Each is 6.65 um, which with its own heads makes the same
+* 20 kOhm as one 13.4 um strip.
+xr1a ta tm vss rhigh w=1u l=6.65u b=0
+xr1b tm tb vss rhigh w=1u l=6.65u b=0
 xr1la tal ta vss rhigh w=1u l=20.2u b=0
 xr1lb tbl tb vss rhigh w=1u l=20.2u b=0
+* 4 pF on R1's midpoint, the balancing loops' common-mode compensation
+* A differential signal holds the midpoint still, so the capacitor is not seen there. In common
+* mode R1 carries no current at low frequency, the follower sources see only the followers'
+* 1/gm, and the loop gain near the crossover would be twice the differential one, with a lower
+* second pole. Above about 8 MHz, 2/(R1 x 4 pF / 2), the capacitor holds the midpoint as the
+* differential signal does, and both loops cross over alike.
+xcm tm vss cap_cmim w=51.6u l=51.6u
 
 * R1 terminal switches
 * The follower-side ones are wide because they carry the small difference of two mirrors,
@@ -158,9 +168,11 @@ xmbo pg pg vdda vdda sg13_lv_pmos w=16u l=4u ng=2
 * fixed 1.5 uA, which leaves the common-mode device a share at every corner
 xmpa pca pg vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
 xmpb pcb pg vdda vdda sg13_lv_pmos w=19.2u l=4u ng=4
-* common-mode controlled, about 1.5 uA, small so the pole at cmg sits near 100 MHz
-xmqa pca cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
-xmqb pcb cmg vdda vdda sg13_lv_pmos w=1u l=1u ng=1
+* common-mode controlled, about 1.2 uA at typical
+* Small and short, because their gates are most of the capacitance at cmg, whose pole is the
+* second of the output common-mode loop.
+xmqa pca cmg vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
+xmqb pcb cmg vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
 * cascodes, wide for a low Vdsat at the top of the swing
 xmka oda pk pca vdda sg13_lv_pmos w=16u l=0.5u ng=4
 xmkb odb pk pcb vdda sg13_lv_pmos w=16u l=0.5u ng=4
@@ -177,10 +189,13 @@ xmrd1 vrd vrd vrm vss sg13_lv_nmos w=6u l=2u ng=1
 xmrd2 vrm vrm vss vss sg13_lv_nmos w=6u l=2u ng=1
 
 * common-mode amplifier
-* 1.25 uA tail
-xmct ct nb1 vss vss sg13_lv_nmos w=8u l=4u ng=1
+* 2.5 uA tail: the diode at cmg gets twice the gm of a 1.25 uA tail, which raises the pole at cmg
+* and the pole at the tail while the loop gain stays the same. In low power, at a quarter of the
+* current, the pole at cmg is the nearest to the crossover.
+xmct ct nb1 vss vss sg13_lv_nmos w=16u l=4u ng=2
 xmcs cxa vc ct vss sg13_lv_nmos w=2u l=1u ng=1
 xmcr cmg vcref ct vss sg13_lv_nmos w=2u l=1u ng=1
-xmcl cxa cxa vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1
-xmcd cmg cmg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1
+* diodes the size of the output devices they drive, each carrying about what one of them does
+xmcl cxa cxa vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
+xmcd cmg cmg vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
 .ends cbia

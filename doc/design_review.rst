@@ -330,3 +330,9 @@ specification's gain split; they are not taken up yet, and the rows they touch s
      - high
      - Phase columns 2 um wide under capacitor B.
      - ``cutoff_far`` at every corner.
+   * - D10
+     - The CBIA's balancing loops had 24 to 30 degrees of margin in common mode; its output
+       common-mode loop 39 degrees in low power.
+     - high
+     - 4 pF on R1's midpoint; a faster pole at cmg.
+     - ``loops``, every corner.

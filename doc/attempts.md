@@ -39,6 +39,13 @@ stays in `signoff/pending` with its best figure until it is met.
 | 5 | SC phase lines of 2 um Metal3 (commit 1b46575), made for the far-end cutoff; before it, on commit 172738b, trim at slow_cold gave no figure, with b_m300 at -322.2 mV, b_p300 at 299.9 mV and a_m300 at -316.3 mV before trim and residuals of up to 22.6 mV | met at typical (11.9 mV), slow_cold (6.3 mV) and slow_hot (10.3 mV); no figure at fast_hot, where after the one correction b_m300 landed at -300.0 mV and a_p300 at 298.7 mV, just short of 300 mV, with every residual within 13.1 mV; 14 to 16 CPU-minutes a corner | trim, four corners, extracted site and first stage, clean-clone CI of commit 9b7a71f; commit 172738b: trim, slow_cold, run alone |
 
 
+## stability (at least 45 degrees)
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | the loops deck measures the CBIA's balancing loops in common mode and its output common-mode loop (commit 826ea80) | missed: 23.6 deg at typical (common-mode balancing, full rate) | loops, typical and fast_hot, schematic CBIA |
+| 2 | 4 pF on R1's midpoint, the common-mode amplifier on a 2.5 uA tail with short diodes and output common-mode devices (commit 8fa01ae) | met: 51.3 deg (the buffer, low power, fast_hot); CBIA loops at least 53.4 deg (output common mode, low power, fast_hot) | loops, four corners, schematic CBIA |
+
 ## CI time (45 minutes on 8 cores and 200 CPU-minutes for a clean clone's whole run)
 
 | Attempt | Change | Figure | Run |

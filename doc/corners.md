@@ -52,6 +52,9 @@ reject about 2 minutes, cutoff and noise about a minute each, and startup a few 
 | loops | ff_low_hot_bcs | extracted site and first stage | pm_min_deg 52.0 deg (buffer, low power) | at least 45 | met |
 | loops | ss_high_cold_wcs | extracted site and first stage | pm_min_deg 43.4 deg (common-mode loop, low power) | at least 45 | missed |
 | loops, commit 85c1ecb | ss_high_cold_wcs | extracted site and first stage | pm_min_deg 49.3 deg (common-mode loop, low power) | at least 45 | met |
+| loops with the CBIA's common-mode loops, commit 8fa01ae | ss_low_cold_bcs | schematic CBIA | pm_min_deg 51.7 deg (CBIA common-mode balancing, full rate) | at least 45 | met |
+| loops with the CBIA's common-mode loops, commit 8fa01ae | ff_low_hot_bcs | schematic CBIA | pm_min_deg 52.0 deg (buffer, low power) | at least 45 | met |
+| loops with the CBIA's common-mode loops, commit 8fa01ae | ss_high_cold_wcs | schematic CBIA | pm_min_deg 54.8 deg | at least 45 | met |
 | noise | ss_low_cold_bcs | extracted site and first stage | vin_uvrms 27.7 uV | at most 45 | met |
 | noise | ff_low_hot_bcs | extracted site and first stage | vin_uvrms 30.0 uV | at most 45 | met |
 | noise | ss_high_cold_wcs | extracted site and first stage | vin_uvrms 30.2 uV | at most 45 | met |

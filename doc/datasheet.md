@@ -111,8 +111,9 @@ share of the previous pixel, so at the pins the sampled output misses 1 % settli
 mended. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical
 only. At fast_hot trim gives no figure, because two of its six cases landed at 298.7 mV and -300.0 mV
 before trim, just short of the 300 mV that a case must reach; its worst residual there was 13.1 mV.
-The phase-margin row covers the CBIA's balancing loop in differential mode only. The CBIA's balancing
-loops in common mode and its output common-mode loop fail the 45 degree row. The channel's cutoff
+The phase-margin row covers the CBIA's balancing loops in differential and common mode and its
+output common-mode loop. The common-mode balancing loop is compensated by 4 pF on R1's midpoint, which
+the differential signal does not see. The channel's cutoff
 decks read the low cutoff high because Magic's extraction misreports the shorted dummies' junctions on
 the SC capacitor node (`signoff/pending`). `make site_cutoff`, which leaves those junctions to the
 model, reads 287.8 Hz to 317.7 Hz on the drawn site beside its drivers and 288.7 Hz to 304.4 Hz at the
@@ -161,7 +162,7 @@ the loop's margin in low-power mode at fast_hot.
 | cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods, and the gate offset at which the pumped charge balances it | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | noise | .noise of the whole channel with site 0 selected and the SC resistors as 1/(fC) resistors, seals noiseless; the figure is printed only when ngspice's total agrees within 2 % with the bench's own band integral of the spectrum | vin_uvrms, 1 kHz to 2 MHz, input-referred; each device's share in noise_shares.txt beside the run |
 | trim | command bench on the channel's front end (sites, column, references, first stage, comparator and ctrl): probes each path with 3 mV at its own site, then runs six cases of 300 mV to 315 mV before trim (split over both paths, on path A alone and on path B alone) in two groups of three with alternating signs, each placed from the fits and checked in frame 0 of its full run, with at most one correction; ctrl then calibrates and the residual is read in the first trimmed frame. The DAC's step and reach come from operating points of the front end at codes 0, 16 and 31 | residual_mv, pretrim_mv, cm_after_mv and cm_low_mv for each case, gate_drift_mv, dac_step_mv, dac_range_mv, cpu_min |
-| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer and the CBIA's balancing loop in differential mode, each fed from the bias block at full rate and in low-power mode; the first stage's loops from one chain through S-parameter ports | pm_min_deg and one margin a loop and mode |
+| loops | loop gain of the regulated column, the common-mode loop, the sampling buffer, and the CBIA's balancing loops in differential and common mode and its output common-mode loop, each CBIA loop on a closed and an open copy of its own, each fed from the bias block at full rate and in low-power mode; the first stage's loops from one chain through S-parameter ports | pm_min_deg and one margin a loop and mode |
 | startup | bias from zero under a 10 us supply ramp | start_us |
 | cutoff_far | two sites at the far end of the column model's phase lines, each line driven by sg13g2_inv_16 at its near end from ctrl's phase waveforms with 80 ps edges, 201 sites on one vref from pixref, gates held 3 mV either side of vref through a 1 ms filter, equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz, phi1_far_max, phi2_far_max, offset_a_mv, offset_b_mv |
 | cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.33 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |

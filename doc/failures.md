@@ -455,3 +455,28 @@ but the misses went with the lines. Just before the change
 (commit 172738b) trim at slow_cold gave no figure, with three cases outside the landing window and
 residuals of up to 22.6 mV. With the 2 um lines it reads 11.9 mV, 6.3 mV and 10.3 mV at typical,
 slow_cold and slow_hot (trim, clean-clone CI of commit 9b7a71f).
+
+## The CBIA's common-mode loops had 24 to 39 degrees of margin
+
+The loops deck drove the CBIA's balancing loop differentially only, and no bench measured its output
+common-mode loop. In common mode R1 carries no current, so each follower source sees only the
+follower's 1/gm: the loop gain near the crossover is about twice the differential one and the pole
+at the follower source is lower. Measured on closed and open copies of the CBIA (loops, schematic
+CBIA, commit 826ea80), the common-mode balancing loop had 23.6 degrees at typical full rate and 26.3
+degrees at fast_hot, the output common-mode loop 44.4 degrees at typical and 38.9 degrees at
+fast_hot in low power. A 20 nA step into both shunt gates rang with 74 % overshoot at the follower
+source (scratch deck of one CBIA at typical, run outside the sign-off).
+
+R1 is now two halves with 4 pF of MIM on their midpoint, which the differential signal leaves still,
+and which in common mode holds the midpoint above about 8 MHz, so both balancing loops cross over
+alike. Node by node, added capacitance moved the output common-mode loop's margin most at cmg, so
+the common-mode amplifier runs on twice the tail current with short diodes and short output
+common-mode devices. loops now reads at least 53.4 degrees for every CBIA loop at the four corners
+(schematic CBIA, commit 8fa01ae); in the same scratch deck the step overshoots by 28 %.
+
+The midpoint capacitor carries a common-mode current whenever the CBIA's input common mode moves,
+and its copies move the output common mode. In scan at slow_cold the output common mode swung by
+about 80 mV in the slot after the select edge, and settle_full rose from 215 ns to 318 ns; the
+common-mode amplifier's change alone read 222 ns (scan, slow_cold, extracted site and first stage,
+runs outside the sign-off). A resistor of about 5 kOhm in series with the capacitor kept 54 degrees
+in the gate-broken loop at typical and fast_hot; its settling run was not finished.

@@ -39,7 +39,7 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The tables below are the specification tables of the sign-off runs of commit 9b7a71f (`bash .ci/run`
+The tables below are the specification tables of the sign-off runs of commit 8fa01ae (`bash .ci/run`
 in a clean clone with the shared lock beside it and an empty HOME), at the corners typical, slow_cold,
 slow_hot and fast_hot. The site and the first stage are simulated from their extracted layouts
 (capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
@@ -60,22 +60,22 @@ The channel, `signoff/limscan.toml`:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
-| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 948.83 | ns | slow_cold | 520.01 | 948.83 | met on the schematic |
-| Analog power in low-power mode | at most 0.2 | 0.10124 | mW | typical | 0.10124 | 0.10124 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 936.99 | ns | slow_cold | 525.17 | 936.99 | met on the schematic |
+| Analog power in low-power mode | at most 0.2 | 0.10179 | mW | typical | 0.10179 | 0.10179 | met on the schematic |
 | Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
 | Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
 | Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.61 | V/V | typical | 105.61 | 105.61 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.61 | V/V | typical | 94.564 | 105.61 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 249.02 | ns | fast_hot | 176 | 249.02 | met on the schematic |
-| Analog power at full rate | at most 0.6 | 0.28101 | mW | typical | 0.28101 | 0.28101 | met on the schematic |
-| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 47.738 | dB | slow_hot rseal=1000000.0 | 47.738 | 53.734 | met on the schematic |
-| The same rejection over fixed-seed mismatch samples | at least 20 | 42.269 | dB | typical sample 13 | 42.269 | 57.333 | met on the schematic |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.68 | V/V | typical | 105.68 | 105.68 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.68 | V/V | typical | 94.555 | 105.68 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 318.38 | ns | slow_cold | 159.71 | 318.38 | met on the schematic |
+| Analog power at full rate | at most 0.6 | 0.2831 | mW | typical | 0.2831 | 0.2831 | met on the schematic |
+| 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 47.737 | dB | slow_hot rseal=1000000.0 | 47.737 | 53.702 | met on the schematic |
+| The same rejection over fixed-seed mismatch samples | at least 20 | 41.553 | dB | typical sample 13 | 41.553 | 58.13 | met on the schematic |
 | Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 383.83 | Hz | slow_hot | 343.42 | 383.83 | missed on the schematic |
 | Cancelling path high-pass cutoff, 6 kHz within 15% | at least 5100, at most 6900 | 6701.1 | Hz | slow_hot | 5545.6 | 6701.1 | met on the schematic |
-| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 37.3 | uV | slow_hot | 29.102 | 37.3 | met on the schematic |
+| Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 37.406 | uV | slow_hot | 29.193 | 37.406 | met on the schematic |
 | Smallest phase margin of every feedback loop in the channel | at least 45 | 51.252 | deg | fast_hot | 51.252 | 55.165 | met on the schematic |
 | Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
 | Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
@@ -97,12 +97,11 @@ The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
 
 ### CI time
 
-The run took 29.0 minutes on 8 cores and 223.5 minutes of CPU (13,352 s user and 57 s system), against
-the aim of 45 minutes and 200 minutes, so `ci_time` stands in `signoff/pending`. On 2 cores it would
-need about 115 minutes. The minutes by bench below are ngspice's own analysis time summed over each
-bench's runs (trim: its runs' processor time, scan_lp: from its files' times, since its deck prints no
-time). ngspice counts wall time there, so on the loaded machine they add up to a little more than the
-run's CPU.
+The clean-clone run of commit 8fa01ae took 22.3 minutes on 8 cores and 168.9 minutes of CPU
+(10,083 s user and 51 s system), within the aim of 45 minutes and 200 minutes. The minutes by bench
+below are from the run of commit 9b7a71f (29.0 minutes, 223.5 CPU-minutes) and were not read again
+for this run. ngspice's own analysis time summed over each bench's runs (trim: its runs' processor
+time, scan_lp: from its files' times):
 
 | Bench | Runs | Minutes |
 |---|---|---|

@@ -82,30 +82,30 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 105.6 | 103.9 | 94.6 | 95.4 | scan |
-| 1 % settling on the tracking capacitor (ns) | 176 | 215 | 180 | 249 | scan |
-| Analog power, full rate (mW) | 0.281 | 0.140 | 0.224 | 0.668 | scan |
-| Crosstalk into the next site's sample (%) | 2.02 | 1.67 | 1.67 | 1.68 | scan |
+| Channel gain, 2 mV step, at the pins (V/V) | 105.7 | 103.9 | 94.6 | 95.0 | scan |
+| 1 % settling on the tracking capacitor (ns) | 160 | 318 | 255 | 259 | scan |
+| Analog power, full rate (mW) | 0.283 | 0.141 | 0.226 | 0.674 | scan |
+| Crosstalk into the next site's sample (%) | 2.03 | 2.21 | 1.66 | 1.68 | scan |
 | Common-mode gate kick at pre / at sel (mV) | 30.9 / -0.6 | 23.0 / -0.5 | 30.9 / -0.6 | 46.0 / -0.7 | scan |
 | Quiescent out_a / out_b (mV) | 220.8 / 219.2 | 198.9 / 198.4 | 253.3 / 252.8 | 260.1 / 259.8 | scan |
 | vref (mV) | 314.6 | 337.3 | 330.3 | 321.8 | scan |
-| Low-power 1 % settling (ns) | 687 | 949 | 792 | 520 | scan_lp |
-| Low-power gain (V/V) | 110.4 | 108.8 | 98.4 | 58.5 | scan_lp |
-| Analog power, low-power mode (mW) | 0.101 | 0.050 | 0.080 | 0.240 | scan_lp |
+| Low-power 1 % settling (ns) | 674 | 937 | 787 | 525 | scan_lp |
+| Low-power gain (V/V) | 110.4 | 108.9 | 98.4 | 58.5 | scan_lp |
+| Analog power, low-power mode (mW) | 0.102 | 0.050 | 0.080 | 0.242 | scan_lp |
 | vref before / after the mode change (mV) | 314.6 / 314.4 | 337.3 / 337.3 | 330.3 / 330.2 | 321.8 / 321.6 | scan_lp |
-| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 50.5 / 52.6 / 53.7 | 48.7 / 50.4 / 51.2 | 47.7 / 49.5 / 50.4 | 50.3 / 49.8 / 47.9 | reject |
+| 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 50.6 / 52.7 / 53.7 | 48.7 / 50.3 / 51.2 | 47.7 / 49.4 / 50.4 | 50.3 / 49.8 / 47.9 | reject |
 | The same, worst of 16 mismatch samples (dB) | 42.3 | | | | reject |
 | 300 Hz / 6 kHz cutoffs, site beside its phase drivers (Hz) | 359 / 6118 | 382 / 6697 | 384 / 6701 | 343 / 5546 | cutoff |
 | 300 Hz / 6 kHz cutoffs, site at the far end of the phase lines (Hz) | 352 / 6103 | 365 / 6686 | 370 / 6689 | 344 / 5533 | cutoff_far |
 | Far-end phi1 / phi2 pulse height (V) | 1.20 / 1.20 | 1.08 / 1.08 | 1.08 / 1.08 | 1.32 / 1.32 | cutoff_far |
-| Input-referred noise, 1 kHz to 2 MHz (uV) | 29.9 | 33.7 | 37.3 | 29.1 | noise |
+| Input-referred noise, 1 kHz to 2 MHz (uV) | 30.0 | 33.8 | 37.4 | 29.2 | noise |
 | Smallest phase margin (deg) | 53.2 | 55.2 | 54.6 | 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
 | Trim residual, worst of six cases (mV) | 11.9 | 6.3 | 10.3 | no figure (13.1 worst) | trim |
 | Trim DAC step / reach above code 16 (mV) | 24.7 / 372 | 22.3 / 335 | 27.2 / 408 | 24.1 / 366 | trim |
 | Gate drift during a trim run (mV) | 0.23 | 0.26 | 0.23 | 0.12 | trim |
 
-Figures from the clean-clone sign-off run of commit 9b7a71f, read from each run's log. The crosstalk
+Figures from the clean-clone sign-off run of commit 8fa01ae, read from each run's log, except the mismatch, cutoff, pulse and trim rows, which are from commit 9b7a71f and were not read again. The crosstalk
 row gives the share of the previous pixel in each sample. The held sample at outp and outn keeps this
 share of the previous pixel, so at the pins the sampled output misses 1 % settling until that is
 mended. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical

@@ -106,7 +106,7 @@ xr1lb tbl tb vss rhigh w=1u l=20.2u b=0
 * A differential signal holds the midpoint still, so the capacitor is not seen there. In common
 * mode R1 carries no current at low frequency, the follower sources see only the followers'
 * 1/gm, and the loop gain near the crossover would be twice the differential one, with a lower
-* second pole. Above about 8 MHz, 2/(R1 x 4 pF / 2), the capacitor holds the midpoint as the
+* second pole. Above about 8 MHz, 1/(2 pi x R1/4 x 4 pF), the capacitor holds the midpoint as the
 * differential signal does, and both loops cross over alike.
 xcm tm vss cap_cmim w=51.6u l=51.6u
 

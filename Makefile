@@ -200,3 +200,6 @@ test: rtl layout
 
 clean:
 	rm -rf build
+
+# the model, the logic bench and the flow script
+include $(wildcard mk/*.mk)

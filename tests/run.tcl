@@ -252,6 +252,11 @@ expect_deck reach_open {reach_up_mv 225 0.01 reach_down_mv 225 0.01 reach_up_ope
 expect_error reach_inverted {deck reach_inverted}
 expect_error reach_missing {deck reach_missing}
 
+# tests of the model, the logic bench and the flow script, one file each
+foreach part [lsort [glob -nocomplain -directory [file join $root tests parts] *.tcl]] {
+    source $part
+}
+
 if {[llength $misses] > 0} {
     puts "known misses: [join $misses {, }]"
 }

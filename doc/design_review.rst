@@ -89,14 +89,17 @@ run; where a bench does not yet cover the case in full, the row says so and the 
      - high
      - ctrl waits 16 ms with ready low before calibrating. The wait is a parameter, short in ngspice,
        where decks start from the equilibrium.
-     - ``trim`` prints ``gate_drift_mv``. The logic bench that checks the product wait and the order
-       of fast settle, wait and calibration is not built yet and is listed as pending.
+     - ``trim`` prints ``gate_drift_mv``. The logic bench (row logic_bench) runs ctrl with its
+       product defaults and 200 sites, checks 10 us of fast settle, then a wait of at least 16 ms
+       with ready low and no trial code, then five calibration frames, and sends a cal edge and an lp
+       change during the wait, which must not shorten it. The planted fault ``cal_ends_wait`` ends
+       the wait at a cal edge and must fail that row.
    * - R11
      - With 25 ns phases and gaps every clock edge was an SC edge.
      - low
      - SC phases come from falling-edge registers, select, sample and strobe from rising-edge ones.
-     - ctrl is written that way. The logic bench that checks the edges is not built yet and is
-       listed as pending.
+     - The logic bench checks on every clock that no sel, pre, t0, t1, r0, r1 or strobe edge
+       falls on a phi1 or phi2 edge, and that the phases never overlap after fast settle.
    * - R12
      - The gain chain had no loss budget, so the low corner read 84 V/V.
      - medium

@@ -73,6 +73,18 @@ where the product stands after its settle wait, so they use neither fast settle 
 After a change of lp, ctrl runs one dummy frame before it calibrates, so the DAC reference has
 settled to the new mode before the first decision.
 
+The logic bench (`bench/logic.tcl`) runs ctrl in Icarus around the trim part of the model
+(`model/trim.sv`), which gives each site an offset, the DAC step of its temperature and a comparator
+with a small offset. One run keeps every product value above and 200 sites, with offsets from
+-420 mV to +420 mV, a cal edge and a trip to low power during the wait, and a recalibration in
+low-power mode. Two short runs of 12 sites, at 0 C and 70 C, send cal edges and mode changes into
+every phase of the sequence. The bench compares each clock with a frame-by-frame prediction of the
+sequence: the order of fast settle, wait and calibration, the slot lengths, sel, pre and the
+ping-pong switches, the SC phases and their edges, and each site's final code, which must be the
+nearest one. In its run the product wait lasted 16.09 ms, because calibration starts at the first
+frame boundary after the counter runs out. The reset test holds rst_n low with every input unknown
+and counts the output bits that stay unknown in reset and after release.
+
 ## Performance
 
 Every figure is judged by the sign-off command against the specification's limits, over the corners

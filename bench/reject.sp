@@ -27,7 +27,7 @@ xch col_a col_b dum vref outp outn q lpb t0 t0b t1 t1b r0 r0b r1 r1b strobe
 + d0 d1 d2 d3 d4 dh vdda 0 channel
 
 * A 10 ns step, a hundred points a period of the tone, moved the rejection by under 0.1 dB from a
-* 5 ns step (97.8 dB at typical, 1 MOhm).
+* 5 ns step (typical, 1 MOhm, on an earlier channel that read 97.8 dB there).
 .tran 1n {tone_common_on+3u} 0 10n
 .save v(xch.cb_p) v(xch.cb_n) v(ea0) v(eb0) v(sel0)
 

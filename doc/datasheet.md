@@ -143,6 +143,33 @@ The chain from out_a - out_b to outp - outn carries +-78 mV at slow_cold, +-76 m
 +-77 mV at fast_hot in full rate, and +-78, +-78 and +-74 mV in low-power mode, within 1 % of its gain
 of about 6 (make range, schematic, commit 40e3b5b).
 
+## Model
+
+The real-number model (`model/`, SystemVerilog in Icarus) follows one site from its electrodes to
+the CBIA output in small signal. Each path is the electrode coupling onto its gate, the SC high-pass,
+gm behind the column node's pole, the 1:4 mirror and its load with their poles, and the bleeds'
+common-mode loop taking back a share of the mean column current. The CBIA is a differential gain
+behind one pole and a common-mode gain. `model/README.md` gives the equations and where each
+parameter comes from.
+
+The model bench (`bench/model.tcl`) runs at each corner. Three AC runs of site 0 and the column
+blocks at 1 MHz, each from its own operating point, and the cutoff deck shortened to two clock
+periods give every parameter. The model then repeats the reject deck's measurement, and the reject
+deck itself runs on transistors at a 1 MOhm seal beside it. A 164 ms record of the 1 MOhm seal's
+thermal noise through the model, with the SC resistors switching, gives the residual from 300 Hz to
+6 kHz referred to electrode A.
+
+| Figure | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Model rejection, 1 MHz common tone (dB) | 49.8 | 48.3 | 47.2 | 50.1 |
+| Transistor rejection, same corner and seal (dB) | 50.6 | 48.7 | 47.7 | 50.4 |
+| Residual seal noise, 300 Hz to 6 kHz (uVrms) | 5.1 | 4.9 | 5.5 | 5.3 |
+
+The slow corners are from `signoff sim` runs of the model bench on the current bench, and typical and
+fast_hot from runs of the same bench while it was written. The model's own rejection has a row of
+its own at the specification's 20 dB, so that a circuit slip carried into the block runs fails
+there. A bench run costs about 2.2 CPU-minutes, of which the transistor reject run is about 1.2.
+
 ## Layout
 
 The site and the first stage are drawn by KLayout scripts (`layout/site.py`, `layout/first_stage.py`)
@@ -178,6 +205,8 @@ the loop's margin in low-power mode at fast_hot.
 | startup | bias from zero under a 10 us supply ramp | start_us |
 | cutoff_far | two sites at the far end of the column model's phase lines, each line driven by sg13g2_inv_16 at its near end from ctrl's phase waveforms with 80 ps edges, 201 sites on one vref from pixref, gates held 3 mV either side of vref through a 1 ms filter, equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz, phi1_far_max, phi2_far_max, offset_a_mv, offset_b_mv |
 | cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.33 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
+| model | three AC runs of site 0 and the column blocks at 1 MHz and a short cutoff deck give the model's parameters; the model repeats the reject measurement, the reject deck runs on transistors at 1 MOhm, and the model runs a 164 ms seal-noise record | rejection_error_db, rejection_db, transistor_rejection_db, seal_residual_uvrms, each parameter |
+| logic | ctrl in Icarus around the trim model: the product run with 200 sites and the 16 ms wait, two short runs at 0 C and 70 C, and the reset test with every input unknown | failures, checks, unknown_outputs |
 | loops (first-stage configuration) | the drawn first stage alone, extracted, with its bias currents from bench sources at the bias block's values, the column of the channel and the CBIA and comparator as loads; every column, dummy-line and common-mode loop in both modes, read through S-parameter ports on one chain | pm_min_deg and one margin a loop and mode |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the switched-capacitor

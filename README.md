@@ -32,6 +32,7 @@ every 500 ns (or every 2 us in low-power mode).
 | comparator | `spice/comparator.spice` | preamplified StrongARM with an SR latch, for the offset search |
 | channel | `spice/channel.spice` | wires the column blocks; its front_end level, which trim runs alone, ends at the comparator |
 | ctrl | `rtl/ctrl.sv` | slot sequencer, SC phases, ping-pong, settle wait and the five-frame offset search |
+| model | `model/*.sv` | real-number model of one site's signal path from the electrodes to the CBIA output, and of the trim path for the logic bench |
 
 The design is described in `doc/datasheet.md`. The plan's review findings and the run that covers
 each are in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the
@@ -134,13 +135,18 @@ junctions as the model computes them, which stands in for the low-cutoff rows wh
 misreports those junctions (`signoff/pending`). The test command runs it beside the sign-off, and it
 fails when either deck reads the low cutoff outside 255 Hz to 345 Hz.
 
+`make logic` runs ctrl's logic bench and reset test in Icarus, `make model CORNER=slow_cold` the
+model bench at one corner, and `make flow` takes ctrl through the kit's stock OpenROAD flow; the
+sign-off runs all three.
+
 `make test` is the test command. It runs the project's own tests of its measurement code
 (`tests/run.tcl`), then the whole sign-off of every configuration: `signoff/limscan.toml` (the
 channel, with the site and the first stage simulated from their extracted layouts),
 `signoff/site.toml` and `signoff/first_stage.toml` (each drawn block on its own: DRC, LVS, extraction
 and one row), with `make site_cutoff` beside them.
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, KLayout with Python, Magic and
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, OpenROAD-flow-scripts under
+`FLOW_HOME` with OpenROAD and Yosys, KLayout with Python, Magic and
 Netgen (which the sign-off runs for extraction and LVS), tclsh with tcllib, the IHP SG13G2 kit under
 `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits of
 the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means

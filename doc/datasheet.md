@@ -170,6 +170,20 @@ fast_hot from runs of the same bench while it was written. The model's own rejec
 its own at the specification's 20 dB, so that a circuit slip carried into the block runs fails
 there. A bench run costs about 2.2 CPU-minutes, of which the transistor reject run is about 1.2.
 
+## Logic implementation
+
+ctrl with 200 sites goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate on cells and nets (`bench/flow.tcl`). In its run
+outside the sign-off, the routed block had no routing, antenna or DRC violation, a worst setup
+slack of 3.00 ns at the slow corner (on the phi1 and phi2 outputs) and a worst hold slack of
+0.089 ns at the fast corner. Every output must settle 7.5 ns before the opposite clock edge, so that
+no select, sample or strobe edge meets an SC phase edge at the far end of its line. cmp gets 15 ns
+after the rising edge, because the strobe that starts the decision leaves on one rising edge and
+ctrl reads it on the next. The utilisation is 20 % and the placement density 0.3, because on this kit
+the detailed router's time grows with the pins crowded on Metal2 far more than with the area. The
+DRC leaves out the density rules, which a block with room between its cells can't meet before the
+chip's fill. The run costs about 21 CPU-minutes on one thread, most of it detailed routing.
+
 ## Layout
 
 The site and the first stage are drawn by KLayout scripts (`layout/site.py`, `layout/first_stage.py`)
@@ -206,6 +220,7 @@ the loop's margin in low-power mode at fast_hot.
 | cutoff_far | two sites at the far end of the column model's phase lines, each line driven by sg13g2_inv_16 at its near end from ctrl's phase waveforms with 80 ps edges, 201 sites on one vref from pixref, gates held 3 mV either side of vref through a 1 ms filter, equivalent resistance from the mean current over ten periods | fc_low_hz, fc_high_hz, phi1_far_max, phi2_far_max, offset_a_mv, offset_b_mv |
 | cutoff (site configuration) | the drawn site alone, extracted, its SC resistors switched by the kit's buffers, vref from a 0.33 V source through 15 kOhm and 65 pF | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |
 | model | three AC runs of site 0 and the column blocks at 1 MHz and a short cutoff deck give the model's parameters; the model repeats the reject measurement, the reject deck runs on transistors at 1 MOhm, and the model runs a 164 ms seal-noise record | rejection_error_db, rejection_db, transistor_rejection_db, seal_residual_uvrms, each parameter |
+| flow | ctrl with 200 sites through the kit's stock OpenROAD flow (slang front end, slow and fast Liberty corners, 25 ns clock, 5 % derate), then the kit's KLayout DRC deck without its density rules, and an OpenROAD session on the final database with the flow's parasitics for each corner's slack and the antennas | violations, setup_slack_ns, hold_slack_ns |
 | logic | ctrl in Icarus around the trim model: the product run with 200 sites and the 16 ms wait, two short runs at 0 C and 70 C, and the reset test with every input unknown | failures, checks, unknown_outputs |
 | loops (first-stage configuration) | the drawn first stage alone, extracted, with its bias currents from bench sources at the bias block's values, the column of the channel and the CBIA and comparator as loads; every column, dummy-line and common-mode loop in both modes, read through S-parameter ports on one chain | pm_min_deg and one margin a loop and mode |
 

@@ -162,11 +162,10 @@ thermal noise through the model, with the SC resistors switching, gives the resi
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Model rejection, 1 MHz common tone (dB) | 49.8 | 48.3 | 47.2 | 50.1 |
-| Transistor rejection, same corner and seal (dB) | 50.6 | 48.7 | 47.7 | 50.4 |
+| Transistor rejection, same corner and seal (dB) | 50.6 | 48.7 | 47.7 | 50.3 |
 | Residual seal noise, 300 Hz to 6 kHz (uVrms) | 5.1 | 4.9 | 5.5 | 5.3 |
 
-The slow corners are from `signoff sim` runs of the model bench on the current bench, and typical and
-fast_hot from runs of the same bench while it was written. The model's own rejection has a row of
+Figures from the clean-clone sign-off run of commit 2c25f64. The model's own rejection has a row of
 its own at the specification's 20 dB, so that a circuit slip carried into the block runs fails
 there. A bench run costs about 2.2 CPU-minutes, of which the transistor reject run is about 1.2.
 

@@ -180,16 +180,11 @@ unit: rtl
 
 # every configuration in signoff/, whole, side by side: the drawn blocks' runs take the cores that
 # the channel's longest benches leave idle
-# The channel's sign-off starts its runs in the order of the locked rows, which puts the flow behind
-# trim, scan_lp and the model; with as many jobs as cores it would start only when trim ends and then
-# run alone for 21 minutes. Five jobs more than cores start all of those at once.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL_JOBS := $(shell echo $$(( $$(nproc) + 5 )))
 
 signoff: rtl layout
 	status=0; pids=""; for config in $(CONFIGS); do \
-	    jobs=""; [ $$config = $(SIGNOFF_CONFIG) ] && jobs="-j $(CHANNEL_JOBS)"; \
-	    signoff run $$jobs $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status

@@ -40,21 +40,23 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The tables below are the specification tables of the sign-off runs of commit 8fa01ae (`bash .ci/run`
+The tables below are the specification tables of the sign-off runs of commit 2c25f64 (`bash .ci/run`
 in a clean clone with the shared lock beside it and an empty HOME), at the corners typical, slow_cold,
 slow_hot and fast_hot. The site and the first stage are simulated from their extracted layouts
 (capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
 command labels "on the schematic". Rows that are not met, and parts not built yet, stand in
 `signoff/pending` with their reasons.
 
-That run ended `112 passed, 0 failed`. The drawn first stage signed off (SIGNOFF PASS), and the
+That run ended `208 passed, 0 failed`. The drawn first stage signed off (SIGNOFF PASS), and the
 channel and the drawn site ended SIGNOFF OPEN, with every row that failed on the list of open items.
 The low cutoff misses on the extracted site because of Magic's shorted-dummy junctions (a 'tool:'
 row), and `make site_cutoff`, which leaves those junctions to the device model, read 287.8 Hz to
 317.7 Hz for the site beside its drivers and 288.7 Hz to 304.4 Hz at the far end of the phase lines in
 the same run. trim read 11.9 mV at typical, 6.3 mV at slow_cold and 10.3 mV at slow_hot, and gave no
 figure at fast_hot, where two of its cases landed just short of 300 mV before trim, so its row reads
-not measured. The datasheet gives the figures at each corner.
+not measured. The real-number model agrees with the transistors' 1 MHz rejection within 0.27 dB
+to 0.80 dB, and the logic bench and the flow meet their rows. The datasheet gives the figures at each
+corner.
 
 The channel, `signoff/limscan.toml`:
 
@@ -63,11 +65,11 @@ The channel, `signoff/limscan.toml`:
 | Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
 | Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 936.99 | ns | slow_cold | 525.17 | 936.99 | met on the schematic |
 | Analog power in low-power mode | at most 0.2 | 0.10179 | mW | typical | 0.10179 | 0.10179 | met on the schematic |
-| Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 |  | dB |  |  |  | not measured |
-| Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 |  | uV |  |  |  | not measured (stretch) |
-| Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 | 0.80079 | dB | typical | 0.26737 | 0.80079 | met on the schematic |
+| Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 | 5.5251 | uV | slow_hot | 4.9282 | 5.5251 | met on the schematic (stretch) |
+| Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 2.999 | ns | typical | 2.999 | 2.999 | met |
+| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.0886 | ns | typical | 0.0886 | 0.0886 | met |
 | Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.68 | V/V | typical | 105.68 | 105.68 | met on the schematic |
 | Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.68 | V/V | typical | 94.555 | 105.68 | met on the schematic |
 | Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 318.38 | ns | slow_cold | 159.71 | 318.38 | met on the schematic |
@@ -79,10 +81,11 @@ The channel, `signoff/limscan.toml`:
 | Input-referred circuit noise, 1 kHz to 2 MHz, sealing resistance excluded, full rate (.noise estimate) | at most 45 | 37.406 | uV | slow_hot | 29.193 | 37.406 | met on the schematic |
 | Smallest phase margin of every feedback loop in the channel | at least 45 | 51.252 | deg | fast_hot | 51.252 | 55.165 | met on the schematic |
 | Self-biased reference reaches 90% of its current after the supply ramp | at most 20 | 9.1274 | us | slow_hot | 8.4226 | 9.1274 | met on the schematic |
-| Self-checking bench of the scan and trim logic | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench of the scan and trim logic | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs still unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Signal path high-pass cutoff of a site at the far end of the SC phase lines, 300 Hz within 15% | at least 255, at most 345 | 369.58 | Hz | slow_hot | 344.37 | 369.58 | missed on the schematic |
 | Cancelling path high-pass cutoff of a site at the far end of the SC phase lines, 6 kHz within 15% | at least 5100, at most 6900 | 6688.6 | Hz | slow_hot | 5532.9 | 6688.6 | met on the schematic |
+| Real-number model's 1 MHz common-tone rejection at the CBIA output, 1 MOhm seal, parameters from block runs at the corner | at least 20 | 49.752 | dB | typical | 49.752 | 49.752 | met on the schematic |
 
 The drawn site on its own, `signoff/site.toml` (extracted):
 
@@ -94,33 +97,36 @@ The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 56.011 | deg | typical | 56.011 | 64.526 | met |
+| Smallest phase margin of the drawn first stage's feedback loops (column regulation and common mode), with its column and output loads | at least 45 | 56.009 | deg | typical | 56.009 | 64.524 | met |
 
 ### CI time
 
-The clean-clone run of commit 8fa01ae took 22.3 minutes on 8 cores and 168.9 minutes of CPU
-(10,083 s user and 51 s system), within the aim of 45 minutes and 200 minutes. The minutes by bench
-below are from the run of commit 9b7a71f (29.0 minutes, 223.5 CPU-minutes) and were not read again
-for this run. ngspice's own analysis time summed over each bench's runs (trim: its runs' processor
-time, scan_lp: from its files' times):
+The clean-clone run of commit 2c25f64 took 56.1 minutes on 8 cores and 411 minutes of CPU
+(24,553 s user and 106 s system), against the aims of 45 minutes and 200 CPU-minutes, so both are
+missed and stand in `signoff/pending`. Most of the rise from the 168.9 CPU-minutes of commit 8fa01ae
+is the machine's. trim, whose code did not change, took 27 to 30 CPU-minutes a corner in this run
+against 14 to 16 in the run of commit 9b7a71f, and scan, reject and scan_lp took 40 % to 70 % more
+than in that run. The model, the logic bench and the flow add about 32 CPU-minutes, and their planted
+faults about 3 more. CPU by bench in this run (ngspice's analysis time summed over each bench's runs;
+trim, model, logic and flow: their own processor time; scan_lp: from its files' times):
 
-| Bench | Runs | Minutes |
+| Bench | Runs | CPU-minutes |
 |---|---|---|
-| scan_lp | 4 | 86 |
-| trim | 4 | 61 |
-| scan | 4 | 32 |
-| reject | 28 | 30 |
-| cutoff_far | 4 | 4.3 |
-| cutoff, drawn site | 4 | 3.4 |
-| loops, drawn first stage | 4 | 2.3 |
-| noise | 4 | 2.0 |
-| cutoff | 4 | 1.6 |
-| loops | 4 | 1.4 |
-| loops under the planted Miller-capacitor fault, and startup under the planted start-up fault | 8 | 1.3 |
+| scan_lp | 4 | 145 |
+| trim | 4 | 113 |
+| scan | 4 | 46.5 |
+| reject | 28 | 42.6 |
+| flow | 1 | 20.8 |
+| model | 4 | 10.3 |
+| cutoff_far | 4 | 6.7 |
+| loops | 4 | 3.9 |
+| cutoff | 4 | 2.9 |
+| noise | 4 | 2.1 |
+| logic | 1 | 0.6 |
 | startup | 4 | 0.1 |
 
-The cutoff stand-in (`make site_cutoff`, 7.4 minutes for its eight runs), the extractions, DRC
-and LVS took a few minutes more.
+The cutoff stand-in (`make site_cutoff`), the drawn blocks' own sign-offs, the extractions, DRC and
+LVS took a few minutes more.
 
 ## Commands
 

@@ -356,11 +356,8 @@ proc flow::main {} {
         lassign $step name seconds cpu
         puts [format "step %-24s %8.1f s wall %8.1f s CPU" $name $seconds $cpu]
     }
-    set handle [open /proc/self/stat]
-    set stat [read $handle]
-    close $handle
     source [file join $root bench lib measure.tcl]
-    puts [format "flow: %.0f s wall, %.0f s CPU" $wall [measure::children_cpu $stat [exec getconf CLK_TCK]]]
+    puts [format "flow: %.0f s wall, %.0f s CPU" $wall [measure::own_children_cpu]]
 
     puts "violations = [expr {$routing + $antennas + $layout}]"
     puts [format "setup_slack_ns = %.4f" $setup]

@@ -141,10 +141,7 @@ proc logic::main {} {
     puts "checks = $checks"
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"
-    set handle [open /proc/self/stat]
-    set status [read $handle]
-    close $handle
-    puts "cpu_s = [measure::children_cpu $status [exec getconf CLK_TCK]]"
+    puts "cpu_s = [measure::own_children_cpu]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

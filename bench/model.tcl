@@ -59,14 +59,6 @@ proc replace_line {text line replacement} {
     return [string range [string map [list "\n$line\n" "\n$replacement\n"] "\n$text\n"] 1 end-1]
 }
 
-# CPU seconds of every child process waited for so far
-proc children_cpu {} {
-    set handle [open /proc/self/stat]
-    set status [read $handle]
-    close $handle
-    return [measure::children_cpu $status [exec getconf CLK_TCK]]
-}
-
 proc run_deck {deck log} {
     set text [measure::ngspice $deck $log]
     return [measure::values $text]
@@ -220,7 +212,7 @@ set parameters [model::parameters $found $tone_frequency $electrode \
 lassign [sc_figures] sc_a sc_b
 dict set parameters sc_r_a $sc_a
 dict set parameters sc_r_b $sc_b
-set block_cpu [children_cpu]
+set block_cpu [measure::own_children_cpu]
 foreach {pattern suffix factor} {
     gate_c_* _ff 1e15  gate_g_* _ns 1e9  gm_? _us 1e6  *pole* _mhz 1e-6  load_r_* _kohm 1e-3
     mirror_? _aa 1  cm_loop_? "" 1  cbia_gain _vv 1  cbia_cm "" 1  cbia_cm_tau _ps 1e12  sc_r_* _mohm 1e-6
@@ -289,7 +281,7 @@ puts "band_gain_vv = $band_gain"
 puts "seal_residual_uvrms = [expr {$residual / $band_gain * 1e6}]"
 puts "seal_output_mvrms = [expr {$residual * 1e3}]"
 
-set model_cpu [expr {[children_cpu] - $block_cpu}]
+set model_cpu [expr {[measure::own_children_cpu] - $block_cpu}]
 
 # transistors
 lassign [reject_run] transistor_db transistor_alone transistor_common level_a level_b
@@ -301,5 +293,5 @@ puts "reject_gate_b_mv = [expr {$level_b * 1e3}]"
 
 puts "block_cpu_s = $block_cpu"
 puts "model_cpu_s = $model_cpu"
-puts "reject_cpu_s = [expr {[children_cpu] - $block_cpu - $model_cpu}]"
+puts "reject_cpu_s = [expr {[measure::own_children_cpu] - $block_cpu - $model_cpu}]"
 puts "rejection_error_db = [expr {abs($rejection - $transistor_db)}]"

@@ -200,6 +200,11 @@ set stat "4242 (tcl sh)) S 1 4242 4242 0 -1 4194304 900 1200 0 0 15 4 31250 1250
 report children_cpu_known [near [measure::children_cpu $stat 100] 325.0 1e-9] [measure::children_cpu $stat 100]
 expect_error children_cpu_short {measure::children_cpu "4242 (tclsh) S 1 4242 4242 0 -1" 100}
 expect_error children_cpu_no_rate {measure::children_cpu $stat 0}
+# this process's own children: a child's fixed count of loop turns must be counted
+set before [measure::own_children_cpu]
+exec tclsh << {for {set turn 0} {$turn < 3000000} {incr turn} {}}
+set spent [expr {[measure::own_children_cpu] - $before}]
+report own_children_cpu_counts [expr {$before >= 0 && $spent >= 0.05 && $spent < 30}] "$before, $spent"
 
 # SC resistance of a cutoff
 report sc_resistance_known [near [measure::sc_resistance 300.0 106e-12] 5.0048e6 1e3] [measure::sc_resistance 300.0 106e-12]

@@ -193,6 +193,15 @@ proc measure::children_cpu {stat ticks} {
     return [expr {double($user + $system) / $ticks}]
 }
 
+# CPU seconds of this process's waited-for children. The call is unqualified because the logic and
+# flow benches source this file inside their own namespaces.
+proc measure::own_children_cpu {} {
+    set handle [open /proc/self/stat]
+    set stat [read $handle]
+    close $handle
+    return [children_cpu $stat [exec getconf CLK_TCK]]
+}
+
 # Run one ngspice deck in batch mode; an error line or a non-zero exit is a failure.
 proc measure::ngspice {deck log} {
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]

@@ -40,8 +40,9 @@ run; where a bench does not yet cover the case in full, the row says so and the 
        pixel-to-pixel difference in the sample.
      - high
      - Two more unity Miller followers drive outp and outn from the held capacitors. The read
-       switches open with the tracking switch, so the two held capacitors are never joined at the
-       swap.
+       switches swap 50 ns before the tracking switch opens, while the capacitor about to be held
+       still tracks, so the follower's input is charged from the tracking buffer and not from the
+       held capacitor (L6).
      - ``scan`` measures gain at the pins with the ADC model and prints ``xtalk_pct``, the share of
        site 0's step that appears in site 1's next sample.
    * - R4

@@ -45,6 +45,7 @@ module ctrl #(
     localparam int MIDSCALE   = 16;
     localparam logic [6:0] LAST_FULL = 7'(SLOT_FULL - 1);
     localparam logic [6:0] LAST_LOW  = 7'(SLOT_LOW - 1);
+    localparam logic [6:0] READ_LEAD = 7'd2;   // cycles from the read swap to the tracking switch opening
 
     typedef enum logic [1:0] {FAST, SETTLE, CALIBRATE, RUN} state_t;
 
@@ -64,7 +65,7 @@ module ctrl #(
     logic [4:0]             code [PIXELS];
     logic [4:0]             trial;
 
-    logic slot_last, frame_last, restart, mode_change, wait_done, cal_start, track_next;
+    logic slot_last, frame_last, restart, mode_change, wait_done, cal_start, track_next, swap_next;
 
     // input synchronisers
     always_ff @(posedge clk or negedge rst_n)
@@ -127,6 +128,7 @@ module ctrl #(
         if (frame_last)
             warming_next = cal_start && low_power_next != low_power;
         track_next = cycle_next != (low_power_next ? LAST_LOW : LAST_FULL);
+        swap_next  = cycle_next >= (low_power_next ? LAST_LOW : LAST_FULL) - READ_LEAD;
     end
 
     // sequencer state
@@ -201,12 +203,13 @@ module ctrl #(
             sel    <= PIXELS'(1) << site_next;
             pre    <= PIXELS'(1) << pre_site;
             lpb    <= !low_power_next;
-            // Both read switches open with the tracking switch, so the held capacitors are never
-            // joined through the output follower's input at the swap.
+            // The read switches swap while the capacitor about to be held still tracks, so the
+            // output follower has settled on the new sample when the tracking switch opens, and the
+            // follower's input carries none of the previous pixel into it.
             t0     <= track_next && !pingpong_next;
             t1     <= track_next && pingpong_next;
-            r0     <= track_next && pingpong_next;
-            r1     <= track_next && !pingpong_next;
+            r0     <= pingpong_next ^ swap_next;
+            r1     <= !(pingpong_next ^ swap_next);
             strobe <= !track_next;
             // The held sample is valid from the second slot after calibration.
             ready  <= state_next == RUN && state == RUN && (slot_last || !fresh);

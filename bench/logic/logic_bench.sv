@@ -303,8 +303,7 @@ module logic_bench #(
             `CHECK(t0b === !t0 && t1b === !t1 && r0b === !r0 && r1b === !r1,
                    "a sampler complement is not the inverse of its switch")
             `CHECK(phi1b === !phi1 && phi2b === !phi2, "an SC complement is not the inverse of its phase")
-            `CHECK(r0 === t1 && r1 === t0, $sformatf("read switches r0 %b r1 %b against t0 %b t1 %b",
-                                                     r0, r1, t0, t1))
+            `CHECK(r0 === !r1, $sformatf("read switches r0 %b r1 %b are not one of two", r0, r1))
             if (fast_over)
                 `CHECK(!(phi1 === 1'b1 && phi2 === 1'b1), "phi1 and phi2 overlap after the fast settle")
             else
@@ -319,6 +318,11 @@ module logic_bench #(
                    $sformatf("pre is %0d'h%h while site %0d is selected", PIXELS, pre, site))
             `CHECK(lpb === slot_lpb && dh === slot_dh && dac === slot_dac && ready === slot_ready,
                    $sformatf("lpb, dh, dac or ready changed within the slot of site %0d", site))
+            // the capacitor held from the last slot is read until three cycles before the end, and
+            // the one that tracks in this slot from then on
+            `CHECK(r1 === (slot_cycles < slot_length - 2 ? !slot_tracks1 : slot_tracks1),
+                   $sformatf("cycle %0d of %0d in the slot of site %0d: r1 %b while capacitor %0d tracks",
+                             slot_cycles, slot_length, site, r1, slot_tracks1))
             if (slot_cycles < slot_length) begin
                 `CHECK(strobe === 1'b0 && (t0 ^ t1) === 1'b1 && t1 === slot_tracks1,
                        $sformatf("cycle %0d of site %0d: strobe %b t0 %b t1 %b", slot_cycles, site,

@@ -23,7 +23,11 @@ lifts its column. The CBIA
 amplifies the difference about six times. One sampling capacitor per side tracks the CBIA output through a
 unity follower while the other, holding the previous slot, drives outp and outn through a second
 follower. The tracking capacitor opens 25 ns before the end of the slot, and the comparator is then
-strobed on out_a and out_b to serve the offset search.
+strobed on out_a and out_b to serve the offset search. The read switches swap 50 ns earlier, at 425 ns
+(1.925 us in low-power mode), while the capacitor about to be held still tracks. The output follower's
+input is then charged by the tracking buffer and not by the held capacitor, which would otherwise keep
+a share of the previous pixel. So outp and outn carry the previous slot's sample from the start of a
+slot until 425 ns, and the ADC must sample inside that window (the benches sample at 400 ns).
 
 The SC resistors switch at 10 MHz in both modes (25 ns phases with 25 ns gaps). Their phases come from
 falling-edge registers and every other control line from rising-edge ones, so no select, sample or
@@ -55,7 +59,7 @@ resistors grow four times, which keeps the gain.
 | rst_n | in | asynchronous reset, starts the fast settle, the settle wait and calibration |
 | lp | in | low-power mode, 2 us slots |
 | cal | in | a rising edge starts a new calibration |
-| outp, outn | out | held differential sample of the previous slot, for an ADC input of up to 50 fF |
+| outp, outn | out | held differential sample of the previous slot, from the start of a slot to 425 ns (1.925 us in low-power mode), for an ADC input of up to 50 fF |
 | ready | out | calibration done and the held sample is valid |
 
 ## Logic parameters

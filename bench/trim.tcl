@@ -375,8 +375,10 @@ if {min([dict get $slopes split], $slope_a, $slope_b) < 5} {
 
 # Full runs
 # Each group's first run places its cases from the fits and stops after frame 0 unless all of them
-# land. The second run scales each case's gate offsets by what its first landing showed and goes
-# through whatever it reads, so its figures are printed before the bench fails on a miss.
+# land. The second run scales each case's gate offsets by what its first landing showed and stops
+# likewise. A third run, placed by the secant through both landings, goes through whatever it reads,
+# so its figures are printed before the bench fails on a miss. At fast_hot the one correction left
+# two cases 0.5 % short of the window (clean-clone run of commit ee7cc5e).
 # The fits from a small probe missed the first group by up to 10 %, more than the landing window
 # allows, so the second group is placed from the landing of the first group's case on the same site
 # and gates, where that one landed. Split cases bend alike for both signs, and one-sided ones, whose
@@ -406,21 +408,36 @@ foreach group $groups number {1 2} {
     }
     set offsets [lmap pattern $patterns difference $differences {gate_pair $pattern $difference}]
     set measured [channel_run "group${number}_first" $offsets 1 $signs]
-    if {![dict exists [lindex $measured 0] residual]} {
+    set placed [list $differences]
+    set moved {}
+    foreach run {second third} previous {first second} {
+        if {[dict exists [lindex $measured 0] residual]} {
+            break
+        }
+        set changes {}
         set corrected {}
         foreach name $names sign $signs difference $differences change $predicted figures $measured \
-            baseline $baselines {
+            baseline $baselines first [lindex $placed 0] index {0 1 2} {
             set landed [expr {[dict get $figures pretrim] - $baseline}]
-            puts "first_pretrim_mv_$name = [expr {[dict get $figures pretrim] * 1e3}]"
-            if {[catch {measure::rescale $change $landed [expr {$sign * $aim - $baseline}]} scale]} {
-                puts stderr "trim: $name keeps its first offsets: $scale"
-                set scale 1.0
+            set wanted [expr {$sign * $aim - $baseline}]
+            lappend changes $landed
+            puts "${previous}_pretrim_mv_$name = [expr {[dict get $figures pretrim] * 1e3}]"
+            if {$run eq "second"} {
+                if {[catch {measure::rescale $change $landed $wanted} scale]} {
+                    puts stderr "trim: $name keeps its first offsets: $scale"
+                    set scale 1.0
+                }
+            } else {
+                set scale [expr {[measure::secant_scale [lindex $moved 0 $index] \
+                    [expr {$difference / $first}] $landed $wanted] * $first / $difference}]
             }
             lappend corrected [expr {$difference * $scale}]
         }
+        lappend moved $changes
         set differences $corrected
+        lappend placed $differences
         set offsets [lmap pattern $patterns difference $differences {gate_pair $pattern $difference}]
-        set measured [channel_run "group${number}_second" $offsets 1]
+        set measured [channel_run "group${number}_$run" $offsets 1 [expr {$run eq "second" ? $signs : {}}]]
     }
     foreach site {0 1 2} name $names sign $signs pattern $patterns difference $differences \
         figures $measured baseline $baselines {

@@ -169,6 +169,23 @@ proc measure::secant_step {x1 y1 x2 y2 target} {
     return [expr {$x2 + ($target - $y2) / $slope}]
 }
 
+# Factor on a placement's first gate offsets for its next try, after the first offsets moved the site
+# by landed1 and scale times them by landed2, where wanted is the change sought. Measured in the first
+# offsets and in wanted, the transfer rises with a slope near 1 for either sign, which is what
+# secant_step expects.
+proc measure::secant_scale {landed1 scale landed2 wanted} {
+    foreach value [list $landed1 $scale $landed2 $wanted] {
+        if {![string is double -strict $value]} {
+            error "secant_scale: '$value' is not a number"
+        }
+    }
+    if {$wanted == 0} {
+        error "secant_scale: no change is wanted"
+    }
+    return [measure::secant_step 1.0 [expr {double($landed1) / $wanted}] $scale \
+        [expr {double($landed2) / $wanted}] 1.0]
+}
+
 # Equivalent resistance of a switched-capacitor resistor from the cutoff it gives with the electrode.
 proc measure::sc_resistance {cutoff_hz electrode_f} {
     if {$cutoff_hz <= 0 || $electrode_f <= 0} {

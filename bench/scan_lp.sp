@@ -114,6 +114,9 @@ let gain_vv = (track_final - track_back)/step0
 echo settle_ns = $&settle_ns
 echo step_mv = $&step_mv
 echo gain_vv = $&gain_vv
+
+* CPU of this run, for the budget of the sign-off
+rusage time
 .endc
 
 .end

@@ -40,40 +40,37 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The tables below are the specification tables of the sign-off runs of commit 2c25f64 (`bash .ci/run`
+The tables below are the specification tables of the sign-off runs of commit cf9601f (`bash .ci/run`
 in a clean clone with the shared lock beside it and an empty HOME), at the corners typical, slow_cold,
 slow_hot and fast_hot. The site and the first stage are simulated from their extracted layouts
 (capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
 command labels "on the schematic". Rows that are not met, and parts not built yet, stand in
 `signoff/pending` with their reasons.
 
-That run ended `208 passed, 0 failed`. The drawn first stage signed off (SIGNOFF PASS), and the
+That run ended `214 passed, 0 failed`. The drawn first stage signed off (SIGNOFF PASS), and the
 channel and the drawn site ended SIGNOFF OPEN, with every row that failed on the list of open items.
-The low cutoff misses on the extracted site because of Magic's shorted-dummy junctions (a 'tool:'
-row), and `make site_cutoff`, which leaves those junctions to the device model, read 287.8 Hz to
-317.7 Hz for the site beside its drivers and 288.7 Hz to 304.4 Hz at the far end of the phase lines in
-the same run. trim read 11.9 mV at typical, 6.3 mV at slow_cold and 10.3 mV at slow_hot, and gave no
-figure at fast_hot, where two of its cases landed just short of 300 mV before trim, so its row reads
-not measured. The real-number model agrees with the transistors' 1 MHz rejection within 0.27 dB
-to 0.80 dB, and the logic bench and the flow meet their rows. The datasheet gives the figures at each
-corner.
+Only the low-cutoff rows fail. They miss on the extracted site because of Magic's shorted-dummy
+junctions (a 'tool:' row), and `make site_cutoff`, which leaves those junctions to the device model,
+read 287.8 Hz to 317.7 Hz for the site beside its drivers and 288.7 Hz to 304.4 Hz at the far end of
+the phase lines in the same run. trim now gives a figure at every corner, 6.3 mV to 12.2 mV. The
+datasheet gives the figures at each corner.
 
 The channel, `signoff/limscan.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 |  | mV |  |  |  | not measured |
+| Largest first-stage output offset after trim, for offsets up to 300 mV of either sign before trim | at most 20 | 12.192 | mV | fast_hot | 6.2511 | 12.192 | met on the schematic |
 | Sampled output settled to 1% of the step between pixels, low-power mode | at most 1800 | 936.99 | ns | slow_cold | 525.17 | 936.99 | met on the schematic |
 | Analog power in low-power mode | at most 0.2 | 0.10179 | mW | typical | 0.10179 | 0.10179 | met on the schematic |
 | Real-number model against the transistors on 1 MHz common-tone rejection | at most 3 | 0.80079 | dB | typical | 0.26737 | 0.80079 | met on the schematic |
 | Residual interface noise, 300 Hz to 6 kHz, 1 MOhm seal, from the model | at most 20 | 5.5251 | uV | slow_hot | 4.9282 | 5.5251 | met on the schematic (stretch) |
 | Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 2.999 | ns | typical | 2.999 | 2.999 | met |
-| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.0886 | ns | typical | 0.0886 | 0.0886 | met |
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.68 | V/V | typical | 105.68 | 105.68 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.68 | V/V | typical | 94.555 | 105.68 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 318.38 | ns | slow_cold | 159.71 | 318.38 | met on the schematic |
-| Analog power at full rate | at most 0.6 | 0.2831 | mW | typical | 0.2831 | 0.2831 | met on the schematic |
+| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 2.9773 | ns | typical | 2.9773 | 2.9773 | met |
+| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.0878 | ns | typical | 0.0878 | 0.0878 | met |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.98 | V/V | typical | 105.98 | 105.98 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.98 | V/V | typical | 94.659 | 105.98 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 318.38 | ns | slow_cold | 159.52 | 318.38 | met on the schematic |
+| Analog power at full rate | at most 0.6 | 0.28309 | mW | typical | 0.28309 | 0.28309 | met on the schematic |
 | 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 47.737 | dB | slow_hot rseal=1000000.0 | 47.737 | 53.702 | met on the schematic |
 | The same rejection over fixed-seed mismatch samples | at least 20 | 41.553 | dB | typical sample 13 | 41.553 | 58.13 | met on the schematic |
 | Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 383.83 | Hz | slow_hot | 343.42 | 383.83 | missed on the schematic |
@@ -101,32 +98,34 @@ The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
 
 ### CI time
 
-The clean-clone run of commit 2c25f64 took 56.1 minutes on 8 cores and 411 minutes of CPU
-(24,553 s user and 106 s system), against the aims of 45 minutes and 200 CPU-minutes, so both are
-missed and stand in `signoff/pending`. Most of the rise from the 168.9 CPU-minutes of commit 8fa01ae
-is the machine's. trim, whose code did not change, took 27 to 30 CPU-minutes a corner in this run
-against 14 to 16 in the run of commit 9b7a71f, and scan, reject and scan_lp took 40 % to 70 % more
-than in that run. The model, the logic bench and the flow add about 32 CPU-minutes, and their planted
-faults about 3 more. CPU by bench in this run (ngspice's analysis time summed over each bench's runs;
-trim, model, logic and flow: their own processor time; scan_lp: from its files' times):
+The clean-clone run of commit cf9601f took 28.6 minutes on 8 cores and 208.0 minutes of CPU (12,408 s
+user and 72 s system), against the aims of 45 minutes and 200 CPU-minutes, so the CPU aim is missed
+and stands in `signoff/pending`. The run of commit ee7cc5e on the same machine, with nothing else
+running, took 29.5 minutes and 201.7 CPU-minutes. The time of each bench (ngspice's analysis time
+summed over the bench's runs, which is wall time and grows while the sign-off runs more jobs than
+there are cores; trim, model, logic and flow: their own processor time):
 
-| Bench | Runs | CPU-minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| scan_lp | 4 | 145 |
-| trim | 4 | 113 |
-| scan | 4 | 46.5 |
-| reject | 28 | 42.6 |
-| flow | 1 | 20.8 |
-| model | 4 | 10.3 |
-| cutoff_far | 4 | 6.7 |
-| loops | 4 | 3.9 |
-| cutoff | 4 | 2.9 |
-| noise | 4 | 2.1 |
-| logic | 1 | 0.6 |
-| startup | 4 | 0.1 |
+| scan_lp | 4 | 70.7 |
+| trim | 4 | 49.5 |
+| scan | 4 | 24.4 |
+| reject | 28 | 23.7 |
+| flow | 1 | 10.3 |
+| model | 4 | 3.5 |
+| cutoff_far | 4 | 3.5 |
+| cutoff, drawn site | 4 | 2.7 |
+| loops | 4 | 2.5 |
+| loops under the two planted CBIA and Miller faults | 8 | 4.7 |
+| loops, drawn first stage | 4 | 1.7 |
+| cutoff | 4 | 1.4 |
+| noise | 4 | 1.3 |
+| model under the planted out_b load fault | 1 | 0.7 |
+| logic and its planted fault | 2 | 0.6 |
+| startup and its planted fault | 8 | 0.2 |
 
-The cutoff stand-in (`make site_cutoff`), the drawn blocks' own sign-offs, the extractions, DRC and
-LVS took a few minutes more.
+The cutoff stand-in (`make site_cutoff`, about 6 minutes), the drawn blocks' extractions, DRC and LVS,
+and the project's own tests make the rest.
 
 ## Commands
 

@@ -37,6 +37,7 @@ stays in `signoff/pending` with its best figure until it is met.
 | 3 | the channel's front end alone on a sine clock; each group of three cases placed by its own short runs with a secant search, then one full run with the same offsets; the first stage's common mode sensed by two resistors into one pair | met: 11.5 mV at typical and 10.7 mV at slow_cold with the new common-mode sense, 8.1 mV at slow_hot and 11.6 mV at fast_hot before it; every case within 5 mV of its target | trim, four corners, schematic |
 | 4 | After the drawn blocks the bench lost its placement at typical and slow_cold (doc/failures.md). Each path is now probed with 3 mV at its own site, six cases of 300 mV to 315 mV (split, path A alone, path B alone) run in two groups with alternating signs, each placed from the fits with at most one correction, offsets stepped in at 40 ns; the first stage's common-mode loop rebuilt so it follows a one-sided neighbour; the DAC reference 8.5/8 of the PTAT core | typical 10.6 mV, every case 304.6 mV to 307.7 mV, 25.0 CPU-minutes (before the DAC reference changed, commit 2e7a5d3); slow_cold 32.5 mV (case b_p300, path B weak, between neighbours of the other sign; b_m300 19.6 mV, the rest within 7.1 mV), every case 301.8 mV to 308.1 mV, 19.7 CPU-minutes (commit 410047d) | trim, typical and slow_cold, extracted site and first stage, with the bench of commit 68cd298 |
 | 5 | SC phase lines of 2 um Metal3 (commit 1b46575), made for the far-end cutoff; before it, on commit 172738b, trim at slow_cold gave no figure, with b_m300 at -322.2 mV, b_p300 at 299.9 mV and a_m300 at -316.3 mV before trim and residuals of up to 22.6 mV | met at typical (11.9 mV), slow_cold (6.3 mV) and slow_hot (10.3 mV); no figure at fast_hot, where after the one correction b_m300 landed at -300.0 mV and a_p300 at 298.7 mV, just short of 300 mV, with every residual within 13.1 mV; 14 to 16 CPU-minutes a corner | trim, four corners, extracted site and first stage, clean-clone CI of commit 9b7a71f; commit 172738b: trim, slow_cold, run alone |
+| 6 | a group whose corrected placement still misses the 300 mV to 315 mV window gets a third run, placed by the secant through both landings, and the corrected run stops after frame 0 on a miss | met at every corner: 11.8 mV at typical, 6.3 mV at slow_cold, 10.4 mV at slow_hot and 12.2 mV at fast_hot, every case 304.9 mV to 308.4 mV in size before trim; both groups took a third run at fast_hot; 11.2 to 14.0 CPU-minutes a corner | trim, four corners, extracted site and first stage, clean-clone CI of commit cf9601f |
 
 
 ## stability (at least 45 degrees)
@@ -55,3 +56,5 @@ stays in `signoff/pending` with its best figure until it is met.
 | 2, clean clone | the same changes with the site's phase wiring balanced | 89 minutes on 8 cores, 463 CPU-minutes; trim 40 to 42 CPU-minutes a corner | clean-clone CI of commit f1237fb, extracted site and first stage |
 | 3 | both loops decks measure each loop on one chain through S-parameter ports (the drawn first stage's deck from 200 s to 565 s a corner to 16 s to 36 s, the channel's from about 250 s to 30 s), the rebuilt trim bench (two probe runs, two full runs and at most two stopped ones a corner) | 65.8 minutes on 8 cores and 338 CPU-minutes, on a machine shared with up to six other simulations; scan_lp, trim (23 to 25 a corner), reject and scan make most of it | clean-clone CI of commit e15cad0, extracted site and first stage |
 | 4 | no change aimed at the time; the 2 um SC phase lines and cutoff_far with its stand-in (commit 1b46575) | 29.0 minutes on 8 cores and 223.5 CPU-minutes; scan_lp 86, trim 61, scan 32 and reject 30 | clean-clone CI of commit 9b7a71f, extracted site and first stage |
+| 5 | no change aimed at the time; the model, the logic bench and the flow added (commit 2c25f64), and the same code run again on a machine with no other load | 56.1 minutes and 411 CPU-minutes on a loaded machine (commit 2c25f64), then 29.5 minutes and 201.7 CPU-minutes (commit ee7cc5e) | clean-clone CIs of commits 2c25f64 and ee7cc5e |
+| 6 | tried and not taken: diodes at global routing for nets within 30 % of their antenna ratio (none was found there, and the detailed routes still broke the rule on four nets, so the second routing pass stayed); scan_lp entering low-power mode after the first frame (about a fifth fewer clocked microseconds, but review row L11 asks for the switch after full-rate calibration); simulator settings on a 4 us piece of scan_lp and on reject (chgtol=1e-12 cut the time points by a third but loosens the step control on the small capacitor nodes, and trap or a looser abstol or vntol changed little). Taken: none aimed at the time; trim's third placement run adds about 1.5 CPU-minutes at fast_hot | 28.6 minutes on 8 cores and 208.0 CPU-minutes; trim 49.5 CPU-minutes, and the same six runs a corner took 12 % more CPU than in the run of commit ee7cc5e | clean-clone CI of commit cf9601f |

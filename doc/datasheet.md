@@ -98,11 +98,11 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| Channel gain, 2 mV step, at the pins (V/V) | 105.7 | 103.9 | 94.6 | 95.0 | scan |
+| Channel gain, 2 mV step, at the pins (V/V) | 106.0 | 104.2 | 94.7 | 95.2 | scan |
 | 1 % settling on the tracking capacitor (ns) | 160 | 318 | 255 | 259 | scan |
 | Analog power, full rate (mW) | 0.283 | 0.141 | 0.226 | 0.674 | scan |
-| Crosstalk into the next site's sample (%) | 2.03 | 2.21 | 1.66 | 1.68 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 30.9 / -0.6 | 23.0 / -0.5 | 30.9 / -0.6 | 46.0 / -0.7 | scan |
+| Crosstalk into the next site's sample (%) | 0.68 | 1.05 | 0.41 | 0.48 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 30.9 / -0.6 | 23.0 / -0.5 | 31.0 / -0.6 | 46.0 / -0.7 | scan |
 | Quiescent out_a / out_b (mV) | 220.8 / 219.2 | 198.9 / 198.4 | 253.3 / 252.8 | 260.1 / 259.8 | scan |
 | vref (mV) | 314.6 | 337.3 | 330.3 | 321.8 | scan |
 | Low-power 1 % settling (ns) | 674 | 937 | 787 | 525 | scan_lp |
@@ -110,23 +110,22 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 | Analog power, low-power mode (mW) | 0.102 | 0.050 | 0.080 | 0.242 | scan_lp |
 | vref before / after the mode change (mV) | 314.6 / 314.4 | 337.3 / 337.3 | 330.3 / 330.2 | 321.8 / 321.6 | scan_lp |
 | 1 MHz common-tone rejection, seals 1 / 5 / 10 MOhm (dB) | 50.6 / 52.7 / 53.7 | 48.7 / 50.3 / 51.2 | 47.7 / 49.4 / 50.4 | 50.3 / 49.8 / 47.9 | reject |
-| The same, worst of 16 mismatch samples (dB) | 42.3 | | | | reject |
+| The same, worst of 16 mismatch samples (dB) | 41.6 | | | | reject |
 | 300 Hz / 6 kHz cutoffs, site beside its phase drivers (Hz) | 359 / 6118 | 382 / 6697 | 384 / 6701 | 343 / 5546 | cutoff |
 | 300 Hz / 6 kHz cutoffs, site at the far end of the phase lines (Hz) | 352 / 6103 | 365 / 6686 | 370 / 6689 | 344 / 5533 | cutoff_far |
 | Far-end phi1 / phi2 pulse height (V) | 1.20 / 1.20 | 1.08 / 1.08 | 1.08 / 1.08 | 1.32 / 1.32 | cutoff_far |
 | Input-referred noise, 1 kHz to 2 MHz (uV) | 30.0 | 33.8 | 37.4 | 29.2 | noise |
 | Smallest phase margin (deg) | 53.2 | 55.2 | 54.6 | 51.3 | loops |
 | Bias start-up after a 10 us ramp (us) | 8.6 | 8.9 | 9.1 | 8.4 | startup |
-| Trim residual, worst of six cases (mV) | 11.9 | 6.3 | 10.3 | no figure (13.1 worst) | trim |
+| Trim residual, worst of six cases (mV) | 11.8 | 6.3 | 10.4 | 12.2 | trim |
 | Trim DAC step / reach above code 16 (mV) | 24.7 / 372 | 22.3 / 335 | 27.2 / 408 | 24.1 / 366 | trim |
-| Gate drift during a trim run (mV) | 0.23 | 0.26 | 0.23 | 0.12 | trim |
+| Gate drift during a trim run (mV) | 0.22 | 0.26 | 0.23 | 0.13 | trim |
 
-Figures from the clean-clone sign-off run of commit 8fa01ae, read from each run's log, except the mismatch, cutoff, pulse and trim rows, which are from commit 9b7a71f and were not read again. The crosstalk
-row gives the share of the previous pixel in each sample. The held sample at outp and outn keeps this
-share of the previous pixel, so at the pins the sampled output misses 1 % settling until that is
-mended. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical
-only. At fast_hot trim gives no figure, because two of its six cases landed at 298.7 mV and -300.0 mV
-before trim, just short of the 300 mV that a case must reach; its worst residual there was 13.1 mV.
+Figures from the clean-clone sign-off run of commit cf9601f, read from each run's log, except the
+far-end pulse row, which is from commit 9b7a71f and was not read again. The crosstalk row gives the
+share of site 0's step that appears in site 1's next held sample at the pins. At slow_cold it is still
+above the 1 % accuracy of one sample (doc/failures.md). The full-rate power at fast_hot is above
+0.6 mW; the specification binds power at typical only.
 The phase-margin row covers the CBIA's balancing loops in differential and common mode and its
 output common-mode loop. The common-mode balancing loop is compensated by 4 pF on R1's midpoint, which
 the differential signal does not see. The channel's cutoff
@@ -176,16 +175,16 @@ there. A bench run costs about 2.2 CPU-minutes, of which the transistor reject r
 ## Logic implementation
 
 ctrl with 200 sites goes through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with a 5 % derate on cells and nets (`bench/flow.tcl`). In its run
-outside the sign-off, the routed block had no routing, antenna or DRC violation, a worst setup
-slack of 3.00 ns at the slow corner (on the phi1 and phi2 outputs) and a worst hold slack of
-0.089 ns at the fast corner. Every output must settle 7.5 ns before the opposite clock edge, so that
+(1.32 V, -40 C) Liberty corners with a 5 % derate on cells and nets (`bench/flow.tcl`). In the
+clean-clone run of commit cf9601f the routed block had no routing, antenna or DRC violation, a worst
+setup slack of 2.98 ns and a worst hold slack of 0.088 ns. Every output must settle 7.5 ns before the opposite clock edge, so that
 no select, sample or strobe edge meets an SC phase edge at the far end of its line. cmp gets 15 ns
 after the rising edge, because the strobe that starts the decision leaves on one rising edge and
 ctrl reads it on the next. The utilisation is 20 % and the placement density 0.3, because on this kit
 the detailed router's time grows with the pins crowded on Metal2 far more than with the area. The
 DRC leaves out the density rules, which a block with room between its cells can't meet before the
-chip's fill. The run costs about 21 CPU-minutes on one thread, most of it detailed routing.
+chip's fill. The run costs 10 to 21 CPU-minutes on one thread, depending on the machine's load, and
+most of it is detailed routing.
 
 ## Layout
 

@@ -249,6 +249,18 @@ followers' outputs, reads 0.04 %, 0.22 % and -0.32 % at typical, slow_cold and f
 more at typical (scan, schematic, commit e27dc33); it is recorded in the history and not taken yet,
 because scan_lp, reject and the whole sign-off have not run on it.
 
+With the drawn site and first stage the share had grown to 1.7 % to 2.2 % (scan, clean-clone run of
+commit 8fa01ae). ctrl now swaps the read switches while the capacitor about to be held still tracks,
+so the tracking buffer charges the follower's input to the new sample and the held capacitor gives
+none of its charge to it. Swapped 25 ns before the tracking switch opens, the share read 0.60 %,
+1.36 %, 0.63 % and 0.20 % at typical, slow_cold, slow_hot and fast_hot, and swapped 50 ns before,
+0.68 %, 1.05 %, 0.41 % and 0.48 % (scan, extracted site and first stage, runs outside the sign-off).
+The 50 ns swap was taken, because it leaves the least at the worst corner and still comes 25 ns after
+the ADC model's sampling instant. What stays at slow_cold falls as the swap moves earlier, which
+points to the output follower still settling on the new sample when the tracking switch opens, so
+that its input charge moves after the sample is held. An earlier swap needs an earlier ADC window,
+and a follower for each held capacitor would remove the path.
+
 ## The drawn wiring added 4 fF to capacitor A
 
 The first extraction of the drawn site put 4.2 fF of wiring on the node of capacitor A, where the

@@ -14,8 +14,12 @@
 * Site 0's step comes 150 ns into site 2's slot of the first trimmed frame, after the pre-selection
 * kick is read and while site 1's sample of that frame is held, so neither site 0's nor site 1's
 * samples of that frame see its edge.
+* Site 1 has no step of its own, so its change from the first to the second trimmed frame is what
+* site 0's step puts into it. With a -1 mV step of its own, site 1's sample moved by 0.9 mV to 2.0 mV
+* between those frames when site 0 had no step at all, which the crosstalk figure took for 0.5 % to
+* 1 % (paired scan runs outside the sign-off, commit cf9601f).
 .param step_time1={t_run-10n} step_time2={t_run-10n} step_time0={t_run+2*slot+150n}
-.param step0=2m step1=-1m step2=1m
+.param step0=2m step1=0 step2=1m
 * clock stopped 262.5 ns into site 0's slot of the third frame, in a low phase of clk
 .param t_stop={t_run+6*slot+262.5n}
 

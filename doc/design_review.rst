@@ -202,15 +202,15 @@ says open, the gap stands in ``signoff/pending``.
    * - L6
      - xtalk_pct read 1.4 % at every corner, above the 1 % accuracy of one sample.
      - medium
-     - Open at slow_cold. Site 0's step now lands in site 2's slot, outside the samples that it is
-       read against. Paired runs with and without the step put the path in the readout: the output
-       follower's input node shared the previous pixel's held value with the next held capacitor at
-       each swap (doc/failures.md). ctrl now swaps the read switches 50 ns before the tracking
-       switch opens, so the tracking buffer charges that node. The figure reads 0.41 % to 1.05 %,
-       from 1.66 % to 2.21 % before (scan, extracted site and first stage, clean-clone runs of
-       commits cf9601f and 8fa01ae). What stays at slow_cold is the output follower still settling
-       when the tracking switch opens. A follower for each held capacitor (commit e27dc33, not
-       taken) or an earlier swap with an earlier ADC window would remove it.
+     - Site 0's step lands in site 2's slot, outside the samples that it is read against. Paired
+       runs with and without the step put the path in the readout: the output follower's input
+       node shared the previous pixel's held value with the next held capacitor at each swap
+       (doc/failures.md). ctrl now swaps the read switches 50 ns before the tracking switch opens,
+       so the tracking buffer charges that node. Paired runs then put -0.12 % to 0.08 % of the step
+       into site 1's next sample at the four corners, and site 1 no longer has a step of its own,
+       whose settling the figure had read as crosstalk. The figure reads 0.11 % to 0.49 %, from
+       1.66 % to 2.21 % (scan, extracted site and first stage, clean-clone runs of commits 0547cf9
+       and 8fa01ae).
      - ``scan`` prints ``xtalk_pct``.
    * - L7
      - Gain fell 12 % from typical to fast_hot.
@@ -234,9 +234,9 @@ says open, the gap stands in ``signoff/pending``.
        steps that fail. trim runs the channel's front end alone on a sine clock, about 25
        CPU-minutes a corner. scan_lp scans two sites, reject settles one period with a 10 ns step,
        trim places to 4 mV. Open: with the drawn blocks extracted, the model and the flow, the
-       clean-clone run of commit cf9601f took 28.6 minutes on 8 cores and 208 minutes of CPU,
-       against 200; a scan_lp run takes 17 to 19 minutes of ngspice analysis time a corner
-       on the loaded machine, and trim 11 to 14 CPU-minutes.
+       clean-clone runs of commits cf9601f and 0547cf9 took 28.6 and 32.7 minutes on 8 cores and
+       208 and 234 minutes of CPU, against 200; a scan_lp run takes 18 to 21 minutes of ngspice
+       analysis time a corner on the loaded machine, and trim 11 to 15 CPU-minutes.
      - The README states the time of the last clean-clone run.
    * - L10
      - At slow_cold the CBIA and the buffers had no room for a trimmed site's signal.

@@ -40,7 +40,7 @@ attempts at unmet rows in `doc/attempts.md`.
 
 ## Results
 
-The tables below are the specification tables of the sign-off runs of commit cf9601f (`bash .ci/run`
+The tables below are the specification tables of the sign-off runs of commit 0547cf9 (`bash .ci/run`
 in a clean clone with the shared lock beside it and an empty HOME), at the corners typical, slow_cold,
 slow_hot and fast_hot. The site and the first stage are simulated from their extracted layouts
 (capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
@@ -52,8 +52,9 @@ channel and the drawn site ended SIGNOFF OPEN, with every row that failed on the
 Only the low-cutoff rows fail. They miss on the extracted site because of Magic's shorted-dummy
 junctions (a 'tool:' row), and `make site_cutoff`, which leaves those junctions to the device model,
 read 287.8 Hz to 317.7 Hz for the site beside its drivers and 288.7 Hz to 304.4 Hz at the far end of
-the phase lines in the same run. trim now gives a figure at every corner, 6.3 mV to 12.2 mV. The
-datasheet gives the figures at each corner.
+the phase lines in the same run. trim gives a figure at every corner, 6.3 mV to 12.2 mV, and the
+crosstalk into the next site's sample reads 0.11 % to 0.49 %. The datasheet gives the figures at each
+corner.
 
 The channel, `signoff/limscan.toml`:
 
@@ -67,10 +68,10 @@ The channel, `signoff/limscan.toml`:
 | Routing, antenna and DRC violations of the logic after the kit's stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 2.9773 | ns | typical | 2.9773 | 2.9773 | met |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.0878 | ns | typical | 0.0878 | 0.0878 | met |
-| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.98 | V/V | typical | 105.98 | 105.98 | met on the schematic |
-| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.98 | V/V | typical | 94.659 | 105.98 | met on the schematic |
-| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 318.38 | ns | slow_cold | 159.52 | 318.38 | met on the schematic |
-| Analog power at full rate | at most 0.6 | 0.28309 | mW | typical | 0.28309 | 0.28309 | met on the schematic |
+| Channel gain to a 2 mV step on one electrode, sampled in the next pixel slot | at least 85, at most 115 | 105.96 | V/V | typical | 105.96 | 105.96 | met on the schematic |
+| Whole channel with its logic, calibrating and scanning at full rate, gain to a 2 mV step at every corner | at least 85, at most 115 | 105.96 | V/V | typical | 94.661 | 105.96 | met on the schematic |
+| Sampled output settled to 1% of the step between pixels, full rate | at most 450 | 328.38 | ns | slow_cold | 195.21 | 328.38 | met on the schematic |
+| Analog power at full rate | at most 0.6 | 0.28317 | mW | typical | 0.28317 | 0.28317 | met on the schematic |
 | 1 MHz tone on both electrodes against one electrode, one pixel held selected, seals of 1, 5 and 10 MOhm | at least 20 | 47.737 | dB | slow_hot rseal=1000000.0 | 47.737 | 53.702 | met on the schematic |
 | The same rejection over fixed-seed mismatch samples | at least 20 | 41.553 | dB | typical sample 13 | 41.553 | 58.13 | met on the schematic |
 | Signal path high-pass cutoff, 300 Hz within 15% | at least 255, at most 345 | 383.83 | Hz | slow_hot | 343.42 | 383.83 | missed on the schematic |
@@ -98,30 +99,33 @@ The drawn first stage on its own, `signoff/first_stage.toml` (extracted):
 
 ### CI time
 
-The clean-clone run of commit cf9601f took 28.6 minutes on 8 cores and 208.0 minutes of CPU (12,408 s
-user and 72 s system), against the aims of 45 minutes and 200 CPU-minutes, so the CPU aim is missed
-and stands in `signoff/pending`. The run of commit ee7cc5e on the same machine, with nothing else
-running, took 29.5 minutes and 201.7 CPU-minutes. The time of each bench (ngspice's analysis time
-summed over the bench's runs, which is wall time and grows while the sign-off runs more jobs than
-there are cores; trim, model, logic and flow: their own processor time):
+The clean-clone run of commit 0547cf9 took 32.7 minutes on 8 cores and 234.1 minutes of CPU (13,965 s
+user and 83 s system), against the aims of 45 minutes and 200 CPU-minutes, so the CPU aim is missed
+and stands in `signoff/pending`. Two runs of nearly the same code before it, on the same machine,
+took 29.5 minutes and 201.7 CPU-minutes (commit ee7cc5e) and 28.6 minutes and 208.0 CPU-minutes
+(commit cf9601f). Decks that did not change between the last two runs, reject and the flow, took
+about 17 % more CPU in the last one, so the machine alone moves the figure by more than a tenth. The
+time of each bench in the run of commit 0547cf9 (ngspice's analysis time summed over the bench's runs,
+which is wall time and grows while the sign-off runs more jobs than there are cores; trim, model,
+logic and flow: their own processor time):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| scan_lp | 4 | 70.7 |
-| trim | 4 | 49.5 |
-| scan | 4 | 24.4 |
-| reject | 28 | 23.7 |
-| flow | 1 | 10.3 |
-| model | 4 | 3.5 |
-| cutoff_far | 4 | 3.5 |
-| cutoff, drawn site | 4 | 2.7 |
-| loops | 4 | 2.5 |
-| loops under the two planted CBIA and Miller faults | 8 | 4.7 |
-| loops, drawn first stage | 4 | 1.7 |
-| cutoff | 4 | 1.4 |
-| noise | 4 | 1.3 |
-| model under the planted out_b load fault | 1 | 0.7 |
-| logic and its planted fault | 2 | 0.6 |
+| scan_lp | 4 | 76.6 |
+| trim | 4 | 51.4 |
+| scan | 4 | 29.8 |
+| reject | 28 | 27.7 |
+| flow | 1 | 12.2 |
+| cutoff_far | 4 | 5.2 |
+| model | 4 | 4.4 |
+| loops | 4 | 3.1 |
+| loops under the two planted CBIA and Miller faults | 8 | 6.1 |
+| cutoff, drawn site | 4 | 2.2 |
+| noise | 4 | 2.1 |
+| cutoff | 4 | 1.8 |
+| loops, drawn first stage | 4 | 1.5 |
+| model under the planted out_b load fault | 1 | 1.2 |
+| logic and its planted fault | 2 | 0.8 |
 | startup and its planted fault | 8 | 0.2 |
 
 The cutoff stand-in (`make site_cutoff`, about 6 minutes), the drawn blocks' extractions, DRC and LVS,

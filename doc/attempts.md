@@ -58,3 +58,4 @@ stays in `signoff/pending` with its best figure until it is met.
 | 4 | no change aimed at the time; the 2 um SC phase lines and cutoff_far with its stand-in (commit 1b46575) | 29.0 minutes on 8 cores and 223.5 CPU-minutes; scan_lp 86, trim 61, scan 32 and reject 30 | clean-clone CI of commit 9b7a71f, extracted site and first stage |
 | 5 | no change aimed at the time; the model, the logic bench and the flow added (commit 2c25f64), and the same code run again on a machine with no other load | 56.1 minutes and 411 CPU-minutes on a loaded machine (commit 2c25f64), then 29.5 minutes and 201.7 CPU-minutes (commit ee7cc5e) | clean-clone CIs of commits 2c25f64 and ee7cc5e |
 | 6 | tried and not taken: diodes at global routing for nets within 30 % of their antenna ratio (none was found there, and the detailed routes still broke the rule on four nets, so the second routing pass stayed); scan_lp entering low-power mode after the first frame (about a fifth fewer clocked microseconds, but review row L11 asks for the switch after full-rate calibration); simulator settings on a 4 us piece of scan_lp and on reject (chgtol=1e-12 cut the time points by a third but loosens the step control on the small capacitor nodes, and trap or a looser abstol or vntol changed little). Taken: none aimed at the time; trim's third placement run adds about 1.5 CPU-minutes at fast_hot | 28.6 minutes on 8 cores and 208.0 CPU-minutes; trim 49.5 CPU-minutes, and the same six runs a corner took 12 % more CPU than in the run of commit ee7cc5e | clean-clone CI of commit cf9601f |
+| 7 | no change aimed at the time; scan's site 1 without a step of its own | 32.7 minutes on 8 cores and 234.1 CPU-minutes; reject's and the flow's unchanged runs took about 17 % more CPU than in the run of commit cf9601f | clean-clone CI of commit 0547cf9 |

@@ -99,10 +99,10 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 | Figure | typical | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
 | Channel gain, 2 mV step, at the pins (V/V) | 106.0 | 104.2 | 94.7 | 95.2 | scan |
-| 1 % settling on the tracking capacitor (ns) | 160 | 318 | 255 | 259 | scan |
-| Analog power, full rate (mW) | 0.283 | 0.141 | 0.226 | 0.674 | scan |
-| Crosstalk into the next site's sample (%) | 0.68 | 1.05 | 0.41 | 0.48 | scan |
-| Common-mode gate kick at pre / at sel (mV) | 30.9 / -0.6 | 23.0 / -0.5 | 31.0 / -0.6 | 46.0 / -0.7 | scan |
+| 1 % settling on the tracking capacitor (ns) | 195 | 328 | 267 | 269 | scan |
+| Analog power, full rate (mW) | 0.283 | 0.140 | 0.226 | 0.675 | scan |
+| Crosstalk into the next site's sample (%) | 0.49 | 0.20 | 0.11 | 0.20 | scan |
+| Common-mode gate kick at pre / at sel (mV) | 30.8 / -0.6 | 23.0 / -0.5 | 31.0 / -0.7 | 46.0 / -0.7 | scan |
 | Quiescent out_a / out_b (mV) | 220.8 / 219.2 | 198.9 / 198.4 | 253.3 / 252.8 | 260.1 / 259.8 | scan |
 | vref (mV) | 314.6 | 337.3 | 330.3 | 321.8 | scan |
 | Low-power 1 % settling (ns) | 674 | 937 | 787 | 525 | scan_lp |
@@ -121,11 +121,12 @@ layouts (capacitance only) and every other block as a schematic with estimated w
 | Trim DAC step / reach above code 16 (mV) | 24.7 / 372 | 22.3 / 335 | 27.2 / 408 | 24.1 / 366 | trim |
 | Gate drift during a trim run (mV) | 0.22 | 0.26 | 0.23 | 0.13 | trim |
 
-Figures from the clean-clone sign-off run of commit cf9601f, read from each run's log, except the
+Figures from the clean-clone sign-off run of commit 0547cf9, read from each run's log, except the
 far-end pulse row, which is from commit 9b7a71f and was not read again. The crosstalk row gives the
-share of site 0's step that appears in site 1's next held sample at the pins. At slow_cold it is still
-above the 1 % accuracy of one sample (doc/failures.md). The full-rate power at fast_hot is above
-0.6 mW; the specification binds power at typical only.
+share of site 0's step that appears in site 1's next held sample at the pins. The settling row is
+judged against the step from site 1's last value on that capacitor to site 0's new one, 188 mV to
+213 mV. The full-rate power at fast_hot is above 0.6 mW; the specification binds power at typical
+only.
 The phase-margin row covers the CBIA's balancing loops in differential and common mode and its
 output common-mode loop. The common-mode balancing loop is compensated by 4 pF on R1's midpoint, which
 the differential signal does not see. The channel's cutoff
@@ -211,7 +212,7 @@ the loop's margin in low-power mode at fast_hot.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| scan | whole channel, three sites and 197 idle ones, ctrl co-simulated: calibration, then frames with steps of 2, -1 and +1 mV on the three sites' A electrodes; the clock is stopped in site 0's third slot so that its tracking capacitor settles fully | gain_vv (pins), settle_ns (tracking capacitor, from the select edge, 1 %), power_mw, kick_pre_mv, kick_sel_mv, out_a_mv, out_b_mv, xtalk_pct, code of each site |
+| scan | whole channel, three sites and 197 idle ones, ctrl co-simulated: calibration, then frames with steps of 2 mV and 1 mV on the A electrodes of sites 0 and 2, and none on site 1, the site read for crosstalk; the clock is stopped in site 0's third slot so that its tracking capacitor settles fully | gain_vv (pins), settle_ns (tracking capacitor, from the select edge, 1 %), power_mw, kick_pre_mv, kick_sel_mv, out_a_mv, out_b_mv, xtalk_pct, code of each site |
 | scan_lp | whole channel with ctrl scanning two of its three sites (the third rests with the idle ones): full-rate calibration, lp raised inside the first trimmed frame, a dummy frame and recalibration in low-power mode; a 2 mV step on site 0 lands after its last decision, and the clock stops in its first trimmed slot, where the step settles and is then taken back | settle_ns, gain_vv (tracking capacitor), power_mw, switch_error_ns, vref_before_mv, vref_after_mv, out_a_mv, out_b_mv, codes at both rates |
 | reject | site 0 held selected by a stopped clock, a 1 MHz tone on electrode A alone and then common to both, each read over two periods after one of settling and normalised to the tone at gate A | rejection_db at seals of 1, 5 and 10 MOhm, and over 16 mismatch samples |
 | cutoff | the SC resistors of one site with their own switches, the equivalent resistance from the mean current over ten periods, and the gate offset at which the pumped charge balances it | fc_low_hz, fc_high_hz, offset_a_mv, offset_b_mv |

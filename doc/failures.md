@@ -250,16 +250,21 @@ more at typical (scan, schematic, commit e27dc33); it is recorded in the history
 because scan_lp, reject and the whole sign-off have not run on it.
 
 With the drawn site and first stage the share had grown to 1.7 % to 2.2 % (scan, clean-clone run of
-commit 8fa01ae). ctrl now swaps the read switches while the capacitor about to be held still tracks,
-so the tracking buffer charges the follower's input to the new sample and the held capacitor gives
-none of its charge to it. Swapped 25 ns before the tracking switch opens, the share read 0.60 %,
-1.36 %, 0.63 % and 0.20 % at typical, slow_cold, slow_hot and fast_hot, and swapped 50 ns before,
-0.68 %, 1.05 %, 0.41 % and 0.48 % (scan, extracted site and first stage, runs outside the sign-off).
-The 50 ns swap was taken, because it leaves the least at the worst corner and still comes 25 ns after
-the ADC model's sampling instant. What stays at slow_cold falls as the swap moves earlier, which
-points to the output follower still settling on the new sample when the tracking switch opens, so
-that its input charge moves after the sample is held. An earlier swap needs an earlier ADC window,
-and a follower for each held capacitor would remove the path.
+commit 8fa01ae). ctrl now swaps the read switches 50 ns before the tracking switch opens, while the
+capacitor about to be held still tracks, so the tracking buffer charges the follower's input to the
+new sample and the held capacitor gives none of its charge to it. The swap still comes 25 ns after
+the ADC model's sampling instant.
+
+The bench's figure then read 0.41 % to 1.05 % (clean-clone run of commit cf9601f). Paired scan runs
+at each corner, identical but for site 0's step, put only -0.12 % to 0.08 % of that step into site
+1's next sample. The rest was site 1's own change between the two frames, 0.9 mV to 2.0 mV at the
+pins, after its own -1 mV step, which the figure took for crosstalk. Site 1 now has no step of its
+own, and the figure reads 0.11 % to 0.49 % (clean-clone run of commit 0547cf9). Swaps 25 ns and 100 ns
+ahead (the latter with the ADC model sampling at 350 ns) differed from the 50 ns one by at most 0.31 %
+in the bench's old figure (scan, runs outside the sign-off), so the 50 ns swap was kept. Without that
+step site 1 starts site 0's third-frame tracking capacitor from about 10 mV instead of -100 mV, so
+the step that settle_full is judged against shrank from 283 mV to 317 mV to 188 mV to 213 mV, and
+settle_full rose from 160 ns to 195 ns at typical and from 318 ns to 328 ns at slow_cold.
 
 ## The drawn wiring added 4 fF to capacitor A
 

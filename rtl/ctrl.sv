@@ -204,8 +204,8 @@ module ctrl #(
             pre    <= PIXELS'(1) << pre_site;
             lpb    <= !low_power_next;
             // The read switches swap while the capacitor about to be held still tracks, so the
-            // output follower has settled on the new sample when the tracking switch opens, and the
-            // follower's input carries none of the previous pixel into it.
+            // tracking buffer, not the held capacitor, charges the output follower's input, and no
+            // charge of the previous pixel reaches the new sample.
             t0     <= track_next && !pingpong_next;
             t1     <= track_next && pingpong_next;
             r0     <= pingpong_next ^ swap_next;

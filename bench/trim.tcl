@@ -408,8 +408,8 @@ foreach group $groups number {1 2} {
     }
     set offsets [lmap pattern $patterns difference $differences {gate_pair $pattern $difference}]
     set measured [channel_run "group${number}_first" $offsets 1 $signs]
-    set placed [list $differences]
-    set moved {}
+    set first_differences $differences
+    set first_changes {}
     foreach run {second third} previous {first second} {
         if {[dict exists [lindex $measured 0] residual]} {
             break
@@ -417,7 +417,7 @@ foreach group $groups number {1 2} {
         set changes {}
         set corrected {}
         foreach name $names sign $signs difference $differences change $predicted figures $measured \
-            baseline $baselines first [lindex $placed 0] index {0 1 2} {
+            baseline $baselines first $first_differences first_landed $first_changes {
             set landed [expr {[dict get $figures pretrim] - $baseline}]
             set wanted [expr {$sign * $aim - $baseline}]
             lappend changes $landed
@@ -427,15 +427,16 @@ foreach group $groups number {1 2} {
                     puts stderr "trim: $name keeps its first offsets: $scale"
                     set scale 1.0
                 }
+                lappend corrected [expr {$difference * $scale}]
             } else {
-                set scale [expr {[measure::secant_scale [lindex $moved 0 $index] \
-                    [expr {$difference / $first}] $landed $wanted] * $first / $difference}]
+                lappend corrected [expr {$first * [measure::secant_scale $first_landed \
+                    [expr {$difference / $first}] $landed $wanted]}]
             }
-            lappend corrected [expr {$difference * $scale}]
         }
-        lappend moved $changes
+        if {$run eq "second"} {
+            set first_changes $changes
+        }
         set differences $corrected
-        lappend placed $differences
         set offsets [lmap pattern $patterns difference $differences {gate_pair $pattern $difference}]
         set measured [channel_run "group${number}_$run" $offsets 1 [expr {$run eq "second" ? $signs : {}}]]
     }

@@ -183,8 +183,8 @@ report mirrored_even_long [near [measure::mirrored_slope 17.0 -0.300 -0.318 0] 1
 expect_error mirrored_collapsed {measure::mirrored_slope 17.0 -0.300 -0.001 0}
 expect_error mirrored_garbled {measure::mirrored_slope 17.0 0.300 {} 1}
 
-# trim's third placement: a transfer of gain 0.9 in units of the wanted change, for both signs and
-# with the two tries in either order, then a garbled input and nothing wanted
+# trim's third placement: a transfer of gain 0.9 in units of the wanted change for both signs, one
+# of gain 1.1, then a garbled input and nothing wanted
 report secant_scale_known [near [measure::secant_scale 0.270 1.05 0.2835 0.300] [expr {1 / 0.9}] 1e-9] [measure::secant_scale 0.270 1.05 0.2835 0.300]
 report secant_scale_negative [near [measure::secant_scale -0.270 1.05 -0.2835 -0.300] [expr {1 / 0.9}] 1e-9] [measure::secant_scale -0.270 1.05 -0.2835 -0.300]
 report secant_scale_overshoot [near [measure::secant_scale 0.330 0.95 0.3135 0.300] [expr {1 / 1.1}] 1e-9] [measure::secant_scale 0.330 0.95 0.3135 0.300]

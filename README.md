@@ -46,7 +46,8 @@ slow_hot and fast_hot. The site and the first stage are simulated from their ext
 (capacitance only); every other block is a schematic with estimated wire loads, which the sign-off
 command labels "on the schematic". Rows that are not met, and parts not built yet, stand in
 `signoff/pending` with their reasons. The commits after 0547cf9 change only the documents, the open
-items and one comment in ctrl.
+items, one comment in ctrl, and how trim's third placement is written, which a trim run at fast_hot
+outside the sign-off placed as before (every pretrim and residual figure within 0.00002 mV).
 
 That run ended `214 passed, 0 failed`. The drawn first stage signed off (SIGNOFF PASS), and the
 channel and the drawn site ended SIGNOFF OPEN, with every row that failed on the list of open items.

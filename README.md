@@ -106,7 +106,7 @@ user and 83 s system), against the aims of 45 minutes and 200 CPU-minutes, so th
 and stands in `signoff/pending`. Two runs of nearly the same code before it, on the same machine,
 took 29.5 minutes and 201.7 CPU-minutes (commit ee7cc5e) and 28.6 minutes and 208.0 CPU-minutes
 (commit cf9601f). Decks that did not change between the last two runs, reject and the flow, took
-about 17 % more CPU in the last one, so the machine alone moves the figure by more than a tenth. The
+about 17 % more CPU in the last one, so the machine alone moves the figure by more than a tenth. The clean-clone run of commit 27f1860, with the same benches, ended `214 passed, 0 failed` in 34.6 minutes and 251.0 CPU-minutes. The
 time of each bench in the run of commit 0547cf9 (ngspice's analysis time summed over the bench's runs,
 which is wall time and grows while the sign-off runs more jobs than there are cores; trim, model,
 logic and flow: their own processor time):
